@@ -1,0 +1,51 @@
+* Resvane top bench: the whole macro from its enable edge, clocking the CML divide-by-two
+* Point: band code {band} (0-3), VCTRL = 0.2 + {vc} (VDD - 0.4). Defaults: the centre code 1, VDD/2.
+* EN rises at 5 ns (100 ps edge through 200 ohm); the only asymmetry is a 1 uA, 1 ns differential
+* kick into the tank 10 ns after the enable edge. The divider and the IREF sink each have their own
+* supply, so i(VDD) is the macro's own pin. Figures come from post/top.py on top.dat.
+.include ../circuit/resvane_core.spice
+.include ../circuit/resvane_vco.spice
+.include lib/iref_sink.spice
+.include lib/cml_div2.spice
+.param band=1 vc=0.5
+.param ten=5n
+* Supplies: the macro's VDD, the IREF sink's and the divider's own.
+VDD vddm 0 {vdd}
+VDDR vddr 0 {vdd}
+VDDD vddd 0 {vdd}
+* Control pins through a real source impedance: EN with a 100 ps edge, band bits as 1.2 V CMOS
+* levels, VCTRL through the loop filter's 1 kohm and its 2 pF shunt capacitor.
+VEN enr 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+REN enr en 200
+VB0 b0r 0 {vdd*((band==1)||(band==3))}
+RB0 b0r b0 1k
+VB1 b1r 0 {vdd*(band>=2)}
+RB1 b1r b1 1k
+VVC vcr 0 {0.2+vc*(vdd-0.4)}
+RVC vcr vctrl 1k
+CVC vctrl 0 2p
+XSINK vddr 0 iref iref_sink
+XDUT vddm 0 en iref vctrl b0 b1 outp outn resvane_vco
+* The divide-by-two on its own supply, with its own 100 uA reference. It is not seeded: once biased
+* and clocked it leaves its symmetric state by itself (numerical rounding), and that first imbalance
+* reaches the tank back through the buffer. Its reference therefore rises 20 ns after the enable
+* edge (10 ns after the kick), so that the kick alone seeds the tank.
+IDREF vddd drefin pwl(0 0 {ten+20n} 0 {ten+21n} 100u)
+XDIV vddd 0 outp outn drefin qp qn cml_div2
+
+* The kick: 1 uA for 1 ns, 10 ns after the enable edge.
+IKICK xdut.tn xdut.tp pwl(0 0 {ten+10n} 0 {ten+10.05n} 1u {ten+11.05n} 1u {ten+11.1n} 0)
+.save v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
+.control
+tran 2p 150n 0 2p
+let tank = v(xdut.tp)-v(xdut.tn)
+let divin = v(outp)-v(outn)
+let divout = v(qp)-v(qn)
+let ivdd = -i(vdd)
+let vdd = v(vddm)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata top.dat en tank divin divout ivdd vdd
+.endc
+.end

@@ -1,0 +1,35 @@
+* resvane_bank: the two-bit switched capacitor bank of Resvane's tank.
+* Ports: TP TN B0 B1 VDD VSS. Band code = B0 + 2 B1; a set bit adds capacitance (lower frequency).
+* Bit k: cap_mim_m3_1 - nfet_01v8 switch - cap_mim_m3_1 across the tank; bit 1 is two bit-0 cells.
+* Each inner node is held through a kit poly resistor at the inverse of its bit: 0 V when on (switch
+* fully on), VDD when off (the drain junctions reverse biased and the switch kept off while the inner
+* node swings with the tank). The MIM top plate (c0) faces the tank; the bottom plate (c1, metal 3)
+* faces the switch, so its capacitance to substrate loads the inner node, not the tank.
+.subckt resvane_bank TP TN B0 B1 VDD VSS
+* Inverters for the bias level of each bit: minimum-size, they only charge the 20 kohm bias network.
+XI0P B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0N B0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N B1N B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Bit 0: 0.25 pF MIM on each side (125 um2 at 2 fF/um2): 0.125 pF differential, one band step of
+* about 60 MHz at 2.14 GHz. Switch 60 um at minimum L: R_on ~ 23 ohm at tt keeps the cell's Q
+* near 20 when on; wider would add off-state junction capacitance to the fixed share.
+XC0P TP A0P sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+XC0N TN A0N sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+XS0 A0P B0 A0N VSS sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=18.85 as=18.85 pd=80 ps=80
+* 20 kohm bias resistors (res_high_po 0.35 um): loss across the tank ~25 uS, well under 1 % of it.
+XR0P A0P B0N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+XR0N A0N B0N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Bit 1: two bit-0 cells in parallel, so the step ratio holds under MIM and switch variation.
+XC1P TP A1P sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 m=2
+XC1N TN A1N sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 m=2
+XS1 A1P B1 A1N VSS sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd=158 ps=158
+XR1P A1P B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+XR1N A1N B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Fixed capacitance: two MIMs across the tank, top plates on opposite sides so that each side carries
+* one bottom plate. Their sum (~1.64 pF differential) brings the centre code to 2.14 GHz at tt,
+* VDD/2 with the 2.45 nH coil; it is what the design plane calls padding: the share of C_tot that the
+* varactor swing, the bank steps, the pair and the parasitics do not supply.
+XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=18.22 l=18.22
+XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=18.22 l=18.22
+.ends resvane_bank

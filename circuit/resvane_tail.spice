@@ -1,0 +1,67 @@
+* resvane_tail: the PMOS tail of Resvane, mirrored from the bench's 100 uA reference, with a
+* low-pass filter on its gate that does not slow the enable.
+* Ports: VDD VSS EN IREF CT IBUF.
+* IREF: the reference diode's drain and gate; the bench's transistor mirror sinks 100 uA from it.
+* CT: the tail's drain, to the coil's centre tap. IBUF: a 100 uA bias leg for the buffer.
+*
+* Why a filter: the 1:60 mirror multiplies the reference's noise current (the sink's and the
+* diode's flicker and thermal noise) by 3600 in power; at 1 MHz that noise moves the centre tap and,
+* through the varactors and the pair, the frequency (the centre-tap FM term of the phase-noise
+* estimate). The filter F is RF (600 kohm) with CF (~15 pF): a ~16 kHz pole, so the mirrored noise is
+* ~35 dB lower at 1 MHz; RF's own noise at the tail gate, 4kT/(R w^2 C^2), is then below the tail's.
+* Why it does not slow the enable: CF is never discharged. While EN is low the diode keeps
+* conducting (the IREF node stays defined) and F sits at the bias; only the tail gate TG is pulled
+* to VDD. When EN rises, TG is first tied straight to the diode (fast path S1, ~10 ns to settle on
+* the sink's 100 uA), and ~30 ns later, when TG already sits at the bias, S1 opens and S2 ties TG to
+* the filtered node F; the charge TG brings is small against CF.
+* Devices: pfet_01v8_lvt at L = 0.35 um for the mirror. pfet_01v8 carries about 4 uA/um at
+* L = 0.5 um and |V_GS| = 1.2 V (tt), too little for 6 mA within the ~0.35 V of V_SD left above the
+* tank's common mode at 1.08 V; the low-threshold device carries ~15 uA/um at |V_GS| ~ 0.72 V (tt).
+.subckt resvane_tail VDD VSS EN IREF CT IBUF
+* Reference diode: one 6.6 um finger at 100 uA, ~15 uA/um (the tail's own density, so 1:60 holds).
+XMD IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
+* Tail: 60 fingers of the diode's 6.6 um: 1:60, 4.9 mA at tt (V_SD ~ 0.45 V against the diode's 0.72 V;
+* the power plan's tail budget is <= 6.5 mA).
+XMT CT TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=396 l=0.35 nf=60 ad=114.8 as=114.8 pd=870 ps=870
+* Buffer bias leg: one finger, 100 uA into the buffer's NMOS diode.
+XMB IBUF TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
+* Gate filter: 600 kohm of res_high_po (0.35 um x 600 um, ~1 kohm/um in ngspice at tt), folded ...
+XRF IREF F VSS sky130_fd_pr__res_high_po w=0.35 l=600
+* ... and ~15 pF of low-threshold MOS capacitance to VDD (48 gates of 10 um x 5 um, inverted at the
+* bias, |V_GS| ~ 0.7 V > |V_T| ~ 0.4 V; 15.1 pF at tt in ngspice): 2400 um2, the largest area of the core.
+XCF VDD F VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48
+* Enable pull-up: on when EN is low; 2 um holds TG at VDD.
+XMP TG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S1, the fast path IREF-TG, a transmission gate on while A = EN and not ENF (the first ~30 ns).
+* TG moves between VDD and the bias (0.25 V at ss to 0.5 V at ff), where a minimum switch is off:
+* a 10 um nfet (V_GS ~ 0.75 V over IREF) and a low-threshold pfet (|V_GS| = V(TG) > |V_T| ~ 0.4 V).
+XS1N IREF A TG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=16.16 ps=16.16
+XS1P IREF AN TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S2, the filtered path F-TG, an nfet switch on while ENF (V_GS = VDD - V(F): 0.85 V at ss, 0.58 V
+* at ff). It carries no DC current, but its channel's thermal noise lands on the tail gate unfiltered
+* (4kT R_on): a 4 um switch (~10 kohm) dominated the tail's 1 MHz noise; 120 um at L = 0.25 um. A
+* low-threshold pfet beside it leaked ~1 uA at ff, 70 C from the pulled-up TG into F while disabled,
+* 0.3 V across RF (docs/failures.md); an nfet alone leaks ~1000x less.
+XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
+* The delayed enable ENF: EN charges D through RD (160 kohm) into CD (~0.25 pF of nfet gate); the
+* inverter's threshold is crossed ~0.7 RC ~ 28 ns after EN rises. When EN falls, XDD empties D at
+* once, so ENF falls with EN and S2 never ties F to a gate being pulled up.
+XRD EN D VSS sky130_fd_pr__res_high_po w=0.35 l=160
+XCD VSS D VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDD D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Logic, minimum inverters (n 0.5 um, p 1 um, L = 0.15 um): ENB = not EN, DN = not D,
+* ENF = not DN, AN = not (EN and DN), A = not AN.
+XI0P ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1P DN D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI2P ENF DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N ENF DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NAND(EN, DN): two series nfets of 1 um (twice the inverter's 0.5 um), two parallel pfets of 1 um.
+XNAP1 AN EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAP2 AN DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN1 AN EN NX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN2 NX DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3P A AN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3N A AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends resvane_tail

@@ -1,0 +1,142 @@
+"""The shared measurement functions of post/resvane_meas.py on signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+import resvane_meas as rm
+
+
+def _sine(time_scale, f=1e9, t_end=20e-9, amp=1.0, phase=0.0, step=7e-12):
+    t = time_scale(t_end, step, seed=2)
+    return t, amp * np.sin(2 * math.pi * f * t + phase)
+
+
+def test_crossings_rising_and_falling_edges(time_scale):
+    t, x = _sine(time_scale)
+    rise, _ = rm.crossings(t, x, "rise")
+    fall, _ = rm.crossings(t, x, "fall")
+    # sin rises through zero at n ns and falls at n + 0.5 ns
+    assert rise[0] == pytest.approx(1e-9, abs=2e-14)  # t = 0 is a sample at zero, not a crossing
+    assert np.allclose(rise, np.arange(1, rise.size + 1) * 1e-9, atol=2e-14)
+    assert np.allclose(fall, (np.arange(fall.size) + 0.5) * 1e-9, atol=2e-14)
+    both, _ = rm.crossings(t, x, "both")
+    assert both.size == rise.size + fall.size
+
+
+def test_crossings_level_and_hysteresis(time_scale):
+    t, x = _sine(time_scale, amp=1.0)
+    up, _ = rm.crossings(t, x, "rise", level=0.5)  # sin = 0.5 at 1/12 of the period
+    assert up[0] == pytest.approx(1e-9 / 12, abs=1e-13)
+    # a glitch crossing zero twice inside the first half cycle
+    glitch = x.copy()
+    sel = (t > 0.2e-9) & (t < 0.25e-9)
+    glitch[sel] = -0.01
+    base = rm.crossings(t, x, "rise")[0]
+    assert rm.crossings(t, glitch, "rise")[0].size == base.size + 1
+    held, _ = rm.crossings(t, glitch, "rise", hyst=0.05)
+    assert np.allclose(held, base, atol=2e-14)
+
+
+def test_mean_over_partial_samples(time_scale):
+    t = time_scale(10e-9, 13e-12, seed=4)
+    x = 2.0 + 3.0 * t / 1e-9  # a ramp: mean over [a, b] is at (a + b)/2
+    assert rm.mean_over(t, x, 1.2345e-9, 7.891e-9) == pytest.approx(2.0 + 3.0 * 4.56275,
+                                                                     rel=1e-12)
+
+
+def test_cycle_ptp_refines_peaks_on_a_coarse_grid(time_scale):
+    t, x = _sine(time_scale, amp=0.7, step=60e-12)  # about 17 points a cycle
+    _, k = rm.crossings(t, x, "rise")
+    pp = rm.cycle_ptp(t, x, k)
+    assert np.allclose(pp, 1.4, rtol=2e-3)
+
+
+def test_frequency_and_envelope(time_scale):
+    t, x = _sine(time_scale, f=2.14e9, amp=0.5, phase=0.4)
+    rise, _ = rm.crossings(t, x, "rise")
+    assert rm.mean_frequency(rise) == pytest.approx(2.14e9, rel=1e-6)
+    tp, ep = rm.half_cycle_envelope(t, x)
+    assert np.allclose(ep, 0.5, rtol=1e-4)
+    assert np.all(np.diff(tp) == pytest.approx(0.5 / 2.14e9, rel=0.05))
+
+
+def test_startup_t90_direct(time_scale):
+    t = time_scale(120e-9, 4e-12, seed=9)
+    env = np.where(t > 10e-9, 1 - np.exp(-(t - 10e-9) / 6e-9), 0.0)
+    x = 0.8 * env * np.sin(2 * math.pi * 2.1e9 * t)
+    t90, why = rm.startup_t90(t, x, 10e-9, 30e-9, 0.2)
+    assert why is None
+    assert t90 == pytest.approx(6e-9 * math.log(10), rel=0.01)
+    # measured from a later edge, it is shorter by as much
+    t90b, _ = rm.startup_t90(t, x, 11e-9, 30e-9, 0.2)
+    assert t90b == pytest.approx(t90 - 1e-9, rel=1e-6)
+    # the same amplitude under a higher floor is not settled
+    assert rm.startup_t90(t, x, 10e-9, 30e-9, 2.0)[0] is None
+
+
+@pytest.mark.parametrize("f,margin", [
+    ([2080, 2110, 2140, 2170, 2200], 30.0),
+    ([2200, 2170, 2140, 2110, 2080], 30.0),  # falling with VCTRL is monotone too
+    ([2115, 2130, 2150, 2160, 2190], -5.0),  # starts above 2110
+    ([2080, 2150, 2200, 2190, 2160], -30.0),  # rises overall, falls back by 30
+    ([2200, 2120, 2080, 2100, 2090], -20.0),  # falls overall, rises back by 20
+    ([2080, 2110, 2140, 2140, 2200], -0.001),  # a flat step is not strictly monotone
+    ([2100, 2110, 2100, 2110, 2100], -10.0),
+])
+def test_band_margin(f, margin):
+    assert rm.band_margin(f) == pytest.approx(margin, abs=1e-9)
+
+
+def test_kvco_and_vctrl():
+    v = rm.vctrl_points(1.2)
+    assert np.allclose(v, [0.2, 0.4, 0.6, 0.8, 1.0])
+    assert rm.kvco_max([2.0e9, 2.05e9, 2.07e9, 2.0e9, 1.99e9], v) == pytest.approx(0.07e9 / 0.2)
+
+
+def test_excess_gain_sign_and_ratio():
+    f = np.linspace(2.0e9, 2.3e9, 31)
+    w = 2 * math.pi * f
+    lc = 1 / (2 * math.pi * 2.15e9) ** 2
+    yp = -0.006 + 1j * w * 0.3e-12
+    ym = yp + 0.002 + 1j * (w * (lc / 2e-9 - 0.3e-12) - 1 / (w * 2e-9))
+    eg, fr, gp, gt = rm.excess_gain(f, 1 / ym, 1 / yp)
+    assert fr == pytest.approx(2.15e9, rel=1e-6)
+    assert gp == pytest.approx(-0.006)
+    assert gt == pytest.approx(0.002)
+    assert eg == pytest.approx(3.0)
+    with pytest.raises(rm.MeasError):
+        rm.excess_gain(f[::-1], 1 / ym, 1 / yp)
+
+
+def test_resonance_must_be_single():
+    f = np.linspace(1.0e9, 3.0e9, 201)
+    one = (f - 2.1e9) * 1e-12  # rises through zero once
+    fr, k, w = rm.resonance(f, 1j * one)
+    assert fr == pytest.approx(2.1e9)
+    falling = -one  # a series resonance only: Im(Y) crosses downward
+    with pytest.raises(rm.MeasError):
+        rm.resonance(f, 1j * falling)
+    two = np.sin(2 * np.pi * (f - 1.05e9) / 1e9)  # rises through zero at 1.05 and 2.05 GHz
+    with pytest.raises(rm.MeasError):
+        rm.resonance(f, 1j * two)
+
+
+def test_read_wrdata(tmp_path, write_wrdata):
+    p = write_wrdata(tmp_path / "a.dat", {"time": [0.0, 1.0, 2.0], "tank": [1.0, -2.0, 3.0]})
+    cols = rm.read_wrdata(p)
+    assert list(cols) == ["time", "tank"]
+    assert np.array_equal(cols["tank"], [1.0, -2.0, 3.0])
+    p.write_text(" frequency zm zm\n 1 2 3\n 4 5 6\n")
+    assert np.array_equal(rm.read_wrdata(p)["zm"], [2 + 3j, 5 + 6j])
+    for bad in ["", " time tank\n", " 0 1\n 1 2\n", " time tank\n 0 1\n 1\n",
+                " time tank\n 0 1\n 1 x\n", " time tank\n 0 1\n 1 inf\n",
+                " time tank time\n 0 1 2\n 1 2 3\n"]:
+        p.write_text(bad)
+        with pytest.raises(rm.MeasError):
+            rm.read_wrdata(p)
+    with pytest.raises(rm.MeasError):
+        rm.read_wrdata(tmp_path / "nothing.dat")
+    with pytest.raises(rm.MeasError):
+        rm.check_time(np.array([0.0, 2.0, 1.0]), "x")

@@ -1,0 +1,4 @@
+# Resvane's xschem set-up: the kit's configuration, then this folder for the project's symbols.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set top_is_subckt 1

@@ -1,0 +1,29 @@
+# Post scripts of Resvane's benches
+
+Each transistor bench (a plain ngspice deck) writes its waveforms or small tables into its run
+folder; its post script reads them and prints one figure a line, `name = number`. A figure that
+cannot be determined is not printed: a line starting with `# ` says why. Missing, empty, garbled
+or unparsable input exits non-zero with the message on stderr, and then nothing goes to stdout.
+
+    python3 post/NAME.py            # from the project root
+    env: SIGNOFF_DIR (run folder), SIGNOFF_VDD (V), SIGNOFF_TEMP (C), SIGNOFF_CORNER
+    args: --dir DIR, --vdd V, --temp T override them
+
+| Script | Reads | Prints |
+|---|---|---|
+| `top.py` | `top.dat`: time en tank divin divout ivdd vdd | fosc_ghz, tank_mvpp, div_in_mvpp (only while divout runs at fosc/2 within 1 %), t90_ns (only when the run ends settled: envelope within ±2 % over the last 30 ns and ≥ 200 mVpp), power_mw |
+| `tune.py` | `tune_b{0..3}_v{0..4}.dat`: time tank | f_b{B}_v{K}_ghz, swing_b{B}_v{K}_mvpp, cover_mhz, kvco_mhz_v, swing_mvpp |
+| `gain.py` | `gain_b{0..3}_v{0..2}.dat`: frequency zm_re zm_im zp_re zp_im | eg_b{B}_v{K}, fres_b{B}_v{K}_ghz, excess_gain |
+| `pnoise.py` | `pnoise.txt`: `name = value` lines | pn1m_est_dbc and each term (an estimate from .noise densities) |
+
+The `.dat` files are ngspice `wrdata` output with `set wr_singlescale` and `set wr_vecnames`: a
+header of vector names, then rows of floats; columns are found by name, and a complex vector
+written under one name twice is read as one complex column. In a deck, for example:
+
+    set wr_singlescale
+    set wr_vecnames
+    let tank = v(tp) - v(tn)
+    wrdata top.dat en tank divin divout ivdd vdd
+
+The measurements and their equations are in `resvane_meas.py`; the tests are
+`tests/test_post_*.py` (`python3 -m pytest -q tests`).

@@ -35,8 +35,13 @@ XDIV vddd 0 outp outn drefin qp qn cml_div2
 
 * The kick: 1 uA for 1 ns, 10 ns after the enable edge.
 IKICK xdut.tn xdut.tp pwl(0 0 {ten+10n} 0 {ten+10.05n} 1u {ten+11.05n} 1u {ten+11.1n} 0)
-.save v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
+.save v(en) v(iref) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
 .control
+* The operating point before the enable edge (EN low): the IREF node must sit at the diode's
+* level, held by the conducting reference diode, not float (design review DR8).
+op
+let iref_off_v = v(iref)
+print iref_off_v
 tran 2p 150n 0 2p
 let tank = v(xdut.tp)-v(xdut.tn)
 let divin = v(outp)-v(outn)

@@ -11,9 +11,9 @@ XI0P B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XI0N B0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1N B1N B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Bit 0: 0.25 pF MIM on each side (125 um2 at 2 fF/um2): 0.125 pF differential, one band step of
-* about 60 MHz at 2.14 GHz. Switch 60 um at minimum L: R_on ~ 23 ohm at tt keeps the cell's Q
-* near 20 when on; wider would add off-state junction capacitance to the fixed share.
+* Bit 0: 0.31 pF MIM on each side (154 um2 at 2 fF/um2): ~0.15 pF differential, one band step of
+* about 50 MHz at 2.14 GHz (tune bench, tt). Switch 65 um at minimum L: R_on ~ 21 ohm at tt keeps the
+* cell's Q near 20 when on; wider would add off-state junction capacitance to the fixed share.
 XC0P TP A0P sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 XC0N TN A0N sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 XS0 A0P B0 A0N VSS sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=18.85 as=18.85 pd=80 ps=80
@@ -27,9 +27,10 @@ XS1 A1P B1 A1N VSS sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd
 XR1P A1P B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XR1N A1N B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Fixed capacitance: two MIMs across the tank, top plates on opposite sides so that each side carries
-* one bottom plate. Their sum (~1.64 pF differential) brings the centre code to 2.14 GHz at tt,
-* VDD/2 with the 2.45 nH coil; it is what the design plane calls padding: the share of C_tot that the
-* varactor swing, the bank steps, the pair and the parasitics do not supply.
-XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=18.22 l=18.22
-XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=18.22 l=18.22
+* one bottom plate. Their sum (~1.37 pF differential, 2 x 342 um2) brings the centre code to
+* 2.135 GHz at tt, VDD/2 with the 2.55 nH coil (tune bench); it is what the design plane calls
+* padding: the share of C_tot that the varactor swing, the bank steps, the pair and the parasitics
+* do not supply.
+XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 .ends resvane_bank

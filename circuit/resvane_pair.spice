@@ -5,9 +5,9 @@
 * Junction areas follow the kit's finger formulas for nf fingers of W/nf each, shared inner diffusions:
 * ad = as ~ 0.29 um x W, pd = ps ~ 2 x (W/nf + 0.29) x (nf/2 + 1).
 .subckt resvane_pair TP TN VSS
-* M1: drain TP, gate TN. 59 fingers of 5 um at L = 0.15 um: minimum L for the most g_m per unit of
-* capacitance; W = 295 um, the plane's point (lowest estimate on its ss_hot excess-gain line).
-XM1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=295 l=0.15 nf=59 ad=85.6 as=85.6 pd=361 ps=361
+* M1: drain TP, gate TN. 37 fingers of 5 um at L = 0.15 um: minimum L for the most g_m per unit of
+* capacitance; W = 185 um, the plane's point (lowest estimate on its ss_hot excess-gain line).
+XM1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=37 ad=53.7 as=53.7 pd=207 ps=207
 * M2: the mirror image of M1, drawn as its own instance so that mismatch draws it apart.
-XM2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=295 l=0.15 nf=59 ad=85.6 as=85.6 pd=361 ps=361
+XM2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=37 ad=53.7 as=53.7 pd=207 ps=207
 .ends resvane_pair

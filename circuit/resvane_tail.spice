@@ -4,8 +4,8 @@
 * IREF: the reference diode's drain and gate; the bench's transistor mirror sinks 100 uA from it.
 * CT: the tail's drain, to the coil's centre tap. IBUF: a 100 uA bias leg for the buffer.
 *
-* Why a filter: the 1:60 mirror multiplies the reference's noise current (the sink's and the
-* diode's flicker and thermal noise) by 3600 in power; at 1 MHz that noise moves the centre tap and,
+* Why a filter: the 1:72 mirror multiplies the reference's noise current (the sink's and the
+* diode's flicker and thermal noise) by 5184 in power; at 1 MHz that noise moves the centre tap and,
 * through the varactors and the pair, the frequency (the centre-tap FM term of the phase-noise
 * estimate). The filter F is RF (600 kohm) with CF (~15 pF): a ~16 kHz pole, so the mirrored noise is
 * ~35 dB lower at 1 MHz; RF's own noise at the tail gate, 4kT/(R w^2 C^2), is then below the tail's.
@@ -15,14 +15,14 @@
 * the sink's 100 uA), and ~30 ns later, when TG already sits at the bias, S1 opens and S2 ties TG to
 * the filtered node F; the charge TG brings is small against CF.
 * Devices: pfet_01v8_lvt at L = 0.35 um for the mirror. pfet_01v8 carries about 4 uA/um at
-* L = 0.5 um and |V_GS| = 1.2 V (tt), too little for 6 mA within the ~0.35 V of V_SD left above the
+* L = 0.5 um and |V_GS| = 1.2 V (tt), too little for ~6 mA within the ~0.35 V of V_SD left above the
 * tank's common mode at 1.08 V; the low-threshold device carries ~15 uA/um at |V_GS| ~ 0.72 V (tt).
 .subckt resvane_tail VDD VSS EN IREF CT IBUF
-* Reference diode: one 6.6 um finger at 100 uA, ~15 uA/um (the tail's own density, so 1:60 holds).
+* Reference diode: one 6.6 um finger at 100 uA, ~15 uA/um (the tail's own density, so 1:72 holds).
 XMD IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
-* Tail: 60 fingers of the diode's 6.6 um: 1:60, 4.9 mA at tt (V_SD ~ 0.45 V against the diode's 0.72 V;
-* the power plan's tail budget is <= 6.5 mA).
-XMT CT TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=396 l=0.35 nf=60 ad=114.8 as=114.8 pd=870 ps=870
+* Tail: 72 fingers of the diode's 6.6 um: 1:72, 5.9 mA at tt (60 fingers gave 4.9 mA: the tail's V_SD is
+* ~0.45 V against the diode's 0.72 V; the power plan's tail budget is <= 6.5 mA).
+XMT CT TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=475.2 l=0.35 nf=72 ad=137.8 as=137.8 pd=1044 ps=1044
 * Buffer bias leg: one finger, 100 uA into the buffer's NMOS diode.
 XMB IBUF TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
 * Gate filter: 600 kohm of res_high_po (0.35 um x 600 um, ~1 kohm/um in ngspice at tt), folded ...

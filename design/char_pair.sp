@@ -5,7 +5,7 @@ Resvane plane bench: cross-coupled nfet_01v8 pair, differential admittance and n
 .param vdd=1.2
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param itail=6m   $ tail current I_T: each device of the pair carries I_T/2 at the symmetric point
+.param itail=5.9m   $ tail current I_T (plane.py I_T): each device of the pair carries I_T/2 at the symmetric point
 .param wp=100     $ width of ONE device (um), swept by the control block in 5 um fingers
 
 * L = 0.15 um: the shortest nfet_01v8, most gm per unit of gate capacitance.

@@ -5,12 +5,11 @@ Resvane plane bench: pfet_01v8 tail at I_T and V_SD = 0.4 V, its gm and drain no
 .param vdd=1.2
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param itail=6m   $ I_T
+.param itail=5.9m   $ I_T, the tail's current at tt in the top bench
 .param vsd=0.4    $ the headroom the tank common mode leaves the tail
 
-* 120 fingers of 5 um (W = 600 um), L = 0.15 um: the width that carries 6 mA at V_SD = 0.4 V with
-* V_SG near 1 V (pfet_01v8 |V_T| is about 0.75 V at this length).
-xmt d g vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad={0.29*600} as={0.29*600} pd={600+0.58*120} ps={600+0.58*120}
+* The circuit's tail device (circuit/resvane_tail.spice): pfet_01v8_lvt, 72 fingers of 6.6 um, L = 0.35 um.
+xmt d g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=475.2 l=0.35 nf=72 ad=137.8 as=137.8 pd=1044 ps=1044
 vdd vdd 0 {vdd}
 * Drain held at VDD - V_SD; its current is sensed as v(s) = 1 ohm * i(vd).
 vd d 0 dc {vdd-vsd} ac 1
@@ -25,7 +24,7 @@ hn n 0 vd 1
 .control
 op
 let vsg = v(vdd) - v(g)
-let gmt = @m.xmt.msky130_fd_pr__pfet_01v8[gm]
+let gmt = @m.xmt.msky130_fd_pr__pfet_01v8_lvt[gm]
 let idt = v(s)
 echo "TAIL_OP $&vsg $&gmt $&idt"
 noise v(n) vd lin 2 2.14e9 4.28e9

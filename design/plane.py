@@ -11,10 +11,10 @@ Everything the plane needs from the kit is measured in ngspice by the decks besi
   char_pair.sp  cross-coupled nfet_01v8 pair: Y_pair(W, f) = G + j w C between the drains at the
                 symmetric operating point (each device at I_T/2), and its differential noise
                 current density, the PSD of (i_n1 - i_n2)/2, from .noise
-  char_var.sp   unit pfet_01v8 varactor: C(VCTRL, f) and G(VCTRL, f)
+  char_var.sp   unit pfet_01v8 varactor (n-well on VCTRL, S/D on VSS): C(VCTRL, f) and G(VCTRL, f)
   char_bank.sp  unit bank cell MIM - nfet switch - MIM: C and G, switch on and off
   char_res.sp   res_generic_m5 strip: the coil loss ratio R(ss_hot) / R(tt)
-  char_tail.sp  pfet_01v8 tail at I_T, V_SD = 0.4 V: g_m and drain noise
+  char_tail.sp  the circuit's pfet_01v8_lvt tail at I_T, V_SD = 0.4 V: g_m and drain noise
 
 Equations (differential quantities throughout; W is the width of ONE device of the pair):
 
@@ -48,7 +48,7 @@ KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 # ---- specification and budgets ------------------------------------------------------------
 F0 = 2.14e9                 # Hz, coil Q reference and Leeson carrier
 Q_COIL = 8.0                # coil Q on its differential port at F0, tt, 27 C
-I_T = 6e-3                  # A, tail current at tt (power budget <= 6.5 mA)
+I_T = 5.9e-3                # A, the tail current at tt that the top bench reads (budget <= 6.5 mA)
 SPREAD = 0.035              # centre-frequency spread s of the kit (tox, MIM share, junctions, V_T)
 F_MARGIN = 20e6             # Hz, guard on each end of 2.11 - 2.17 GHz
 F_LO = (2.11e9 - F_MARGIN) / (1 + SPREAD)
@@ -66,8 +66,8 @@ DF = 1e6                    # Hz, Leeson offset
 # expected the row to read ~0.6x such a plane. The plane is therefore calibrated against the gain
 # bench (benches/gain.sp, schematic, worst of 4 bands x 3 VCTRL) at one point of the circuit:
 # these are that bench's figures, typed in from `signoff sim signoff/resvane.toml gain --corner C`
-# with the circuit at L_d = 2.50 nH, W = 295 um. cal = bench / model at that point, per corner.
-GAIN_BENCH = {"L": 2.50e-9, "W": 295.0, "tt": 3.434, "ss_hot": 1.803}
+# with the circuit at L_d = 2.55 nH, W = 185 um. cal = bench / model at that point, per corner.
+GAIN_BENCH = {"L": 2.55e-9, "W": 185.0, "tt": 3.449, "ss_hot": 1.800}
 KVCO_BUDGET = 330e6         # Hz/V at ff, band 0 (limit 370 MHz/V)
 K_B = 1.380649e-23
 T_TT = 300.15               # K, 27 C
@@ -444,8 +444,9 @@ class Plane:
 # ============================================================================================
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--work", default="/tmp/w/h3", help="scratch folder for the ngspice runs")
+    ap.add_argument("--work", default="build/plane", help="scratch folder for the ngspice runs")
     args = ap.parse_args()
+    args.work = os.path.abspath(args.work)
     os.makedirs(args.work, exist_ok=True)
     stamp = "make plane"
 
@@ -549,7 +550,7 @@ def main():
     on_s, off_s = P.bank_gc("ss_hot", F0)
     T.append(f"bank cell: on/off ratio {P.r_bank:.2f}; Q on {w2pi(F0)/on:.1f} tt, {w2pi(F0)/on_s:.1f} ss_hot;"
              f" Q off {w2pi(F0)/off:.0f} tt, {w2pi(F0)/off_s:.0f} ss_hot")
-    T.append(f"tail pfet_01v8 600 um / 0.15 um at 6 mA, V_SD 0.4 V (tt): V_SG {m['tail']['vsg']:.3f} V, gm {gm_t*1e3:.2f} mS,"
+    T.append(f"tail pfet_01v8_lvt 396 um / 0.35 um at I_T, V_SD 0.4 V (tt): V_SG {m['tail']['vsg']:.3f} V, gm {gm_t*1e3:.2f} mS,"
              f" s_tail {s_tail:.3e} A^2/Hz at 2 f0 (gamma {gam_t:.2f})")
     T.append("pair (tt | ss_hot), per device width W um: -G_pair mS at f_eg, -G_pair/W uS/um, C_pair fF at f_hi,"
              " C_pair/W fF/um, V_CM V, s_pair A^2/Hz at f0")

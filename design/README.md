@@ -2,7 +2,7 @@
 
 Regenerate with `python3 design/plane.py` (the Makefile's `make plane` calls it). It runs the
 ngspice decks `design/char_*.sp` (`ngspice -b`, one thread each, at most two at once, scratch in
-`/tmp/w/h3` or `--work DIR`), then writes `design/plane.txt` (the chosen point and the figures of
+`build/plane` or `--work DIR`), then writes `design/plane.txt` (the chosen point and the figures of
 every line) and `design/plane.png`. It stops with a non-zero exit if a run fails or a value can't be
 read. A run takes about 20 s.
 
@@ -27,11 +27,11 @@ All capacitances and conductances are differential (across the tank).
 
 | deck | what | corners |
 |------|------|---------|
-| `char_pair.sp` | Y_pair = G + jωC between the drains of the pair, each device at I_T/2 = 3 mA (drains fed by ideal 1 H halves from an ideal I_T into the centre tap), W = 10 ... 1300 um; noise current PSD of (i_n1 - i_n2)/2 at 2.14 GHz from `.noise` | tt, ss_hot |
-| `char_var.sp` | unit pfet_01v8 varactor (4 x 2 um / 0.5 um; gate at 0.6 V, S/D/n-well on VCTRL): C and G against VCTRL 0 ... 1.32 V | tt, ss_hot, ff |
+| `char_pair.sp` | Y_pair = G + jωC between the drains of the pair, each device at I_T/2 = 2.95 mA (drains fed by ideal 1 H halves from an ideal I_T into the centre tap), W = 10 ... 1300 um; noise current PSD of (i_n1 - i_n2)/2 at 2.14 GHz from `.noise` | tt, ss_hot |
+| `char_var.sp` | unit pfet_01v8 varactor (4 x 2 um / 0.5 um; gate at 0.77 V, n-well on VCTRL, source and drain on VSS, as in the circuit): C and G against VCTRL 0 ... 1.32 V | tt, ss_hot, ff |
 | `char_bank.sp` | unit bank cell MIM 10x10 - nfet 60 um - MIM 10x10: C and G, switch on and off | tt, ss_hot |
 | `char_res.sp` | res_generic_m5 strip 10 um x 1000 um: R(ss_hot) / R(tt) for the coil loss | tt, ss_hot |
-| `char_tail.sp` | pfet_01v8 tail 600 um / 0.15 um at 6 mA, V_SD = 0.4 V: g_m and drain noise at 2 f0 | tt |
+| `char_tail.sp` | the circuit's tail, pfet_01v8_lvt 475 um / 0.35 um at I_T = 5.9 mA, V_SD = 0.4 V: g_m and drain noise at 2 f0 | tt |
 
 Corners: tt = tt, 1.2 V, 27 C; ss_hot = ss, 1.08 V, 70 C, resistor and capacitor high; ff = ff,
 1.32 V, 70 C, low and low. The rc corners use a copy of the kit's `.lib ss` / `.lib ff` section with
@@ -83,6 +83,15 @@ tt and f_lo/(1 + s) for ss_hot (high capacitors shift the band down):
 Each EG line is the W where EG equals its budget (2.5 at tt, 1.8 at ss_hot; the limits are 2.0 and
 1.5). EG rises with W, so the region lies above both lines.
 
+Calibration on the gain bench. The model above reads high: it has no buffer input loss, no bias
+resistors and only small-signal varactors (design review DR11 expected the row at ~0.6x such a plane;
+the first plane put W = 85 um where the gain bench then read 1.16 at ss_hot, docs/failures.md). So
+each corner's EG is the model times cal = EG(gain bench) / EG(model), both at one point of the
+circuit (GAIN_BENCH in plane.py: the bench's figures typed in from `signoff sim signoff/resvane.toml
+gain --corner tt|ss_hot`, schematic). The point was iterated: set the circuit to the plane's point,
+run the gain bench there, re-run the plane, until the point stayed: 2.55 nH, W = 185 um, with
+cal = 0.86 (tt) and 0.68 (ss_hot). I_T is the tail current that the top bench reads at tt (5.9 mA).
+
 Leeson estimate (tt, f0 = 2.14 GHz, VCTRL = VDD/2, the bank code that holds f0, Δf = 1 MHz):
 
     R_p = 1/(g_L(f0) + g_var(VDD/2) + g_bank(k)),   Q_L = R_p / (ω0 L_d)
@@ -99,11 +108,12 @@ analysis: it uses small-signal noise at the operating point and no flicker upcon
 
 ## Limits of this first cut
 
-- The pair's common mode is the small-signal one (V_GS at I_T/2); in oscillation it drops. At the
-  chosen point it leaves the tail only about 0.33 V (tt) and 0.19 V (ss_hot); the dotted line shows
-  the width that would leave 0.4 V at tt. The plane does not constrain on it.
-- The varactor is characterised with its gate at 0.6 V, not at the pair's common mode, which is
-  higher and moves its C-V curve.
+- The pair's common mode is the small-signal one (V_GS at I_T/2); in oscillation it drops. The dotted
+  line shows the width that leaves the tail 0.4 V at tt; the plane does not constrain on it.
+- The band plan assumes a 3.5 % centre-frequency spread; the fixed MIM's +-11.5 % corner on its share
+  of the tank is not modelled, and the tune bench at the corners is the check (README results).
+- The varactor is characterised with its gate at 0.77 V (the tank level at tt); the level moves with
+  the corner and in oscillation.
 - The kit's MOS models have no gate resistance (rgatemod = 0), so the varactor Q (100-300) is high;
   the MIM model is lossless; the buffer's loss is not in the tank.
 - The kit's res_generic_m5 model gives `tref = 30`, which ngspice ignores (reference 27 C); the

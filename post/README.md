@@ -14,6 +14,7 @@ or unparsable input exits non-zero with the message on stderr, and then nothing 
 | `top.py` | `top.dat`: time en tank divin divout ivdd vdd | fosc_ghz, tank_mvpp, div_in_mvpp (only while divout runs at fosc/2 within 1 %), t90_ns (only when the run ends settled: envelope within ±2 % over the last 30 ns and ≥ 200 mVpp), power_mw |
 | `tune.py` | `tune_b{0..3}_v{0..4}.dat`: time tank | f_b{B}_v{K}_ghz, swing_b{B}_v{K}_mvpp, cover_mhz, kvco_mhz_v, swing_mvpp |
 | `gain.py` | `gain_b{0..3}_v{0..2}.dat`: frequency zm_re zm_im zp_re zp_im | eg_b{B}_v{K}, fres_b{B}_v{K}_ghz, excess_gain |
+| `pnoise_ingredients.py` | `pn_tran{0,p,n,vp,vn}.dat`, `pn_ac.dat`, `pn_npair.dat`, `pn_ntail.dat`, `pn_nvctrl.dat` | writes `pnoise.txt` (f0, swing, R_p, Q, densities, FM terms); prints them as pni_* |
 | `pnoise.py` | `pnoise.txt`: `name = value` lines | pn1m_est_dbc and each term (an estimate from .noise densities) |
 
 The `.dat` files are ngspice `wrdata` output with `set wr_singlescale` and `set wr_vecnames`: a

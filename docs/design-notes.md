@@ -1,0 +1,82 @@
+# Resvane design notes
+
+The reasoning behind the first circuit. Every figure names the run that made it; all are schematic
+(nothing is drawn yet) unless marked otherwise.
+
+## Design point (design/plane.txt, `make plane`)
+
+Coil 2.55 nH differential (two coupled halves, k = 0.6, series loss in res_generic_m5 for Q = 8 at
+2.14 GHz, tt, 27 C); pair 2 x nfet_01v8 185 um / 0.15 um (37 fingers); tail 5.9 mA at tt. The plane
+chose this point as the lowest Leeson estimate (-120.5 dBc/Hz, white terms only) inside its region,
+on its ss_hot excess-gain line, after its excess-gain model was calibrated on the gain bench at the
+same point (design/README.md). The tank is about 2.17 pF: the pair ~0.24 pF, varactors, bank, buffer
+and wiring, and a fixed MIM pair of ~1.37 pF sized from the tune bench so that the centre code (1)
+at VCTRL = VDD/2 reads 2.135 GHz at tt (top bench, row main_tt).
+
+## Varactor connection (DR3)
+
+The architecture offered two connections: gate on the tank with source, drain and n-well on VCTRL,
+or AC-coupled with the gate biased through a kit resistor. The second adds the bias resistor's noise
+straight onto the varactor (about -110 dBc/Hz at 1 MHz by the design review's estimate, the whole
+limit) and loads the tank with the resistor, so it was not built. The first was built and run:
+
+| connection (tune bench, W = 400 um pair, 60 x pfet_01v8 5/0.5 per side) | ff, band 0, f at VCTRL = 0.2 ... 1.12 V (GHz) | cover at ff |
+|---|---|---|
+| gate on tank; source, drain, n-well on VCTRL | 2.1650 2.2036 2.2380 2.2579 **2.2534** (folds; every band folds) | -4.5 MHz |
+| gate on tank; n-well on VCTRL; source, drain on VSS | 2.1625 2.2027 2.2420 2.2750 2.2964 (monotone) | +16.2 MHz |
+
+Cause of the fold: at ff the tank sits near 0.65 V and VCTRL reaches 1.12 V, so the gate is ~0.5 V
+below the p+ source and drain, which then supply holes and the inversion branch of C(V) returns.
+With source and drain at 0 V the channel can only invert for a gate below 0 V, which never happens;
+the p+ to n-well junctions stay reverse biased (n-well at VCTRL >= 0.2 V). The accumulation-to-
+depletion part of C(V) is unchanged, so the tuning is the same below the fold. The small-signal C(V)
+of one 5 x 0.5 um device (tt, ff, ss at tank levels 0.45-0.75 V) showed the same: the inversion
+rise appears only where VCTRL exceeds the tank level by more than ~0.4 V. The circuit uses the second
+connection at every corner; the tune bench at all five corners is its check (rows cover and kvco).
+
+## Band plan and spread
+
+Four bands, one per code; a higher code adds capacitance. At tt (tune bench) each band spans about
+110-140 MHz over 0.2 ... 1.0 V and the step between codes is ~50 MHz; the centre code 1 holds
+2.14 GHz at VDD/2. The kit's corners move the whole plan: the slow corners (high capacitors) down,
+the fast ones up. A large fixed MIM makes that worse (its capacitor corner is +-11.5 %): with a
+W = 85 um pair and 1.64 pF of fixed MIM the centre moved -7.3 % at ss and +4.9 % at ff and coverage
+failed at ss and ss_hot (docs/failures.md). The wider pair (185 um) and the larger bank step keep
+every corner covered (README results). The architecture's derivation of the spread from the kit
+(tox, MIM share, junctions, V_T moving the C-V) into S and s is not yet written as a script; the tune
+bench at the corners is the check until then.
+
+## Tail: mirror, filter and enable
+
+The tail is pfet_01v8_lvt (L = 0.35 um, 72 fingers of 6.6 um) mirrored 1:72 from a one-finger diode
+that carries the bench's 100 uA. pfet_01v8 was ruled out by a DC sweep: 3.6 uA/um at L = 0.5 um and
+|V_GS| = 1.2 V (tt), far too little current within the ~0.3-0.45 V that the tank's level leaves.
+
+The mirror multiplies the reference's noise current by 72^2 in power. At 1 MHz that current moves
+the centre tap (24 ohm in oscillation) and the tap moves the frequency through the varactors and the
+pair (pnoise bench at tt: df/dV_CT = -0.87 GHz/V, against df/dVCTRL = +0.19 GHz/V). Unfiltered, this
+FM term alone was -104 dBc/Hz (first circuit); filtered it is -118.7 dBc/Hz. The gate is therefore filtered: RF = 600 kohm (res_high_po) into
+CF = 15 pF (pfet_01v8_lvt gate capacitance, 2400 um2), a ~16 kHz pole.
+
+Such a filter would take microseconds to charge after enable. It never has to: while EN is low only
+the tail gate TG is pulled to VDD; the diode keeps conducting (so the IREF node stays defined, DR8)
+and CF stays at the bias. At enable TG is tied straight to the diode (fast path S1) for ~25 ns, then
+an nfet switch S2 ties it to CF. A delayed enable (160 kohm into an nfet gate, ~0.25 pF, with a fast
+discharge when EN falls) sequences the two. S2 carries no current, but its channel noise sits on the
+gate unfiltered, so it is 120 um wide.
+
+## Buffer and the divider load
+
+The buffer (resvane_buf) is an NMOS pair with poly loads, 1 mA from a 10x mirror of the 100 uA IBUF
+leg; its inputs are AC-coupled through 206 fF MIM and biased at VDD through ~21 kohm of poly, because
+a pair at the tank's level (0.5-0.75 V) leaves its tail no room at 1.08 V. Its input adds ~50 fF to
+each tank node. The divide-by-two (benches/lib/cml_div2.spice, a bench load on its own supply)
+AC-couples its clock input and has latches without a tail for the same headroom reason.
+
+## Phase-noise estimate
+
+The pnoise bench's estimate (post/pnoise_ingredients.py, post/pnoise.py) is a Leeson form: white
+current noise (tank 4kT/R_p, the pair's (i1 - i2)/2 at f0, the tail at 2 f0 with weight 1/pi^2)
+through the loaded tank, plus FM terms k^2 S_v / (2 df^2) for the centre tap and the VCTRL pin. It
+is an estimate from `.noise` densities at the operating point and from nudged transients, not a
+periodic noise analysis; flicker upconversion through the pair is not in it.

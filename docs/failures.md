@@ -1,0 +1,108 @@
+# Design failures met
+
+Each: symptom, cause, fix. Figures are schematic runs (`signoff sim signoff/resvane.toml BENCH --corner C`)
+unless a line says otherwise. Newest last.
+
+## Tank and varactor
+
+- **Varactor with one 80-finger instance.** Symptom: at tt, bands 0 and 3 at VCTRL = 0.2 V did not
+  oscillate (top bench: 0.2 mVpp and 0.08 mVpp); at VCTRL = VDD/2 the swing was 0.95 Vpp where
+  VDD - 0.2 V gave 2.5 Vpp. Cause: in the kit's model a single pfet_01v8 instance of w = 400, nf = 80
+  reads Q = 2 to 7 at 2.14 GHz as a varactor; 80 single-finger copies (m = 80) read Q = 165 to 580
+  (`.ac` of the gate admittance, tt, tank level 0.83 V). Fix: the varactor is single-finger devices
+  with `m`.
+- **First tank at 3.96 GHz.** Symptom: the first top run oscillated at 3.96 GHz (2.5 nH). Cause: the
+  varactor, bank and pair together were 0.65 pF; 2.2 pF is needed at 2.14 GHz, and nothing supplied the
+  rest. Fix: a fixed MIM pair across the tank in resvane_bank (the plane's "padding"), sized from the
+  tune bench to put the centre code at 2.14 GHz.
+- **Corner spread from the fixed MIM.** Symptom: with W = 85 um and 1.64 pF of fixed MIM, the centre
+  code at VDD/2 read 2.136 GHz at tt, 1.983 at ss (-7.3 %), 2.204 at ss_lowrc and 2.242 at ff (+4.9 %);
+  cover was -48 MHz at ss and -62 MHz at ss_hot. Cause: the MIM's +-11.5 % capacitor corner acts on
+  ~70 % of the tank, and the pair's higher common mode at ss moved the varactor window; the band plan
+  assumed 3.5 %. Fix: the pair widened (less fixed MIM), and the plane calibrated so that its
+  excess-gain line, not a guess, sets the width (next item).
+- **The plane read high on excess gain.** Symptom: the first plane put its point at 2.45 nH, W = 85 um
+  with EG = 1.82 at ss_hot; the gain bench read 1.16 there (limit 1.5), and the top bench took 61 ns to
+  start at ss_hot, band 3, VCTRL = 0.2 V. Cause: the plane's loss model has no buffer input loss, no
+  bias resistors and small-signal varactors (design review DR11 expected ~0.6x). Fix: the plane is
+  calibrated on the gain bench at the circuit's own point (bench/model = 0.86 tt, 0.68 ss_hot); it
+  then chose 2.55 nH, W = 185 um, and the gain bench reads 1.80 at ss_hot there.
+- **Varactor band folding at ff (DR3).** Symptom: with source, drain and n-well on VCTRL, band 0 at ff
+  read 2.1650, 2.2036, 2.2380, 2.2579, 2.2534 GHz over the five control voltages: it folds back at the
+  top, and every band did; cover -4.5 MHz. Cause: at ff the tank sits near 0.65 V, so at VCTRL = 1.12 V
+  the gate is 0.5 V below the p+ source and drain, which supply holes: the inversion branch of C(V)
+  returns. Fix: source and drain on VSS, n-well on VCTRL: with its p+ at 0 V the device cannot invert
+  (the gate never goes below 0 V); band 0 at ff then reads 2.1625 ... 2.2964 GHz, monotone, cover
+  +16.2 MHz (docs/design-notes.md, Varactor connection).
+
+## Start-up
+
+- **The divider seeded the tank.** Symptom: with the divider seeded by `.ic` (its own start-up aid) the
+  tank reached 90 % 5.5 ns after enable, before the kick; without the kick it started all the same.
+  Cause: the divider's imbalance reaches the tank through the buffer's gate-drain capacitance: a second
+  asymmetry in the bench, against the rule that the kick is the only one. Without `.ic` the divider
+  still leaves its symmetric state by numerical rounding, ~10 uV of tank imbalance at 5-10 ns, next to
+  the kick's ~27 uV. Fix: no `.ic` in any bench; in the top bench the divider's reference rises 20 ns
+  after the enable edge (10 ns after the kick), so the kick alone seeds the tank.
+
+## Tail and phase noise
+
+- **Centre-tap FM from the reference (DR1).** Symptom: the first phase-noise estimate was -104.0 dBc/Hz
+  at 1 MHz (limit -110), its FM term through the centre tap -104.1 (df/dV_CT = -651 MHz/V, 18 ohm at
+  the tap in oscillation). Cause: the 1:60 mirror multiplies the reference's noise current by 3600 in
+  power: the tail's 1 MHz noise current was 5.6e-19 A^2/Hz with the bench's sink, 6.4e-20 with a
+  noiseless 100 uA, 8.0e-22 from the tail device alone. Fix: a 600 kohm / 15 pF filter on the tail gate
+  that is never discharged, with a fast path at enable (resvane_tail).
+- **Filter switch noise.** Symptom: with the filter, the tail's 1 MHz noise only fell to 5.7e-20 A^2/Hz,
+  and neither a noiseless RF nor a 4x CF moved it. Cause: the channel of the minimum-size switch between
+  the filter and the tail gate (~10 kohm) puts 4kT R_on on the gate, unfiltered. Fix: a 120 um switch
+  (5.0e-21 A^2/Hz).
+- **Switch leakage at ff.** Symptom: at ff, 70 C the tail gave 1.6 mA in place of 5.6 mA after enable;
+  the filter node sat 0.29 V above the reference diode even at the operating point. Cause: a 40 um
+  low-threshold pfet in the filter switch leaked ~1 uA from the pulled-up tail gate into the filter
+  node, 0.3 V across the filter resistor. Fix: an nfet-only switch (it conducts over the whole bias
+  range, V_GS = VDD - V(F) >= 0.58 V).
+- **Delay capacitor wired as a diode.** Symptom: the delayed enable never rose at ff (its node stuck at
+  0.66 V). Cause: the delay's nfet capacitor had its drain on the delay node, a diode to VSS. Fix: drain
+  and source on VSS.
+- **Minimum switches in the fast path.** Symptom: 17 ns after enable the tail gate had only reached
+  0.77 V (bias 0.45 V), the tail 1.2 mA. Cause: minimum transmission gates are off in mid-rail, where
+  the tail gate moves. Fix: a 10 um nfet and a low-threshold pfet.
+- **Tail under its plan.** Symptom: 4.9 mA at tt where 60 fingers were sized for 6 mA. Cause: the
+  low-threshold device's output conductance: the tail's V_SD is ~0.45 V against the diode's 0.72 V.
+  Fix: 72 fingers (5.9 mA, 8.6 mW at tt).
+
+## Benches and tools
+
+- **pnoise bench, negative tank loss.** Symptom: G_tank = -6.2 mS at 2.07 GHz. Cause: the bias of the
+  pair-alone fixture was set by `alter` before transients whose `reset` undid it. Fix: the fixture's
+  bias is set after the last reset.
+- **pnoise bench, plot names.** Symptom: "no such plot named noise1". Cause: ngspice numbers ac and
+  noise plots from one counter. Fix: `setplot previous` after each `noise`.
+- **Two `signoff sim` runs of one bench at once** empty each other's run folder: run them one at a time.
+- **Parallel ngspice runs without `.spiceinit`** (development of the buffer): a run script that copied
+  `.spiceinit` before every run let a second ngspice start on a half-written file, without
+  `ngbehavior=hsa`; four corner runs differed (buffer 0.732 against 0.762 Vpp). Fix: write it once.
+- ngspice `meas` takes a vector, not an expression (`let` the difference first); a `.param` is not a
+  vector inside `.control` (`.csparam`).
+
+## Buffer and divider (bench load)
+
+- nfet_01v8 16/0.15 needs V_GS 0.86 V at 0.5 mA at tt, 0.90 V at ss, 0 C (DC sweep): a buffer pair
+  DC-coupled to the tank (0.5-0.75 V) and a three-level CML latch do not fit under 1.08 V. Fix: buffer
+  inputs AC-coupled through MIM and biased at VDD through poly; divider latches without a tail, the
+  clock devices at the bottom, AC-coupled and mirror-biased.
+
+## Design plane
+
+- The plane's first tail was a pfet_01v8 600/0.15 at 6 mA and its first varactor had source and drain
+  on VCTRL, neither the circuit's; with the circuit's devices and its 5.9 mA the point moved from
+  2.45 nH / 85 um to 2.55 nH / 185 um (after calibration). Fix: the plane's decks use the circuit's
+  devices and current.
+- Kvco on a fine grid: band 0 peaked at 379 MHz/V on 0.04 V steps in the plane's first band split
+  (314-319 MHz/V on the five control points); the tune bench reads at most 264 MHz/V (ss_hot) on its
+  five points. Open: the true peak from a small-signal C-V sweep (architecture, Kvco budget) is not yet a
+  bench.
+- The first band split asked 100 MHz of overlap between neighbours, which gave 470 MHz/V; the overlap
+  is the 60 MHz carrier range.
+- ngspice ignores `tref = 30` on res_generic_m5 (27 C is used); the ss_hot/tt ratio moves < 1 %.

@@ -7,13 +7,16 @@
 * Why a filter: the 1:72 mirror multiplies the reference's noise current (the sink's and the
 * diode's flicker and thermal noise) by 5184 in power; at 1 MHz that noise moves the centre tap and,
 * through the varactors and the pair, the frequency (the centre-tap FM term of the phase-noise
-* estimate). The filter F is RF (600 kohm) with CF (~15 pF): a ~16 kHz pole, so the mirrored noise is
-* ~35 dB lower at 1 MHz; RF's own noise at the tail gate, 4kT/(R w^2 C^2), is then below the tail's.
+* estimate). The filter F is RF (600 kohm) with CF (~15 pF): a ~16 kHz pole, first order ~36 dB at
+* 1 MHz. What remains is RF's own noise at the gate, 4kT/(R w^2 C^2), S2's channel noise and the tail
+* device's: 6.9e-21 A^2/Hz at 1 MHz at the tail's output in all (tt, .noise of the tail alone), 1.5e-21
+* with RF and S2 made noiseless; the first tail (1:60, no filter) gave 5.6e-19.
 * Why it does not slow the enable: CF is never discharged. While EN is low the diode keeps
 * conducting (the IREF node stays defined) and F sits at the bias; only the tail gate TG is pulled
-* to VDD. When EN rises, TG is first tied straight to the diode (fast path S1, ~10 ns to settle on
-* the sink's 100 uA), and ~30 ns later, when TG already sits at the bias, S1 opens and S2 ties TG to
-* the filtered node F; the charge TG brings is small against CF.
+* to VDD. When EN rises, TG is first tied straight to the diode (fast path S1; the sink's 100 uA
+* charges the ~1.8 pF gate, the tail at half current ~10 ns after EN at tt), and 24-35 ns later (ff to
+* ss), when TG is near the bias, S1 opens and S2 ties TG to the filtered node F; the charge TG brings
+* is small against CF.
 * Devices: pfet_01v8_lvt at L = 0.35 um for the mirror. pfet_01v8 carries about 4 uA/um at
 * L = 0.5 um and |V_GS| = 1.2 V (tt), too little for ~6 mA within the ~0.35 V of V_SD left above the
 * tank's common mode at 1.08 V; the low-threshold device carries ~15 uA/um at |V_GS| ~ 0.72 V (tt).
@@ -33,18 +36,18 @@ XCF VDD F VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.
 * Enable pull-up: on when EN is low; 2 um holds TG at VDD.
 XMP TG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S1, the fast path IREF-TG, a transmission gate on while A = EN and not ENF (the first ~30 ns).
-* TG moves between VDD and the bias (0.25 V at ss to 0.5 V at ff), where a minimum switch is off:
+* TG moves between VDD and the bias (0.24 V at ss to 0.70 V at ff), where a minimum switch is off:
 * a 10 um nfet (V_GS ~ 0.75 V over IREF) and a low-threshold pfet (|V_GS| = V(TG) > |V_T| ~ 0.4 V).
 XS1N IREF A TG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=16.16 ps=16.16
 XS1P IREF AN TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* S2, the filtered path F-TG, an nfet switch on while ENF (V_GS = VDD - V(F): 0.85 V at ss, 0.58 V
+* S2, the filtered path F-TG, an nfet switch on while ENF (V_GS = VDD - V(F): 0.84 V at ss, 0.62 V
 * at ff). It carries no DC current, but its channel's thermal noise lands on the tail gate unfiltered
 * (4kT R_on): a 4 um switch (~10 kohm) dominated the tail's 1 MHz noise; 120 um at L = 0.25 um. A
 * low-threshold pfet beside it leaked ~1 uA at ff, 70 C from the pulled-up TG into F while disabled,
-* 0.3 V across RF (docs/failures.md); an nfet alone leaks ~1000x less.
+* 0.3 V across RF (docs/failures.md); with the nfet alone F sits within 8 mV of the diode there.
 XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
 * The delayed enable ENF: EN charges D through RD (160 kohm) into CD (~0.25 pF of nfet gate); the
-* inverter's threshold is crossed ~0.7 RC ~ 28 ns after EN rises. When EN falls, XDD empties D at
+* inverter's threshold is crossed 24-35 ns after EN rises (ff to ss). When EN falls, XDD empties D at
 * once, so ENF falls with EN and S2 never ties F to a gate being pulled up.
 XRD EN D VSS sky130_fd_pr__res_high_po w=0.35 l=160
 XCD VSS D VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -39,26 +39,26 @@ the coil. The top is also the xschem schematic `xschem/resvane_vco.sch`, netlist
 ## Results
 
 All figures are from the **schematic** (nothing is extracted yet), worst over the corners each row
-names, from the bench runs of `signoff sim signoff/resvane.toml BENCH --corner C` at each corner
-(the same decks and points that `signoff run signoff/resvane.toml` runs in CI). Corners: tt (1.2 V,
+names, from the CI run of `signoff run signoff/resvane.toml` (its `spec/table.md`) on the commit
+that added this table's figures. Corners: tt (1.2 V,
 27 C), ss (1.08 V, 0 C, R/C high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff
 (1.32 V, 70 C, low). The phase noise is an **estimate** from `.noise` densities, not a periodic noise
 analysis.
 
 | Row | Limit | Figure (schematic) | Where | Bench |
 |---|---|---|---|---|
-| main_tt: frequency, centre code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.141 GHz | tt | top |
+| main_tt: frequency, centre code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.138 GHz | tt | top |
 | main: divider input swing while dividing | >= 400 mVpp | 607 mVpp | ss_lowrc | top |
 | startup: enable to 90 % amplitude, bands 0 and 3, VCTRL ends | <= 50 ns | 39.1 ns | ss_hot, band 3, 0.2 V | top |
 | startup_mc: 10 mismatch samples | <= 50 ns | 32.6 ns | tt | top |
 | startup_1v0 (stretch) | <= 50 ns at 1.0 V | 26.2 ns | ss, 1.0 V | top |
-| excess_gain_tt | >= 2 | 3.45 | tt | gain |
+| excess_gain_tt | >= 2 | 3.44 | tt | gain |
 | excess_gain | >= 1.5 | 1.80 | ss_hot | gain |
-| cover: margin of the best monotone band | >= 0 MHz | +14.7 MHz | ss_lowrc | tune |
+| cover: margin of the best monotone band | >= 0 MHz | +11.3 MHz | ss_lowrc | tune |
 | kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1416 mVpp | ss | tune |
-| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.5 dBc/Hz | tt | pnoise |
-| pn_stretch (estimate) | -115 dBc/Hz | -116.5 dBc/Hz | tt | pnoise |
+| swing: smallest tank swing | >= 600 mVpp | 1415 mVpp | ss | tune |
+| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.6 dBc/Hz | tt | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -116.6 dBc/Hz | tt | pnoise |
 | power: the macro's own pin | <= 11 mW | 8.48 mW | tt | top |
 | model: Verilog-A against transistors | within 1 % | not built | ss | (pending) |
 
@@ -88,12 +88,13 @@ Tools: ngspice, xschem, signoff, SKY130 in `$PDK_ROOT`, Python 3 with numpy and 
 ## CI time
 
 CI (`.ci/run`) runs `make check`: the tests, then `signoff run signoff/resvane.toml` whole.
-Measured in the CI run on 8 cores, per bench (seconds per run from each run folder's deck and log
-times):
+Measured in a CI run of `.ci/run` on a clean clone, 8 cores, one ngspice thread a run: 241 s in all,
+of which the spec check took 209 s and the tests 29 s. Seconds per run are from each run folder's
+deck and log times (ngspice's own run, the post script aside).
 
-| Bench | Runs | Simulated time per run | Seconds per run (median) | Seconds of CPU (sum) |
+| Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | see below | 150 ns | | |
-| gain | | 12 `.ac` sweeps | | |
-| tune | | 20 x 20 ns | | |
-| pnoise | | 5 x 20 ns + `.ac` + 3 `.noise` | | |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 25.5 / 31.0 | 938 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 1.7 / 2.0 | 9 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 76.5 / 82.7 | 387 |
+| pnoise | 1 (tt) | 5 x 20 ns, one `.ac`, three `.noise` | 30.9 | 31 |

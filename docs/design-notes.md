@@ -11,7 +11,7 @@ chose this point as the lowest Leeson estimate (-120.5 dBc/Hz, white terms only)
 on its ss_hot excess-gain line, after its excess-gain model was calibrated on the gain bench at the
 same point (design/README.md). The tank is about 2.17 pF: the pair ~0.24 pF, varactors, bank, buffer
 and wiring, and a fixed MIM pair of ~1.37 pF sized from the tune bench so that the centre code (1)
-at VCTRL = VDD/2 reads 2.135 GHz at tt (top bench, row main_tt).
+at VCTRL = VDD/2 reads 2.138 GHz at tt (top bench, row main_tt).
 
 ## Varactor connection (DR3)
 

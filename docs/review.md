@@ -16,7 +16,7 @@ schematic; nothing is extracted yet (the core is not drawn).
 | DR7 | The resistor/capacitor corners were paired to offset the transistor corners | Five corners: tt, ss (0 C, high), ss_hot (70 C, high), ss_lowrc (0 C, low), ff (70 C, low), from the lock | run: `signoff run signoff/resvane.toml` (every row at every corner it names) | handled |
 | DR8 | With EN low the IREF node runs away; an ideal sink hides compliance | While disabled the reference diode keeps conducting (only the tail gate is pulled up), so IREF stays at the diode's V_GS; the bench's sink is a transistor mirror on its own supply (`benches/lib/iref_sink.spice`) | run: top (each run starts from the operating point with EN low; `iref_off_v` is printed) | handled |
 | DR9 | Start-up run only at VDD/2, though its worst case is ss hot, band 3, a VCTRL end | The startup row runs bands 0 and 3 at both VCTRL ends at every corner (`at` in the lock), the top bench takes `{band}` and `{vc}` | run: top in `signoff run` (row startup, 20 runs) | handled on the schematic |
-| DR10 | Band plan, Kvco and centring: spread, centre within ±15 MHz, Kvco's true peak | The centre code (1) at VDD/2 reads 2.135 GHz at tt (main_tt); bands and coverage are checked by the tune bench at every corner. Not yet: the spread derived from the kit with the fixed MIM's share, and Kvco's true peak from a small-signal C-V sweep | run: top at tt (row main_tt), tune at all corners (rows cover, kvco) | open: `signoff/pending` (kvco_peak) |
+| DR10 | Band plan, Kvco and centring: spread, centre within ±15 MHz, Kvco's true peak | The centre code (1) at VDD/2 reads 2.138 GHz at tt (main_tt); bands and coverage are checked by the tune bench at every corner. Not yet: the spread derived from the kit with the fixed MIM's share, and Kvco's true peak from a small-signal C-V sweep | run: top at tt (row main_tt), tune at all corners (rows cover, kvco) | open: `signoff/pending` (kvco_peak, spread_script) |
 | DR11 | The plane's gain lines at the limits with Q = 8 alone read ~0.6x the row | The plane's lines are at the budgets (2.5 tt, 1.8 ss_hot), with R_p ∝ ω², g_var and g_bank from `.ac`, in the lowest band at ss_hot, and its excess gain is calibrated on the gain bench at the circuit's point | run: `make plane` (design/plane.txt: cal = 0.86 tt, 0.68 ss_hot); gain at tt and ss_hot | handled |
 | DR12 | The kick at the enable edge decays before the tail is up; numerical truncation decides start-up | The kick fires 10 ns after the enable edge; t90 is timed from the edge. The divider's reference rises only 20 ns after the edge, so its numerical self-start cannot seed the tank before the kick (docs/failures.md) | run: top (every start-up row) | handled |
 | DR13 | CI time: millions of time points | Tune points start from `.ic` near amplitude and run 20 ns (the last 12 of ~40 cycles measured); only the needed nodes are saved; the README keeps the measured table of runs and times | run: `signoff run` (README, CI time) | handled; the model bench does not exist yet |

@@ -1,6 +1,7 @@
 # Resvane: build, plane, tests and sign-off.
 #   make          netlist the xschem top (build/xschem/resvane_vco.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
+#   make plots    redraw docs/tuning.png from the last signoff run
 #   make check    the test command: build, the post-script and netlist tests, signoff run, pending
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
@@ -27,7 +28,10 @@ check: test signoff
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
+plots:
+	$(PYTHON) docs/plot_tuning.py --run build/signoff/resvane
+
 clean:
 	rm -rf build
 
-.PHONY: all plane test signoff check clean
+.PHONY: all plane plots test signoff check clean

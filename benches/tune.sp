@@ -1,7 +1,7 @@
 * Resvane tune bench: frequency and swing at 4 band codes x 5 control voltages
 * VCTRL = 0.2 + K/4 (VDD - 0.4) for K = 0..4. The macro is enabled from the start; each point starts
 * near its amplitude (.ic: the tank nodes 0.5 V apart about the centre tap's level) and runs 20 ns,
-* so that the last ~16 cycles are steady. post/tune.py reads tune_b{B}_v{K}.dat (time, tank).
+* so that the last 16 of its ~43 cycles, which post/tune.py --cycles 16 measures, are steady.
 .include ../circuit/resvane_core.spice
 .include ../circuit/resvane_vco.spice
 .include lib/iref_sink.spice

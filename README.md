@@ -83,7 +83,9 @@ Tools: ngspice, xschem, signoff, SKY130 in `$PDK_ROOT`, Python 3 with numpy and 
     signoff sim signoff/resvane.toml top --corner tt     # run: one bench at one corner
     make check                                           # test: build, tests, signoff run, pending
 
-`make` netlists the xschem top; `make plane` regenerates the design plane (~30 s).
+`make` netlists the xschem top; `make plane` regenerates the design plane (~30 s); `make plots`
+redraws `docs/tuning.png` from the last `signoff run`. `benches/dev/buf_div.sp` is the development deck
+of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 
 ## CI time
 

@@ -19,5 +19,5 @@ schematic; nothing is extracted yet (the core is not drawn).
 | DR10 | Band plan, Kvco and centring: spread, centre within ±15 MHz, Kvco's true peak | The centre code (1) at VDD/2 reads 2.138 GHz at tt (main_tt); bands and coverage are checked by the tune bench at every corner. Not yet: the spread derived from the kit with the fixed MIM's share, and Kvco's true peak from a small-signal C-V sweep | run: top at tt (row main_tt), tune at all corners (rows cover, kvco) | open: `signoff/pending` (kvco_peak, spread_script) |
 | DR11 | The plane's gain lines at the limits with Q = 8 alone read ~0.6x the row | The plane's lines are at the budgets (2.5 tt, 1.8 ss_hot), with R_p ∝ ω², g_var and g_bank from `.ac`, in the lowest band at ss_hot, and its excess gain is calibrated on the gain bench at the circuit's point | run: `make plane` (design/plane.txt: cal = 0.86 tt, 0.68 ss_hot); gain at tt and ss_hot | handled |
 | DR12 | The kick at the enable edge decays before the tail is up; numerical truncation decides start-up | The kick fires 10 ns after the enable edge; t90 is timed from the edge. The divider's reference rises only 20 ns after the edge, so its numerical self-start cannot seed the tank before the kick (docs/failures.md) | run: top (every start-up row) | handled |
-| DR13 | CI time: millions of time points | Tune points start from `.ic` near amplitude and run 20 ns (the last 12 of ~40 cycles measured); only the needed nodes are saved; the README keeps the measured table of runs and times | run: `signoff run` (README, CI time) | handled; the model bench does not exist yet |
+| DR13 | CI time: millions of time points | Tune points start from `.ic` near amplitude and run 20 ns (the last 16 of ~43 cycles measured); only the needed nodes are saved; the README keeps the measured table of runs and times | run: `signoff run` (README, CI time) | handled; the model bench does not exist yet |
 | DR14 | The first extraction arrives late; MIM bottom plates appear only then | Wire loads are estimated in `circuit/resvane_core.spice` (tank routing, MIM bottom plates reflected to the tank, centre tap, outputs); the tank is to be re-centred after extraction | after the core is drawn | open: `signoff/pending` (drawn_core) |

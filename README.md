@@ -54,9 +54,9 @@ analysis.
 | startup_1v0 (stretch) | <= 50 ns at 1.0 V | 26.2 ns | ss, 1.0 V | top |
 | excess_gain_tt | >= 2 | 3.44 | tt | gain |
 | excess_gain | >= 1.5 | 1.80 | ss_hot | gain |
-| cover: margin of the best monotone band | >= 0 MHz | +11.3 MHz | ss_lowrc | tune |
+| cover: margin of the best monotone band | >= 0 MHz | +11.2 MHz | ss_lowrc | tune |
 | kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1415 mVpp | ss | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1414 mVpp | ss | tune |
 | pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.6 dBc/Hz | tt | pnoise |
 | pn_stretch (estimate) | -115 dBc/Hz | -116.6 dBc/Hz | tt | pnoise |
 | power: the macro's own pin | <= 11 mW | 8.48 mW | tt | top |
@@ -67,6 +67,12 @@ centre-tap FM -118.7, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -1
 judges startup, swing, cover, kvco and pn on the extracted core; until it is drawn they stand in
 `signoff/pending` as schematic figures. The design point (2.55 nH, 185 um) and its plane are in
 `design/plane.txt` and `design/plane.png` (made by `make plane`).
+
+![Tuning curves at the five corners](docs/tuning.png)
+
+Tuning curves (`docs/tuning.png`, schematic, the tune bench of the same CI run, drawn by
+`make plots`): each code is monotone over VCTRL at every corner, and at every corner one code spans
+2.11-2.17 GHz.
 
 ## Sign-off
 
@@ -90,13 +96,13 @@ of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 ## CI time
 
 CI (`.ci/run`) runs `make check`: the tests, then `signoff run signoff/resvane.toml` whole.
-Measured in a CI run of `.ci/run` on a clean clone, 8 cores, one ngspice thread a run: 241 s in all,
-of which the spec check took 209 s and the tests 29 s. Seconds per run are from each run folder's
+Measured in a CI run of `.ci/run` on a clean clone, 8 cores, one ngspice thread a run: 248 s in all,
+of which the spec check took 214 s and the tests 29 s. Seconds per run are from each run folder's
 deck and log times (ngspice's own run, the post script aside).
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 25.5 / 31.0 | 938 |
-| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 1.7 / 2.0 | 9 |
-| tune | 5 (one per corner) | 20 points x 20 ns | 76.5 / 82.7 | 387 |
-| pnoise | 1 (tt) | 5 x 20 ns, one `.ac`, three `.noise` | 30.9 | 31 |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 28.1 / 37.4 | 1034 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 1.5 / 1.8 | 8 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 75.6 / 78.0 | 378 |
+| pnoise | 1 (tt) | 5 x 20 ns, one `.ac`, three `.noise` | 32.5 | 33 |

@@ -39,8 +39,9 @@ the coil. The top is also the xschem schematic `xschem/resvane_vco.sch`, netlist
 ## Results
 
 All figures are from the **schematic** (nothing is extracted yet), worst over the corners each row
-names, from the CI run of `signoff run signoff/resvane.toml` (its `spec/table.md`) on the commit
-that added this table's figures. Corners: tt (1.2 V,
+names, from the `signoff run signoff/resvane.toml` (its `spec/table.md`) of a CI run of `.ci/run` on
+a clean clone of the commit just before the one that wrote these figures in (that commit changed
+documents only). Corners: tt (1.2 V,
 27 C), ss (1.08 V, 0 C, R/C high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff
 (1.32 V, 70 C, low). The phase noise is an **estimate** from `.noise` densities, not a periodic noise
 analysis.

@@ -1,6 +1,7 @@
 * Resvane pnoise bench: the ingredients of the phase-noise estimate at the centre point
 * Band code 1, VCTRL = VDD/2. ngspice has no periodic noise analysis and its devices are silent in
-* transient, so post/pnoise.py forms a Leeson-type estimate from:
+* transient, so post/pnoise_ingredients.py reduces these runs to the inputs of a Leeson-type
+* estimate and post/pnoise.py forms it:
 *  - f0 and the differential tank swing, from .tran (started near amplitude by .ic);
 *  - the tank's loss resistance and loaded Q, from .ac at the operating point: Y_tank = Y_macro - Y_pair
 *    (the pair alone, biased alike, as in the gain bench);
@@ -58,8 +59,8 @@ XSINK2 vddr2 0 iref2 iref_sink
 XTAILN vddm 0 en iref2 ct2 ibuf2 resvane_tail
 VCTB ctbias 0 dc 0.6
 VQT ctbias ct2 dc 0
-VQB ib2 ibuf2 dc 0
-RIB ib2 0 5.5k
+* Its buffer leg into ~5.5 kohm, about the buffer's diode at 100 uA.
+RIB ibuf2 0 5.5k
 HTL tailout 0 VQT 1
 .ic v(xdut.tp)=0.85 v(xdut.tn)=0.35
 .control

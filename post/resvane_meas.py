@@ -45,6 +45,17 @@ def _is_number(token):
     return True
 
 
+def _read_ascii(path):
+    """(Path, text) of an ASCII file; MeasError if it is missing or unreadable."""
+    p = Path(path)
+    if not p.is_file():
+        raise MeasError(f"{p}: missing")
+    try:
+        return p, p.read_text(encoding="ascii")
+    except (UnicodeDecodeError, OSError) as err:
+        raise MeasError(f"{p}: unreadable ({err})") from None
+
+
 def read_wrdata(path):
     """Read a file written by ngspice ``wrdata`` with ``wr_singlescale`` and ``wr_vecnames``.
 
@@ -54,13 +65,7 @@ def read_wrdata(path):
     Raises MeasError for a missing or empty file, a header of numbers, a row that is not all
     floats or has the wrong number of columns, a non-finite value, or a repeated name.
     """
-    p = Path(path)
-    if not p.is_file():
-        raise MeasError(f"{p}: missing")
-    try:
-        text = p.read_text(encoding="ascii")
-    except (UnicodeDecodeError, OSError) as err:
-        raise MeasError(f"{p}: unreadable ({err})") from None
+    p, text = _read_ascii(path)
     lines = [ln for ln in text.splitlines() if ln.strip()]
     if not lines:
         raise MeasError(f"{p}: empty")
@@ -135,13 +140,7 @@ def read_figures_text(path):
     Returns {name: float}. Raises MeasError for a missing or empty file, a line of any other
     form, a value that is not a finite number, or a repeated name.
     """
-    p = Path(path)
-    if not p.is_file():
-        raise MeasError(f"{p}: missing")
-    try:
-        text = p.read_text(encoding="ascii")
-    except (UnicodeDecodeError, OSError) as err:
-        raise MeasError(f"{p}: unreadable ({err})") from None
+    p, text = _read_ascii(path)
     out = {}
     pattern = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
     for n, line in enumerate(text.splitlines(), 1):

@@ -3,6 +3,8 @@
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
 #   make plots    redraw docs/tuning.png from the last signoff run
 #   make check    the test command: build, the post-script and netlist tests, signoff run, pending
+# Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
+# review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19).
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
 
@@ -34,4 +36,50 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: all plane plots test signoff check clean
+# Review runs. Each corner is its own signoff sim call with VDD given explicitly, so that the
+# start-up rows collapse to the one point asked for (startup_1v0 at 1.0 V would otherwise double
+# every run). Output: build/review/NAME/CORNER/spec/table.md and each run's folder. signoff sim
+# exits non-zero when a row is missed or unmeasured, which some of these cases are meant to show:
+# the call goes on to the next case and says so (REVIEW_NOTE); the tables in docs/ say which.
+CORNER_VDD = tt:1.2 ss:1.08 ss_hot:1.08 ss_lowrc:1.08 ff:1.32
+SIM = signoff sim signoff/resvane.toml
+REVIEW_NOTE = echo "review: signoff sim ended non-zero (a row missed or not measured; see its table)"
+J ?= 3
+
+# DR15: t90 with no kick, the kick and ten times it, band 3, VCTRL 0.2 V, at tt, ss_hot and ff.
+review-startup: all
+	for cv in tt:1.2 ss_hot:1.08 ff:1.32; do c=$${cv%%:*}; v=$${cv#*:}; \
+	  $(SIM) top --corner $$c --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at kick=0,1,10 \
+	    -j $(J) --out build/review/startup/$$c || $(REVIEW_NOTE); done
+
+# DR23: the reference rising with EN; EN low for 1 us then high; the reference leading EN by
+# 200, 300 and 400 ns. Band 3, VCTRL 0.2 V, every corner (make -j5 review-enable runs them at once).
+review-enable: $(foreach cv,$(CORNER_VDD),review-enable-$(firstword $(subst :, ,$(cv))))
+review-enable-%: all
+	v=$$(echo "$(CORNER_VDD)" | tr ' ' '\n' | sed -n 's/^$*://p'); \
+	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
+	  -j $(J) --out build/review/enable_with_en/$* || $(REVIEW_NOTE); \
+	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at toff=100e-9 \
+	  -j $(J) --out build/review/enable_relow/$* || $(REVIEW_NOTE); \
+	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
+	  --at ten=205e-9,305e-9,405e-9 -j $(J) --out build/review/enable_lead/$* || $(REVIEW_NOTE)
+
+# The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.
+review-crossings: all
+	for c in x_ss_1v32 x_ff_1v08 x_ss_lowrc_hot x_ff_highrc x_tt_0c x_tt_70c; do \
+	  signoff sim review/crossings.toml gain tune top --corner $$c --samples 0 -j $(J) \
+	    --out build/review/crossings/$$c || $(REVIEW_NOTE); done
+
+# Mismatch (review/mismatch.toml): 10 fixed-seed samples of gain at ss_hot and of tune at ss_lowrc.
+review-mismatch: all
+	signoff sim review/mismatch.toml gain --corner ss_hot -j $(J) --out build/review/mismatch_gain \
+	  || $(REVIEW_NOTE)
+	signoff sim review/mismatch.toml tune --corner ss_lowrc -j $(J) --out build/review/mismatch_tune \
+	  || $(REVIEW_NOTE)
+
+# DR19: nine control voltages per band at every corner (tune bench, npts = 9).
+review-kvco9: all
+	$(SIM) tune --at npts=9 -j $(J) --out build/review/kvco9 || $(REVIEW_NOTE)
+
+.PHONY: all plane plots test signoff check clean review-startup review-enable review-crossings \
+	review-mismatch review-kvco9

@@ -1,12 +1,14 @@
-* Resvane tune bench: frequency and swing at 4 band codes x 5 control voltages
-* VCTRL = 0.2 + K/4 (VDD - 0.4) for K = 0..4. The macro is enabled from the start; each point starts
+* Resvane tune bench: frequency and swing at 4 band codes x {npts} control voltages (5 in sign-off)
+* VCTRL = 0.2 + K/(npts - 1) (VDD - 0.4) for K = 0..npts-1; npts = 9 is the review run of Kvco's peak
+* (design review DR19, make review-kvco9). The macro is enabled from the start; each point starts
 * near its amplitude (.ic: the tank nodes 0.5 V apart about the centre tap's level) and runs 20 ns,
 * so that the last 16 of its ~43 cycles, which post/tune.py --cycles 16 measures, are steady.
 .include ../circuit/resvane_core.spice
 .include ../circuit/resvane_vco.spice
 .include lib/iref_sink.spice
 .include lib/cml_div2.spice
-.param band=0 vc=0
+.param band=0 vc=0 npts=5
+.csparam npts={npts}
 VDD vddm 0 {vdd}
 VDDR vddr 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -29,9 +31,10 @@ XDIV vddd 0 outp outn drefin qp qn cml_div2
 let b = 0
 while b < 4
   let k = 0
-  while k < 5
+  while k < npts
     alterparam band = $&b
-    alterparam vc = $&k/4
+    let vcv = k/(npts-1)
+    alterparam vc = $&vcv
     reset
     tran 2p 20n 0 2p
     let tank = v(xdut.tp)-v(xdut.tn)

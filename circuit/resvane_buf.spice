@@ -61,7 +61,8 @@ XRLN VDD OUTN sky130_fd_pr__res_generic_po w=2 l=18
 
 * --- input coupling and bias ---
 XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* ^ 206 fF: 3.4x the gate node cap, ~75 % of the tank swing reaches the gate; bottom plate on the tank side
+* ^ 206 fF: 3.4x the gate node cap, ~75 % of the tank swing reaches the gate; top plate on the tank
+* side, so the bottom plate's capacitance to substrate loads the gate node, not the tank
 XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ^ matched to XCCP
 XRBP VDD GP VSS sky130_fd_pr__res_high_po_0p35 l=20

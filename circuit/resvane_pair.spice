@@ -5,9 +5,10 @@
 * Junction areas follow the kit's finger formulas for nf fingers of W/nf each, shared inner diffusions:
 * ad = as ~ 0.29 um x W, pd = ps ~ 2 x (W/nf + 0.29) x (nf/2 + 1).
 .subckt resvane_pair TP TN VSS
-* M1: drain TP, gate TN. 37 fingers of 5 um at L = 0.15 um: minimum L for the most g_m per unit of
-* capacitance; W = 185 um, the plane's point (lowest estimate on its ss_hot excess-gain line).
-XM1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=37 ad=53.7 as=53.7 pd=207 ps=207
+* M1: drain TP, gate TN. 36 fingers of 5.14 um at L = 0.15 um: minimum L for the most g_m per unit
+* of capacitance; W = 185 um, the plane's point (lowest estimate on its ss_hot excess-gain line).
+* An even finger count: the layout interleaves M1 and M2 in two-finger units in common-centroid order.
+XM1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=36 ad=53.7 as=53.7 pd=206 ps=206
 * M2: the mirror image of M1, drawn as its own instance so that mismatch draws it apart.
-XM2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=37 ad=53.7 as=53.7 pd=207 ps=207
+XM2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=36 ad=53.7 as=53.7 pd=206 ps=206
 .ends resvane_pair

@@ -46,6 +46,16 @@ XS1P IREF AN TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 
 * low-threshold pfet beside it leaked ~1 uA at ff, 70 C from the pulled-up TG into F while disabled,
 * 0.3 V across RF (docs/failures.md); with the nfet alone F sits within 8 mV of the diode there.
 XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
+* S3 re-ties F to the diode while EN is low: a reference that rose while the macro was disabled then
+* charges CF through S3 (~1 kohm) rather than through RF (600 kohm, tau ~9 us), so F is at the bias
+* when S2 later ties the tail gate to it. The sink's 100 uA alone has to move CF by up to ~0.8 V, so
+* the reference must lead EN by a few hundred ns (the least lead is measured in docs/enable.md).
+* A transmission gate: the nfet alone (body effect, source at the bias) left F 0.3 V high 200 ns
+* after the reference rose (docs/failures.md); 40 um each keeps R_on + 1/gm_diode near 1 kohm as F
+* nears the bias. Off while EN is high (F = IREF then: no DC across it), so it adds no noise; open
+* during the fast path too, so the charge the tail gate brings at enable stays off CF.
+XS3N F ENB IREF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=48 ps=48
+XS3P F EN IREF VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=48 ps=48
 * The delayed enable ENF: EN charges D through RD (160 kohm) into CD (~0.25 pF of nfet gate); the
 * inverter's threshold is crossed 24-35 ns after EN rises (ff to ss). When EN falls, XDD empties D at
 * once, so ENF falls with EN and S2 never ties F to a gate being pulled up.

@@ -331,6 +331,43 @@ def startup_t90(t, tank, t_en, window, floor_pp, settle_tol=0.02, frac=0.9):
     return max(tc - t_en, 0.0), None
 
 
+def running_mean(t, x, span):
+    """Mean of x over the preceding `span` seconds at each sample time, [t - span, t] clipped to
+    the record's start (trapezoidal integral, linear interpolation at the window's start)."""
+    if not span > 0:
+        raise MeasError("running mean over a non-positive span")
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
+    ta = np.maximum(t - span, t[0])
+    ca = np.interp(ta, t, cum)
+    width = t - ta
+    out = np.array(x, dtype=float)
+    ok = width > 0
+    out[ok] = (cum[ok] - ca[ok]) / width[ok]
+    return out
+
+
+def ramp_t90(t, x, t_edge, window, span=1e-9, frac=0.9):
+    """Time from t_edge until the `span` running mean of x first reaches frac of x's mean over the
+    last `window` seconds (the settled value), linear between samples; x rising from a lower level.
+    Returns (time in s, None) or (None, reason)."""
+    tw = t[-1] - window
+    if t_edge >= tw:
+        return None, "the edge lies inside the last window"
+    final = mean_over(t, x, tw, t[-1])
+    if not final > 0:
+        return None, f"settled value {final:.4g} is not positive"
+    m = running_mean(t, x, span)
+    target = frac * final
+    after = np.flatnonzero((t >= t_edge) & (m >= target))
+    if after.size == 0:
+        return None, f"never reaches {100 * frac:g} % of its settled value"
+    i = int(after[0])
+    if i == 0 or t[i - 1] < t_edge or m[i - 1] >= target:
+        return None, f"already at {100 * frac:g} % of its settled value at the edge"
+    tc = t[i - 1] + (target - m[i - 1]) / (m[i] - m[i - 1]) * (t[i] - t[i - 1])
+    return tc - t_edge, None
+
+
 # ---------------------------------------------------------------------------------------------
 # tune: coverage and gain of the tuning
 # ---------------------------------------------------------------------------------------------

@@ -2,15 +2,18 @@
 
 Columns (found by name): time (s), en (V, EN pin), tank (V, TP - TN), divin (V, OUTP - OUTN at
 the divider's clock input), divout (V, differential output of the divide-by-two), ivdd (A, drawn
-from the macro's VDD pin, positive when drawn), vdd (V, that pin).
+from the macro's VDD pin, positive when drawn), vdd (V, that pin), itail (A, the tail's current
+into the coil's centre tap).
 
 Figures, all over the last --window-ns (default 30 ns) of the run:
   fosc_ghz     mean frequency of tank from its rising zero crossings
   tank_mvpp    mean over tank cycles of (max - min) of tank
   div_in_mvpp  mean over tank cycles of (max - min) of divin, printed only while divout's
                frequency is within 1 % of fosc/2 (the divider divides by two)
-  t90_ns       enable edge (en rising through VDD/2) to 90 % of the settled tank envelope,
-               printed only when the run ends settled (resvane_meas.startup_t90)
+  t90_ns       the last enable edge (en rising through VDD/2) to 90 % of the settled tank
+               envelope, printed only when the run ends settled (resvane_meas.startup_t90)
+  i90_ns       the last enable edge to the 1 ns running mean of itail reaching 90 % of its mean
+               over the window: the tail's enable ramp
   power_mw     mean(vdd) * mean(ivdd) over the whole tank cycles of the window, in mW
 fosc_ghz, div_in_mvpp and power_mw need an oscillation: tank_mvpp at least --floor-mvpp
 (default 200 mVpp), the same floor that t90 needs.
@@ -34,8 +37,8 @@ def main():
         raise rm.MeasError("--window-ns and --floor-mvpp must be positive")
     path = folder / "top.dat"
     cols = rm.read_wrdata(path)
-    t, en, tank, divin, divout, ivdd, vdd = rm.need_columns(
-        cols, ["time", "en", "tank", "divin", "divout", "ivdd", "vdd"], path)
+    t, en, tank, divin, divout, ivdd, vdd, itail = rm.need_columns(
+        cols, ["time", "en", "tank", "divin", "divout", "ivdd", "vdd", "itail"], path)
     t = rm.check_time(t, path)
     window = args.window_ns * 1e-9
     floor_pp = args.floor_mvpp * 1e-3
@@ -82,11 +85,17 @@ def main():
     if en_rise.size == 0:
         rm.note(f"t90_ns: en never rises through VDD/2 = {vdd_nominal / 2:g} V, no enable edge")
     else:
-        t90, why = rm.startup_t90(t, tank, float(en_rise[0]), window, floor_pp)
+        t_edge = float(en_rise[-1])
+        t90, why = rm.startup_t90(t, tank, t_edge, window, floor_pp)
         if t90 is None:
             rm.note(f"t90_ns: {why}")
         else:
             rm.emit("t90_ns", t90 * 1e9)
+        i90, why = rm.ramp_t90(t, itail, t_edge, window)
+        if i90 is None:
+            rm.note(f"i90_ns: {why}")
+        else:
+            rm.emit("i90_ns", i90 * 1e9)
 
     if oscillating:
         ta, tb = float(rise[0]), float(rise[-1])

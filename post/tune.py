@@ -1,7 +1,8 @@
-"""Post script of the tuning bench: 4 band codes x 5 control voltages, read from
-tune_b{B}_v{K}.dat (B = 0..3, K = 0..4) with columns time (s) and tank (V, TP - TN).
+"""Post script of the tuning bench: 4 band codes x N control voltages, read from
+tune_b{B}_v{K}.dat (B = 0..3, K = 0..N-1) with columns time (s) and tank (V, TP - TN).
 
-VCTRL_K = 0.2 + (K/4)*(VDD - 0.4). Each point starts near its amplitude; it is measured over its
+N is --points, else $SIGNOFF_NPTS (the deck's npts, set when a run asks for it), else 5, the
+deck's default. VCTRL_K = 0.2 + (K/(N-1))*(VDD - 0.4). Each point starts near its amplitude; it is measured over its
 last --cycles (default 12) whole cycles, between rising zero crossings of tank.
 
 Figures:
@@ -11,18 +12,20 @@ Figures:
                        monotone band gives min(f_max - 2170, 2110 - f_min) MHz, a folding band
                        minus its largest reversal
   kvco_mhz_v           largest |df/dVCTRL| between neighbouring control voltages, any band
-  swing_mvpp           smallest swing over the 20 points
+  swing_mvpp           smallest swing over the 4 N points
 A point oscillates when it has the cycles and its swing holds: the mean swing of its last three
 cycles is at least half that of its first three measured cycles (a ring that dies away is no
-oscillation). cover_mhz, kvco_mhz_v and swing_mvpp need all 20 points.
+oscillation). cover_mhz, kvco_mhz_v and swing_mvpp need every point.
 """
+
+import os
 
 import numpy as np
 
 import resvane_meas as rm
 
 BANDS = 4
-POINTS = 5
+POINTS = 5  # the deck's default npts
 HOLD = 0.5  # last three cycles' swing over the first three's: below this the point dies away
 
 
@@ -48,6 +51,8 @@ def measure_point(path, cycles):
 def main():
     ap = rm.arg_parser(__doc__.splitlines()[0])
     ap.add_argument("--cycles", type=int, default=12, help="whole cycles measured per point")
+    ap.add_argument("--points", type=int, default=None,
+                    help="control voltages per band (default $SIGNOFF_NPTS, else 5)")
     args = ap.parse_args()
     folder = rm.run_dir(args)
     vdd = rm.supply(args)
@@ -55,13 +60,23 @@ def main():
         raise rm.MeasError("--cycles must be at least 3")
     if not vdd > 0.4:
         raise rm.MeasError(f"VDD = {vdd} V leaves no control range from 0.2 V to VDD - 0.2 V")
-    vctrl = rm.vctrl_points(vdd, POINTS)
+    if args.points is not None:
+        points = args.points
+    else:
+        env = os.environ.get("SIGNOFF_NPTS", "").strip()
+        try:
+            points = int(float(env)) if env else POINTS
+        except ValueError:
+            raise rm.MeasError(f"$SIGNOFF_NPTS = {env!r} is not a number") from None
+    if points < 2:
+        raise rm.MeasError(f"{points} control voltages per band: at least 2 are needed")
+    vctrl = rm.vctrl_points(vdd, points)
 
-    freq = np.full((BANDS, POINTS), np.nan)
-    swing = np.full((BANDS, POINTS), np.nan)
+    freq = np.full((BANDS, points), np.nan)
+    swing = np.full((BANDS, points), np.nan)
     why = {}
     for b in range(BANDS):  # read and measure every point before printing anything
-        for v in range(POINTS):
+        for v in range(points):
             f, pp, reason = measure_point(folder / f"tune_b{b}_v{v}.dat", args.cycles)
             if f is None:
                 why[(b, v)] = reason
@@ -69,7 +84,7 @@ def main():
                 freq[b, v], swing[b, v] = f, pp
     dead = []
     for b in range(BANDS):
-        for v in range(POINTS):
+        for v in range(points):
             name = f"b{b}_v{v}"
             if (b, v) in why:
                 rm.note(f"f_{name}_ghz, swing_{name}_mvpp: no oscillation at band {b}, "

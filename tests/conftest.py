@@ -56,9 +56,11 @@ class Result:
         self.notes = [ln for ln in proc.stdout.splitlines() if ln.startswith("# ")]
 
 
-def _run_post(script, run_dir=None, *args, vdd=1.2, temp=27.0, corner="tt", env_dir=True):
+def _run_post(script, run_dir=None, *args, vdd=1.2, temp=27.0, corner="tt", env_dir=True,
+              extra_env=None):
     """Run post/SCRIPT.py from the project root as the bench does: SIGNOFF_DIR, SIGNOFF_VDD,
-    SIGNOFF_TEMP and SIGNOFF_CORNER in the environment, extra arguments after."""
+    SIGNOFF_TEMP and SIGNOFF_CORNER in the environment (and extra_env, a bench parameter's
+    SIGNOFF_<NAME>), extra arguments after."""
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     if run_dir is not None and env_dir:
         env["SIGNOFF_DIR"] = str(run_dir)
@@ -67,6 +69,7 @@ def _run_post(script, run_dir=None, *args, vdd=1.2, temp=27.0, corner="tt", env_
     if temp is not None:
         env["SIGNOFF_TEMP"] = str(temp)
     env["SIGNOFF_CORNER"] = corner
+    env.update(extra_env or {})
     env.setdefault("OPENBLAS_NUM_THREADS", "1")
     proc = subprocess.run([sys.executable, str(POST / f"{script}.py"), *map(str, args)],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)

@@ -22,7 +22,8 @@ def _rise(t):
 
 
 def write_top(path, write_wrdata, time_scale, envelope=_rise, amp=A0, divout="half",
-              ivdd=None, vdd_pin=1.19, noise=1e-6, order=None, drop=None, step=5e-12):
+              ivdd=None, vdd_pin=1.19, noise=1e-6, order=None, drop=None, step=5e-12,
+              itail=None):
     t = time_scale(T_END, step, seed=7)
     rng = np.random.default_rng(3)
     ph = 2 * math.pi * F0 * t + 0.3
@@ -43,6 +44,7 @@ def write_top(path, write_wrdata, time_scale, envelope=_rise, amp=A0, divout="ha
     cols["ivdd"] = (6.5e-3 + 4e-3 * np.sin(ph + 1.0) + 1e-3 * np.sin(2 * ph)
                     if ivdd is None else ivdd(t, ph))
     cols["vdd"] = np.full(t.size, vdd_pin)
+    cols["itail"] = (5.9e-3 * _rise(t) + 1e-3 * np.sin(2 * ph)) if itail is None else itail(t, ph)
     if drop:
         del cols[drop]
     if order:
@@ -64,7 +66,7 @@ def test_settled_start_gives_every_figure(tmp_path, write_wrdata, time_scale, ru
 
 
 def test_columns_found_by_name(tmp_path, write_wrdata, time_scale, run_post):
-    order = ["time", "vdd", "ivdd", "divout", "divin", "tank", "en"]
+    order = ["time", "vdd", "itail", "ivdd", "divout", "divin", "tank", "en"]
     write_top(tmp_path, write_wrdata, time_scale, order=order)
     r = run_post("top", tmp_path, vdd=VDD)
     assert r.rc == 0, r.stderr
@@ -193,7 +195,8 @@ def test_window_option(tmp_path, write_wrdata, time_scale, run_post):
     write_wrdata(tmp_path / "top.dat", {
         "time": t, "en": VDD * (t > 5e-9), "tank": 0.6 * np.sin(ph),
         "divin": 0.3 * np.sin(ph), "divout": 0.4 * np.sin(ph / 2),
-        "ivdd": np.full(t.size, 5e-3), "vdd": np.full(t.size, 1.2)})
+        "ivdd": np.full(t.size, 5e-3), "vdd": np.full(t.size, 1.2),
+        "itail": np.full(t.size, 4e-3)})
     r = run_post("top", tmp_path, vdd=VDD)
     assert r.fig["fosc_ghz"] == pytest.approx(2.14, rel=1e-4)
     r = run_post("top", tmp_path, "--window-ns", 80, vdd=VDD)
@@ -201,11 +204,11 @@ def test_window_option(tmp_path, write_wrdata, time_scale, run_post):
 
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "header_only", "garbled", "short_row",
-                                   "no_header", "no_divout", "nan", "short_run"])
+                                   "no_header", "no_divout", "nan", "short_run", "no_itail"])
 def test_bad_input_fails(tmp_path, write_wrdata, time_scale, run_post, fault):
     if fault != "missing":
         write_top(tmp_path, write_wrdata, time_scale, step=10e-12,
-                  drop="divout" if fault == "no_divout" else None)
+                  drop={"no_divout": "divout", "no_itail": "itail"}.get(fault))
     p = tmp_path / "top.dat"
     lines = p.read_text().splitlines(keepends=True) if p.exists() else []
     if fault == "empty":
@@ -238,3 +241,53 @@ def test_no_run_folder_or_supply_fails(tmp_path, write_wrdata, time_scale, run_p
     r = run_post("top", None, "--dir", tmp_path, "--vdd", VDD, vdd=None)
     assert r.rc == 0, r.stderr
     assert "fosc_ghz" in r.fig
+
+
+def _ramp_current(t, ph):
+    # 6.5 mA reached by a linear 10 ns ramp from the 5 ns edge, with a 4 mA ripple at 2 GHz that a
+    # 1 ns running mean removes exactly (two whole periods)
+    return 6.5e-3 * np.clip((t - T_EN) / 10e-9, 0.0, 1.0) + 4e-3 * np.sin(2 * math.pi * 2e9 * t)
+
+
+def test_i90_known_ramp(tmp_path, write_wrdata, time_scale, run_post):
+    # the 1 ns running mean of a linear ramp lags it by 0.5 ns: 90 % at 9 + 0.5 ns after the edge
+    write_top(tmp_path, write_wrdata, time_scale, itail=_ramp_current)
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    assert r.fig["i90_ns"] == pytest.approx(9.5, abs=0.05)
+
+
+def test_i90_slower_ramp_reads_longer(tmp_path, write_wrdata, time_scale, run_post):
+    cur = lambda t, ph: 6.5e-3 * np.clip((t - T_EN) / 20e-9, 0.0, 1.0)  # noqa: E731
+    write_top(tmp_path, write_wrdata, time_scale, itail=cur)
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.fig["i90_ns"] == pytest.approx(18.5, abs=0.05)
+
+
+def test_i90_falling_current_gives_nothing(tmp_path, write_wrdata, time_scale, run_post):
+    # a current that falls after the edge (sign or edge swapped) was at 90 % from the start
+    cur = lambda t, ph: 6.5e-3 * (2.0 - np.clip((t - T_EN) / 10e-9, 0.0, 1.0))  # noqa: E731
+    write_top(tmp_path, write_wrdata, time_scale, itail=cur)
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    assert "i90_ns" not in r.fig
+    assert any(n.startswith("# i90_ns:") for n in r.notes)
+
+
+def test_t90_and_i90_from_the_last_enable_edge(tmp_path, write_wrdata, time_scale, run_post):
+    # EN high at 5 ns, low from 40 to 70 ns, high again: the tank and the current restart at the
+    # second edge (70 ns), and both times are read from it
+    t2 = 70e-9
+    t = time_scale(T_END, 5e-12, seed=11)
+    ph = 2 * math.pi * F0 * t
+    env = np.where(t > t2, 1.0 - np.exp(-(t - t2) / TAU), 0.0)
+    en = VDD * (((t > 5e-9) & (t < 40e-9)) | (t > t2))
+    write_wrdata(tmp_path / "top.dat", {
+        "time": t, "en": en, "tank": A0 * env * np.sin(ph), "divin": 0.3 * np.sin(ph),
+        "divout": 0.4 * np.tanh(4 * np.sin(ph / 2)),
+        "ivdd": np.full(t.size, 7e-3), "vdd": np.full(t.size, 1.2),
+        "itail": 6.5e-3 * np.clip((t - t2) / 10e-9, 0.0, 1.0)})
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    assert r.fig["t90_ns"] == pytest.approx(TAU * math.log(10) * 1e9, rel=0.01)
+    assert r.fig["i90_ns"] == pytest.approx(9.5, abs=0.05)

@@ -20,7 +20,7 @@ def write_tune(path, write_wrdata, time_scale, fmhz=BASE, swing=None, special=No
     swing = swing or {}
     special = special or {}
     for b in range(4):
-        for v in range(5):
+        for v in range(len(fmhz[b])):
             f = fmhz[b][v] * 1e6
             pp = swing.get((b, v), 1.0)
             t = time_scale(CYCLES / f, 3e-12, seed=10 * b + v)
@@ -149,3 +149,41 @@ def test_bad_input_fails(tmp_path, write_wrdata, time_scale, run_post, fault):
     assert r.rc != 0
     assert "tune_b1_v2.dat" in r.stderr
     assert r.stdout == ""  # no figure from a run that failed
+
+
+# Nine control voltages (the review run of Kvco's peak): 0.1 V steps at VDD = 1.2 V. Band 0 has a
+# steep step between its second and third point (70 MHz in 0.1 V: 700 MHz/V) that the five-point
+# subset (every other point) sees only as 100 MHz in 0.2 V (500 MHz/V).
+NINE = [[2000 + 20 * k + (70 - 20 if k >= 2 else 0) for k in range(9)]] + \
+       [[2100 + 10 * k + 100 * b for k in range(9)] for b in range(1, 4)]
+
+
+def test_nine_points_find_the_peak_between_five(tmp_path, write_wrdata, time_scale, run_post):
+    write_tune(tmp_path, write_wrdata, time_scale, fmhz=NINE)
+    r = run_post("tune", tmp_path, "--points", 9)
+    assert r.rc == 0, r.stderr
+    assert r.fig["kvco_mhz_v"] == pytest.approx(700.0, rel=1e-4)
+    assert r.fig["f_b0_v8_ghz"] == pytest.approx(NINE[0][8] / 1e3, rel=2e-6)
+    # the bench's npts reaches the script as $SIGNOFF_NPTS
+    r = run_post("tune", tmp_path, extra_env={"SIGNOFF_NPTS": "9"})
+    assert r.fig["kvco_mhz_v"] == pytest.approx(700.0, rel=1e-4)
+    # the same files read as five points (the first five of nine, 0.2 V apart): 20 or 70 MHz per
+    # 0.2 V step, so the steep step reads 350 MHz/V
+    r = run_post("tune", tmp_path)
+    assert r.fig["kvco_mhz_v"] == pytest.approx(350.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("fault", ["missing_ninth", "bad_env", "one_point"])
+def test_nine_point_input_faults(tmp_path, write_wrdata, time_scale, run_post, fault):
+    write_tune(tmp_path, write_wrdata, time_scale, fmhz=NINE)
+    env, args = {"SIGNOFF_NPTS": "9"}, []
+    if fault == "missing_ninth":
+        (tmp_path / "tune_b2_v8.dat").unlink()
+    elif fault == "bad_env":
+        env = {"SIGNOFF_NPTS": "nine"}
+    elif fault == "one_point":
+        args = ["--points", 1]
+    r = run_post("tune", tmp_path, *args, extra_env=env)
+    assert r.rc != 0
+    assert "error" in r.stderr
+    assert r.stdout == ""

@@ -1,0 +1,61 @@
+# Enable: what sets the start-up time, and the conditions the macro starts under
+
+Runs of the top bench (`benches/top.sp`) at band 3, VCTRL = 0.2 V, the start-up row's slowest point
+on the schematic, made with `signoff sim` through the Makefile's review targets (outside CI):
+`make review-startup` (design review DR15) and `make -j5 review-enable` (DR23). t90 is timed from
+the (last) enable edge to 90 % of the settled tank amplitude; i90 from the same edge to 90 % of the
+tail's settled current (its 1 ns running mean, read where the current leaves the centre tap into
+the coil; `post/top.py`). Figures marked *schematic* come from the circuit netlists with the
+estimated wire loads; *extracted* from the drawn core (capacitance only) with the lumped coil.
+
+## What sets t90 (DR15)
+
+`make review-startup` (schematic, before drawing): the kick is 1 uA for 1 ns, 10 ns after the
+enable edge; 0 and 10 are multiples of it.
+
+| Corner | t90, no kick | t90, the kick | t90, ten times the kick | i90 (the kick) | 10x kick gains |
+|---|---|---|---|---|---|
+| tt | 30.24 ns | 30.18 ns | 30.19 ns | 30.24 ns | -0.02 ns |
+| ss_hot | 40.91 ns | 39.33 ns | 39.33 ns | 32.72 ns | 0.00 ns |
+| ff | 18.65 ns | 17.19 ns | 16.35 ns | 16.14 ns | 0.84 ns |
+
+At tt and ss_hot t90 does not move with the kick's size: it is the tail's enable ramp (i90) plus
+the last few growth time constants, and the row does not rest on rounding. At ff the tail is up
+sooner (i90 16 ns) and the tank grows from the kick: ten times the kick gains ln 10 growth times,
+0.84 ns, within the ~1 ns the review allows. The kick stays 10 ns after the edge: it fires before
+the tail reaches 90 % at every corner, so it seeds the growth rather than arriving after rounding
+has grown past it.
+
+EXTRACTED_DR15
+
+## Enable conditions (DR23)
+
+The tail's gate is filtered (600 kohm into ~15 pF, tau ~9 us). The circuit now re-ties the filter
+node F to the reference diode through a transmission gate while EN is low (S3 in
+`circuit/resvane_tail.spice`), so a reference that rose while the macro was disabled charges the
+filter within a few hundred ns, not ~40 us. The sink's 100 uA still has to move ~15 pF by up to
+0.8 V, so the reference must lead EN.
+
+`make -j5 review-enable` (schematic). Three cases, every corner, band 3, VCTRL = 0.2 V:
+
+| Corner | normal start (reference on at t = 0) | reference rising with EN | EN low for 1 us, then high | reference leading EN by 200 ns | by 300 ns | by 400 ns |
+|---|---|---|---|---|---|---|
+| tt | 30.18 ns, 2033 mVpp | no settled start: 570 mVpp, tail at 2.7 mW | 30.17 ns, 2033 mVpp | 30.27 ns, 2002 mVpp | 30.18 ns, 2030 mVpp | 30.18 ns, 2032 mVpp |
+| ss | 28.5 ns, 1381 mVpp | no oscillation (0.02 mVpp) | 26.90 ns, 1382 mVpp | 28.12 ns, 1363 mVpp | 28.49 ns, 1381 mVpp | 28.51 ns, 1381 mVpp |
+| ss_hot | 39.33 ns, 1024 mVpp | no oscillation (0.03 mVpp) | 39.28 ns, 1025 mVpp | 39.04 ns, 986 mVpp | 39.32 ns, 1022 mVpp | 39.33 ns, 1024 mVpp |
+| ss_lowrc | 21.7 ns, 2458 mVpp | no oscillation (5.5 mVpp) | 21.27 ns, 2459 mVpp | 21.64 ns, 2444 mVpp | 21.72 ns, 2458 mVpp | 21.72 ns, 2458 mVpp |
+| ff | 17.19 ns, 2488 mVpp | 18.55 ns to a lower amplitude, 1768 mVpp (6.2 of 10.7 mW) | 15.93 ns, 2488 mVpp | 17.06 ns, 2465 mVpp | 17.18 ns, 2486 mVpp | 17.19 ns, 2488 mVpp |
+
+(The normal-start column is the same run as the DR15 table's kick column at tt, ss_hot and ff; at
+ss and ss_lowrc it is the 400 ns-lead run, equal to it within the figures' last digit.)
+
+- **Reference rising together with EN:** the macro does not start within 50 ns; at the slow
+  corners it does not oscillate at all within 145 ns. It is not a supported condition.
+- **EN low for 1 us, then high again:** the macro starts within 50 ns at every corner (slowest
+  39.3 ns at ss_hot), to its normal amplitude.
+- **Least time from reference to enable: 300 ns.** With the reference on for 300 ns before EN
+  rises, every corner starts within 50 ns to within 0.3 % of its normal amplitude. At 200 ns it
+  still starts within 50 ns, but F has not settled: the amplitude is up to 3.7 % low (ss_hot) and
+  the tail's current ~3 % low, recovering only through the 600 kohm (tau ~9 us).
+
+EXTRACTED_DR23

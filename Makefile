@@ -1,5 +1,7 @@
 # Resvane: build, plane, tests and sign-off.
 #   make          netlist the xschem top (build/xschem/resvane_vco.spice)
+#   make layout   draw the core in Magic (build/layout/resvane_core.mag and .gds)
+#   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
 #   make plots    redraw docs/tuning.png from the last signoff run
 #   make check    the test command: build, the post-script and netlist tests, signoff run, pending
@@ -8,7 +10,26 @@
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
 
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT = build/layout/resvane_core.mag
+
 all: $(XSCHEM_NET)
+
+# The drawn core: Magic in batch runs the top script, which sources the three block scripts.
+layout: $(LAYOUT)
+$(LAYOUT): layout/resvane_core.tcl layout/tank.tcl layout/tail.tcl layout/buf.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/resvane_core.tcl </dev/null > magic.log 2>&1
+	test -s $@ && test -s build/layout/resvane_core.gds
+
+# The netlist the benches simulate: signoff's extraction of the core (capacitance only) with its
+# parallel fingers merged into multiplied instances (layout/merge_parallel.py).
+EXTRACTED = build/extracted/resvane_core.merged.spice
+extract: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUT) layout/merge_parallel.py layout/extract.toml $(wildcard circuit/*.spice)
+	rm -f build/extracted/resvane_core.spice
+	signoff extract layout/extract.toml resvane_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/resvane_core.spice $@
 
 # xschem needs a .xschem folder in HOME (CI runs with an empty HOME).
 $(XSCHEM_NET): xschem/resvane_vco.sch xschem/resvane_core.sym xschem/resvane_ind.sym xschem/xschemrc

@@ -6,6 +6,8 @@
 * excess gain = -Re(Y_pair) / (Re(Y_m) - Re(Y_pair)).
 .include ../circuit/resvane_core.spice
 .include ../circuit/resvane_vco.spice
+.include ../circuit/resvane_ind.spice
+.include ../circuit/resvane_pair.spice
 .include lib/iref_sink.spice
 .include lib/cml_div2.spice
 .param band=0 vcsel=0

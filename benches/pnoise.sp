@@ -14,6 +14,9 @@
 *    with the noise voltage at the VCTRL pin from .noise (this includes the loop filter's 1 kohm).
 .include ../circuit/resvane_core.spice
 .include ../circuit/resvane_vco.spice
+.include ../circuit/resvane_ind.spice
+.include ../circuit/resvane_pair.spice
+.include ../circuit/resvane_tail.spice
 .include lib/iref_sink.spice
 .include lib/cml_div2.spice
 .param band=1 vc=0.5 inj=0 dvc=0

@@ -10,6 +10,7 @@
 *         again; the kick and t90 follow the last enable edge. The run lasts 145 ns past that edge.
 .include ../circuit/resvane_core.spice
 .include ../circuit/resvane_vco.spice
+.include ../circuit/resvane_ind.spice
 .include lib/iref_sink.spice
 .include lib/cml_div2.spice
 .param band=1 vc=0.5
@@ -43,9 +44,9 @@ XDIV vddd 0 outp outn drefin qp qn cml_div2
 
 * The kick: 1 uA for 1 ns, 10 ns after the (last) enable edge.
 IKICK xdut.tn xdut.tp pwl(0 0 {tlast+10n} 0 {tlast+10.05n} {kick*1u} {tlast+11.05n} {kick*1u} {tlast+11.1n} 0)
-* The tail's current is read where it leaves the centre tap into the coil's two halves.
+* The tail's current is read in the coil's centre-tap lead (CT into the coil).
 .save v(en) v(iref) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
-.save @r.xdut.xind.r1[i] @r.xdut.xind.r2[i]
+.save @r.xdut.xind.rlc[i]
 .control
 * The operating point before the enable edge (EN low): the IREF node must sit at the diode's
 * level, held by the conducting reference diode, not float (design review DR8).
@@ -59,7 +60,7 @@ let divout = v(qp)-v(qn)
 let ivdd = -i(vdd)
 let vdd = v(vddm)
 let en = v(en)
-let itail = @r.xdut.xind.r2[i] - @r.xdut.xind.r1[i]
+let itail = @r.xdut.xind.rlc[i]
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat en tank divin divout ivdd vdd itail

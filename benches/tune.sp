@@ -5,6 +5,7 @@
 * so that the last 16 of its ~43 cycles, which post/tune.py --cycles 16 measures, are steady.
 .include ../circuit/resvane_core.spice
 .include ../circuit/resvane_vco.spice
+.include ../circuit/resvane_ind.spice
 .include lib/iref_sink.spice
 .include lib/cml_div2.spice
 .param band=0 vc=0 npts=5

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Merge the parallel transistor fingers of Magic's extracted core into multiplied instances.
+
+Magic extracts each finger of a multi-finger device as its own transistor: the drawn core comes out
+with ~460 BSIM4 instances where the schematic has ~60 (with nf and m), and every transient costs
+eight to ten times as much. Fingers that are the same device in parallel -- one model, one W and
+L, the same gate and bulk, the same pair of source/drain nets (in either order) -- are one
+instance with m = mult = N here (`mult` is what the kit's models scale the mismatch with):
+
+    W, L              unchanged (the finger's)
+    ad, as, pd, ps    the group's mean (after swapping ad/as and pd/ps of fingers drawn with source
+                      and drain the other way round), so that N x mean = the drawn total
+    m, mult           N (the sum of the fingers' own m, where they have one)
+
+A transistor whose four terminals are on one net (a shorted dummy) has no electrical effect and is
+dropped. Every other line (resistors, MIM capacitors, the parasitic capacitors, the subcircuit
+lines) passes through unchanged. The result is the netlist the benches simulate (`extracted` in the
+sign-off configurations), which signoff checks against the schematic and against Magic's own
+extraction's capacitance.
+
+    python3 layout/merge_parallel.py IN.spice OUT.spice
+
+An instance line that does not parse, or a transistor without w, l, ad, as, pd and ps, is an error
+(exit 1).
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+GEOMETRY = ("ad", "as", "pd", "ps")
+
+
+class MergeError(Exception):
+    pass
+
+
+def parse_value(text):
+    """A SPICE number with an optional scale suffix (k, u, n, ...), as Magic writes them."""
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not m:
+        raise MergeError(f"not a number: {text!r}")
+    return float(m.group(1)) * scale.get(m.group(2) or "", 1.0)
+
+
+def parse_mos(line):
+    """(name, d, g, s, b, model, {param: value}) of a transistor line, or None for another line."""
+    tok = line.split()
+    if len(tok) < 6 or not tok[0][:1] in "xX" or not MOS.match(tok[5]):
+        return None
+    params = {}
+    for t in tok[6:]:
+        key, eq, val = t.partition("=")
+        if not eq:
+            raise MergeError(f"unreadable parameter {t!r} in: {line}")
+        params[key.lower()] = parse_value(val)
+    for key in ("w", "l") + GEOMETRY:
+        if key not in params:
+            raise MergeError(f"transistor without {key}: {line}")
+    return tok[0], tok[1], tok[2], tok[3], tok[4], tok[5], params
+
+
+def fmt(x):
+    return f"{x:.6g}"
+
+
+def merge(lines):
+    """The merged netlist as a list of lines, and (fingers in, instances out, dummies dropped)."""
+    out, groups = [], OrderedDict()
+    n_in = dropped = 0
+    for raw in lines:
+        line = raw.rstrip("\n")
+        if line.startswith("+"):
+            raise MergeError(f"continuation lines are not expected: {line}")
+        mos = parse_mos(line)
+        if mos is None:
+            out.append(line)
+            continue
+        n_in += 1
+        name, d, g, s, b, model, p = mos
+        if d == g == s == b:
+            dropped += 1
+            continue
+        if s < d:  # canonical order of the channel's ends, with their geometry
+            d, s = s, d
+            p = dict(p, ad=p["as"], pd=p["ps"], **{"as": p["ad"], "ps": p["pd"]})
+        key = (model, d, g, s, b, fmt(p["w"]), fmt(p["l"]))
+        if key not in groups:
+            groups[key] = {"name": name, "at": len(out), "p": []}
+            out.append(None)  # the merged instance goes where its first finger stood
+        groups[key]["p"].append(p)
+    for (model, d, g, s, b, w, l), grp in groups.items():
+        ps = grp["p"]
+        mult = [q.get("m", q.get("mult", 1.0)) for q in ps]  # m and mult carry one multiplier
+        n = sum(mult)
+        geo = " ".join(f"{k}={fmt(sum(q[k] * k_m for q, k_m in zip(ps, mult)) / n)}"
+                       for k in GEOMETRY)
+        extra = f" m={fmt(n)} mult={fmt(n)}" if n != 1 else ""
+        out[grp["at"]] = f"{grp['name']} {d} {g} {s} {b} {model} {geo} w={w} l={l}{extra}"
+    return out, (n_in, len(groups), dropped)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as fh:
+            lines = fh.readlines()
+        if not any(ln.lower().startswith(".subckt") for ln in lines):
+            raise MergeError(f"{argv[1]}: no .subckt")
+        out, (n_in, n_out, dropped) = merge(lines)
+    except (OSError, MergeError) as err:
+        print(f"merge_parallel: error: {err}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as fh:
+        fh.write(f"* Generated by layout/merge_parallel.py from {argv[1]}: {n_in} extracted "
+                 f"transistors as {n_out} instances, {dropped} shorted dummies dropped.\n")
+        fh.write("\n".join(out) + "\n")
+    print(f"merge_parallel: {n_in} transistors -> {n_out} instances ({dropped} dummies dropped)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

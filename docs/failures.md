@@ -106,3 +106,60 @@ unless a line says otherwise. Newest last.
 - The first band split asked 100 MHz of overlap between neighbours, which gave 470 MHz/V; the overlap
   is the 60 MHz carrier range.
 - ngspice ignores `tref = 30` on res_generic_m5 (27 C is used); the ss_hot/tt ratio moves < 1 %.
+
+## Enable (design review DR23)
+
+- **Filter re-tie through an nfet alone.** Symptom: with the reference rising 100 ns before EN
+  (tt, band 3, VCTRL 0.2 V), the filter node F was still 0.29 V above the diode 200 ns later and the
+  tank reached 679 of 2033 mVpp. Cause: a 10 um nfet between F and IREF, its source at the bias
+  (0.45 V), body effect on: it carried ~35 uA, and the diode took the rest of the sink's 100 uA.
+  Fix: a transmission gate (nfet and low-threshold pfet, 40 um each).
+- **Filter re-tied during the fast path.** Symptom: with the re-tie on until the delayed enable
+  (ENF), F settled before EN but ended 24 mV above the bias after EN, the tail ~20 % low. Cause: at
+  enable the tail gate's charge (1.8 pF from VDD) reached CF through the fast path and the re-tie.
+  Fix: the re-tie is on only while EN is low (gates ENB / EN).
+- **Reference rising with EN** does not start within 50 ns (no oscillation at the slow corners):
+  the sink's 100 uA cannot move ~15 pF by ~0.8 V in the ~30 ns before the filter path closes. Not
+  mended in the circuit: the least time from reference to enable (300 ns) is stated
+  (docs/enable.md).
+
+## Layout
+
+- **Buffer, metal-1 minimum area.** Symptom: met1.6 on unused gate contacts of the clamp and of the
+  rotated inverter devices. Cause: the generator draws a gate contact with its metal-1 pad at both
+  ends; the pad alone is 0.067 um2. Fix: the clamp drawn with `botc 0`; the inverter's unused pads
+  grown to 0.3 x 0.29 um.
+- **Buffer pair at L = 0.15 um.** Symptom: one gate bar could not reach every finger of one device.
+  Cause: below L = 0.26 um the nfet generator alternates the gate contacts top and bottom. Fix:
+  `min_allc 0` with `min_effl 0.255` (pitch 0.55 um): both contacts on every finger; XM1 contacted
+  on top, XM2 at the bottom.
+- **Tank, metal-1 minimum area.** Symptom: met1.6 on the generator's gate pads that the wiring does
+  not reach (0.29 x 0.23 um). Fix: every unwired pad grown to 0.29 x 0.29 um or more.
+- **Tank, MIM rules.** Symptom: capm.8 and capm.11. Cause: a via2 under or within 0.1 um of a MIM's
+  capacitor layer, and a metal-3 edge of another net within 1.34 um of it (a notch in the MIM's own
+  plate counts too). Fix: each bottom plate reached through a metal-3 extension beside the MIM with
+  the via2 there; gaps between plates of one net filled; cross wires 1.34 um from other MIMs.
+- **Tank, wide-metal spacing.** Symptom: met2.3b. Cause: metal-2 bands wider than 3 um need 0.28 um
+  to other metal 2. Fix: the varactor well contacts' via stacks moved outward.
+- **Tank pair finger count.** The two-finger common-centroid units need an even count: 36 fingers
+  of 5.14 um (185.04 um, 0.02 % over) in place of 37 of 5 um; the schematic follows (nf = 36).
+- **Tail, metal-2 notches.** Symptom: met2 spacing 0.12 um beside the S3P bar (both decks). Cause:
+  via1 landings (0.38 um tall) stuck out of a 0.30 um metal-2 bar. Fix: bars that collect vias are
+  drawn as tall as the via landings.
+- **Tail, first LVS.** Symptom: one pfet_01v8_lvt short; F, ENB and DN unmatched. Cause: the layout
+  followed the earlier single-nfet S3. Fix: S3 drawn as the transmission gate of the circuit.
+
+## Extraction and simulation time
+
+- **Extracted core ten times slower.** Symptom: one top-bench run at tt took 300 s on the extracted
+  core against 28 s on the schematic. Cause: Magic extracts every finger as a transistor: 459 BSIM4
+  instances where the schematic has ~60 (nf and m). Fix: layout/merge_parallel.py merges the
+  parallel fingers into instances with m = mult = N (the kit scales mismatch with mult) and drops
+  shorted dummies; the configurations simulate that netlist (`extracted`), which signoff checks
+  against the schematic and Magic's capacitance. Same run: 48 s, fosc 2.0556 against 2.0562 GHz,
+  t90 25.45 against 25.46 ns.
+- **`signoff extract` on a configuration with `extracted` set** returns the project's netlist, not
+  Magic's: the merge read its own output and multiplied each multiplier by itself (the tail came
+  out 72 times too wide, caught by signoff's check against the schematic). Fix: Magic's extraction
+  is taken through layout/extract.toml, which has no `extracted` key; m and mult carry one
+  multiplier, not two.

@@ -4,6 +4,7 @@
 #   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
 #   make plots    redraw docs/tuning.png from the last signoff run
+#   make layout-png  redraw docs/layout.png from the drawn core
 #   make check    the test command: build, the post-script and netlist tests, signoff run, pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19).
@@ -54,6 +55,11 @@ check: test signoff
 plots:
 	$(PYTHON) docs/plot_tuning.py --run build/signoff/resvane
 
+# The layout picture for the datasheet (KLayout's Python: $PYTHON_EXE has the klayout module).
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout-png: $(LAYOUT)
+	$(PYTHON_KLAYOUT) docs/plot_layout.py --gds build/layout/resvane_core.gds --out docs/layout.png
+
 clean:
 	rm -rf build
 
@@ -102,5 +108,5 @@ review-mismatch: all
 review-kvco9: all
 	$(SIM) tune --at npts=9 -j $(J) --out build/review/kvco9 || $(REVIEW_NOTE)
 
-.PHONY: all plane plots test signoff check clean review-startup review-enable review-crossings \
+.PHONY: all layout extract layout-png plane plots test signoff check clean review-startup review-enable review-crossings \
 	review-mismatch review-kvco9

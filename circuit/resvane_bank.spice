@@ -27,12 +27,12 @@ XS1 A1P B1 A1N VSS sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd
 XR1P A1P B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XR1N A1N B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Fixed capacitance: two MIMs across the tank, top plates on opposite sides so that each side carries
-* one bottom plate. Their sum (~1.16 pF differential, 2 x 289 um2) centres the tank on the extracted
-* core with the coil's leads: the centre code at VDD/2 at 2.15 GHz at tt, and the worst cover margin
-* over the five corners near +23 MHz (the tune bench at the five corners, re-centred from 18.5 um
-* sides, which the schematic's estimated wire loads had set; docs/layout.md). It is what the design
-* plane calls padding: the share of C_tot that the varactor swing, the bank steps, the pair and the
-* parasitics do not supply. The side is one variable in layout/tank.tcl (tank_cf_side).
-XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* one bottom plate. Their sum (~1.12 pF differential, 2 x 281 um2) centres the tank on the extracted
+* core with the coil's leads and the 6.4 mA tail: the centre code at VDD/2 at 2.148 GHz at tt, and a
+* cover margin of at least +20 MHz at each of the five corners (tune bench; re-centred from the
+* 18.5 um sides that the schematic's estimated wire loads had set; docs/layout.md). It is what the
+* design plane calls padding: the share of C_tot that the varactor swing, the bank steps, the pair
+* and the parasitics do not supply. The side is one variable in layout/tank.tcl (tank_cf_side).
+XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
 .ends resvane_bank

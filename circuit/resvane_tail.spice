@@ -4,8 +4,8 @@
 * IREF: the reference diode's drain and gate; the bench's transistor mirror sinks 100 uA from it.
 * CT: the tail's drain, to the coil's centre tap. IBUF: a 100 uA bias leg for the buffer.
 *
-* Why a filter: the 1:72 mirror multiplies the reference's noise current (the sink's and the
-* diode's flicker and thermal noise) by 5184 in power; at 1 MHz that noise moves the centre tap and,
+* Why a filter: the 1:78 mirror multiplies the reference's noise current (the sink's and the
+* diode's flicker and thermal noise) by ~6100 in power; at 1 MHz that noise moves the centre tap and,
 * through the varactors and the pair, the frequency (the centre-tap FM term of the phase-noise
 * estimate). The filter F is RF (600 kohm) with CF (~15 pF): a ~16 kHz pole, first order ~36 dB at
 * 1 MHz. What remains is RF's own noise at the gate, 4kT/(R w^2 C^2), S2's channel noise and the tail
@@ -21,13 +21,17 @@
 * L = 0.5 um and |V_GS| = 1.2 V (tt), too little for ~6 mA within the ~0.35 V of V_SD left above the
 * tank's common mode at 1.08 V; the low-threshold device carries ~15 uA/um at |V_GS| ~ 0.72 V (tt).
 .subckt resvane_tail VDD VSS EN IREF CT IBUF
-* Reference diode: one 6.6 um finger at 100 uA, ~15 uA/um (the tail's own density, so 1:72 holds).
-XMD IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
-* Tail: 72 fingers of the diode's 6.6 um: 1:72, 5.9 mA at tt (60 fingers gave 4.9 mA: the tail's V_SD is
-* ~0.45 V against the diode's 0.72 V; the power plan's tail budget is <= 6.5 mA).
+* Reference diode: one 6.1 um finger at 100 uA, ~16 uA/um: the tail's 72 fingers of 6.6 um mirror it
+* 1:78 (475.2 / 6.1 = 77.9), 6.4 mA at tt. 72 fingers over a 6.6 um diode (1:72, 5.9 mA) left the
+* excess gain at ss_hot at 1.73 on the extracted core against the 1.8 budget (docs/failures.md); a
+* narrower diode finger at the same L keeps the tail's layout and its unit.
+XMD IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.35 nf=1 ad=1.77 as=1.77 pd=12.78 ps=12.78
+* Tail: 72 fingers of 6.6 um: 1:78 over the diode, 6.4 mA at tt (60 fingers over a 6.6 um diode gave
+* 4.9 mA: the tail's V_SD is ~0.45 V against the diode's 0.72 V; the power plan's tail budget is
+* <= 6.5 mA).
 XMT CT TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=475.2 l=0.35 nf=72 ad=137.8 as=137.8 pd=1044 ps=1044
-* Buffer bias leg: one finger, 100 uA into the buffer's NMOS diode.
-XMB IBUF TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.35 nf=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
+* Buffer bias leg: one finger of the diode's 6.1 um, 100 uA into the buffer's NMOS diode.
+XMB IBUF TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.35 nf=1 ad=1.77 as=1.77 pd=12.78 ps=12.78
 * Gate filter: 600 kohm of res_high_po (0.35 um x 600 um, ~1 kohm/um in ngspice at tt), folded ...
 XRF IREF F VSS sky130_fd_pr__res_high_po w=0.35 l=600
 * ... and ~15 pF of low-threshold MOS capacitance to VDD (48 gates of 10 um x 5 um, inverted at the

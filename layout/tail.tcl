@@ -113,8 +113,11 @@ proc ::rtail::devices {} {
     set rh sky130_fd_pr__res_high_po_0p35
     # tail strips: 38 fingers of 6.6 um (36 active, a dummy at each end), gates contacted below
     dev tail_pt  $pl {w 6.6 l 0.35 nf 38 guard 0 topc 0 botc 1}
-    # reference diode, buffer leg and the centre dummy: single fingers of the same unit
+    # the centre dummy: a single finger of the tail's unit
     dev tail_p1  $pl {w 6.6 l 0.35 nf 1 guard 0 topc 0 botc 1}
+    # reference diode and buffer leg: single fingers 6.1 um wide, so that the tail's 72 fingers of
+    # 6.6 um mirror the reference 1:78 (475.2 / 6.1 = 77.9) at the same L
+    dev tail_p61 $pl {w 6.1 l 0.35 nf 1 guard 0 topc 0 botc 1}
     # gate-filter MOS capacitors, 10 um x 5 um each: rows of 20 (gates above / below) and flanks of 4
     dev tail_cfu $pl {w 10 l 5 nf 20 guard 0 topc 1 botc 0}
     dev tail_cfl $pl {w 10 l 5 nf 20 guard 0 topc 0 botc 1}
@@ -158,8 +161,10 @@ proc ::rtail::build {} {
     place tail_pt XTL [expr {-$xT}] $yT
     place tail_pt XTR $xT $yT
     place tail_p1 XDUM -1.3 $yT
-    place tail_p1 XMD 0 $yT
-    place tail_p1 XMB 1.3 $yT
+    # the 6.1 um fingers sit 0.25 um lower, so that their diffusion and gate contact start where the
+    # 6.6 um fingers' do (pd0); their sources reach the strips above through the extensions below
+    place tail_p61 XMD 0 [expr {$yT - 0.25}]
+    place tail_p61 XMB 1.3 [expr {$yT - 0.25}]
     set ybus [expr {$H - 4.25}]
     foreach x0 [list [expr {-$xT}] $xT] {
         for {set j 0} {$j <= 38} {incr j} {
@@ -192,6 +197,7 @@ proc ::rtail::build {} {
     }
     # centre: dummy (-1.3), diode XMD (0), buffer leg XMB (+1.3)
     foreach x {-1.62 -0.98 0.32 0.98} { strip $x [expr {$pd1-0.05}] [expr {$ybus+0.05}] }
+    foreach x {0.32 0.98} { strip $x [expr {$pd0+4.5}] [expr {$pd1}] }
     P m1 -1.735 $plo -1.145 $phi
     P m1 -1.735 $plo -1.505 [expr {$pd0+0.05}]
     P m1 -0.435 $plo 0.155 $phi

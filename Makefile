@@ -5,7 +5,7 @@
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
 #   make plots    redraw docs/tuning.png from the last signoff run
 #   make layout-png  redraw docs/layout.png from the drawn core
-#   make check    the test command: build, the post-script and netlist tests, signoff run, pending
+#   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19).
 PYTHON ?= python3
@@ -45,7 +45,8 @@ plane:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all extract
+	signoff run signoff/resvane_core.toml
 	signoff run signoff/resvane.toml
 
 check: test signoff
@@ -53,7 +54,7 @@ check: test signoff
 	@cat signoff/pending
 
 plots:
-	$(PYTHON) docs/plot_tuning.py --run build/signoff/resvane
+	$(PYTHON) docs/plot_tuning.py --run build/signoff/resvane --label "extracted core and lumped coil, tune bench of signoff run"
 
 # The layout picture for the datasheet (KLayout's Python: $PYTHON_EXE has the klayout module).
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
@@ -91,6 +92,13 @@ review-enable-%: all
 	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=205e-9,305e-9,405e-9 -j $(J) --out build/review/enable_lead/$* || $(REVIEW_NOTE)
 
+# DR23, the least lead alone: the reference rising 300 ns before EN, every corner.
+review-enable-lead: $(foreach cv,$(CORNER_VDD),review-enable-lead-$(firstword $(subst :, ,$(cv))))
+review-enable-lead-%: all
+	v=$$(echo "$(CORNER_VDD)" | tr ' ' '\n' | sed -n 's/^$*://p'); \
+	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
+	  --at ten=305e-9 -j $(J) --out build/review/enable_lead300/$* || $(REVIEW_NOTE)
+
 # The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.
 review-crossings: all
 	for c in x_ss_1v32 x_ff_1v08 x_ss_lowrc_hot x_ff_highrc x_tt_0c x_tt_70c; do \
@@ -109,4 +117,4 @@ review-kvco9: all
 	$(SIM) tune --at npts=9 -j $(J) --out build/review/kvco9 || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-png plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9
+	review-mismatch review-kvco9 review-enable-lead

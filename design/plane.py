@@ -18,7 +18,8 @@ Everything the plane needs from the kit is measured in ngspice by the decks besi
 
 Equations (differential quantities throughout; W is the width of ONE device of the pair):
 
-  f_lo = (2.11 GHz - 20 MHz) / (1 + s),  f_hi = (2.17 GHz + 20 MHz) * (1 + s),  s = 3.5 %
+  f_lo = (2.11 GHz - 20 MHz) / (1 + s_hi),  f_hi = (2.17 GHz + 20 MHz) / (1 - s_lo),
+  s_lo, s_hi = the spread the tune bench measures (design/spread.py): SPREAD_LO, SPREAD_HI
   C_tot(f) = 1 / ((2 pi f)^2 L_d)
   R_s = w0 L_d / Q  (Q = 8 at f0 = 2.14 GHz, tt);  R_s(ss_hot) = R_s * R_m5(ss_hot) / R_m5(tt)
   g_L(f) = 1 / R_p(f) = R_s / (2 pi f L_d)^2
@@ -49,10 +50,16 @@ KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 F0 = 2.14e9                 # Hz, coil Q reference and Leeson carrier
 Q_COIL = 8.0                # coil Q on its differential port at F0, tt, 27 C
 I_T = 5.9e-3                # A, the tail current at tt that the top bench reads (budget <= 6.5 mA)
-SPREAD = 0.035              # centre-frequency spread s of the kit (tox, MIM share, junctions, V_T)
+# The centre-frequency spread: the largest fall and rise of the mean of f / f(tt) over the tune
+# bench's 20 points, over the five corners and the six crossings (review/crossings.toml), on the
+# extracted core: `python3 design/spread.py build/signoff/resvane build/review/crossings/*` after
+# `signoff run signoff/resvane.toml` and `make review-crossings` (docs/corners.md). It replaces the
+# 3.5 % that the first plane assumed.
+SPREAD_LO = SPREAD_LO_VALUE        # slow corners: frequencies lower by this share
+SPREAD_HI = SPREAD_HI_VALUE        # fast corners: higher by this share
 F_MARGIN = 20e6             # Hz, guard on each end of 2.11 - 2.17 GHz
-F_LO = (2.11e9 - F_MARGIN) / (1 + SPREAD)
-F_HI = (2.17e9 + F_MARGIN) * (1 + SPREAD)
+F_LO = (2.11e9 - F_MARGIN) / (1 + SPREAD_HI)   # tt must reach this low for the fast corners
+F_HI = (2.17e9 + F_MARGIN) / (1 - SPREAD_LO)   # and this high for the slow ones
 WINDOW = 2.17e9 - 2.11e9   # Hz, neighbouring bands overlap by the whole carrier range (60 MHz)
 N_BANDS = 4                 # two-bit binary bank: 0, 1, 2, 3 unit steps
 BUF_SHARE = 0.03            # buffer input, share of C_tot(F0)
@@ -369,8 +376,8 @@ class Plane:
         return on, off
 
     def f_eg(self, corner):
-        """Lowest frequency of the lowest band: f_lo, and at ss_hot (high caps) f_lo / (1 + s)."""
-        return F_LO if corner == "tt" else F_LO / (1 + SPREAD)
+        """Lowest frequency of the lowest band: f_lo, and at ss_hot (high caps) f_lo (1 - s_lo)."""
+        return F_LO if corner == "tt" else F_LO * (1 - SPREAD_LO)
 
     def g_tank_low(self, L, corner):
         """Tank loss in the lowest band, VCTRL = 0.2 V, all bank cells on."""
@@ -494,7 +501,7 @@ def main():
     vcm_tt = P.pair("tt", "vcm", W)
     vcm_ss = P.pair("ss_hot", "vcm", W)
     k_tt = P.kvco("tt", 1.0)
-    k_ff = P.kvco("ff", 1 / (1 + SPREAD) ** 2)
+    k_ff = P.kvco("ff", 1 / (1 + SPREAD_HI) ** 2)
     gm_t, s_tail = m["tail"]["gm"], m["tail"]["s2f0"]
     gam_t = s_tail / (4 * K_B * T_TT * gm_t)
     sn = P.pair("tt", "sn", W)

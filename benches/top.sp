@@ -4,7 +4,7 @@
 * kick into the tank 10 ns after the enable edge. The divider and the IREF sink each have their own
 * supply, so i(VDD) is the macro's own pin. Figures come from post/top.py on top.dat.
 * Enable conditions (design review DR15, DR23), all at their defaults in the sign-off rows:
-*   kick  multiple of the 1 uA kick (0: none, 10: ten times);
+*   kick  multiple of the 1 uA kick (0: none, 10: ten times); tkick its delay after the edge;
 *   tref  time the reference starts its 10 ns rise (negative: on from the start, the default);
 *   toff  time EN falls again after its first rise (0: never), EN then stays low for tlow and rises
 *         again; the kick and t90 follow the last enable edge. The run lasts 145 ns past that edge.
@@ -14,7 +14,7 @@
 .include lib/iref_sink.spice
 .include lib/cml_div2.spice
 .param band=1 vc=0.5
-.param ten=5n kick=1 tref=-1 toff=0 tlow=1u
+.param ten=5n kick=1 tkick=10n tref=-1 toff=0 tlow=1u
 .param tlast={toff > 0 ? toff+tlow : ten}
 .csparam tstop={(toff > 0 ? toff+tlow : ten)+145n}
 * Supplies: the macro's VDD, the IREF sink's and the divider's own.
@@ -42,8 +42,9 @@ XDUT vddm 0 en iref vctrl b0 b1 outp outn resvane_vco
 IDREF vddd drefin pwl(0 0 {ten+20n} 0 {ten+21n} 100u)
 XDIV vddd 0 outp outn drefin qp qn cml_div2
 
-* The kick: 1 uA for 1 ns, 10 ns after the (last) enable edge.
-IKICK xdut.tn xdut.tp pwl(0 0 {tlast+10n} 0 {tlast+10.05n} {kick*1u} {tlast+11.05n} {kick*1u} {tlast+11.1n} 0)
+* The kick: 1 uA for 1 ns, 10 ns (tkick) after the (last) enable edge.
+IKICK xdut.tn xdut.tp pwl(0 0 {tlast+tkick} 0 {tlast+tkick+50p} {kick*1u} {tlast+tkick+1.05n} {kick*1u}
++ {tlast+tkick+1.1n} 0)
 * The tail's current is read in the coil's centre-tap lead (CT into the coil).
 .save v(en) v(iref) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
 .save @r.xdut.xind.rlc[i]

@@ -49,14 +49,14 @@ KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 # ---- specification and budgets ------------------------------------------------------------
 F0 = 2.14e9                 # Hz, coil Q reference and Leeson carrier
 Q_COIL = 8.0                # coil Q on its differential port at F0, tt, 27 C
-I_T = 5.9e-3                # A, the tail current at tt that the top bench reads (budget <= 6.5 mA)
+I_T = 5.9e-3                # A, the tail current at tt that the top bench read when the plane chose the point
 # The centre-frequency spread: the largest fall and rise of the mean of f / f(tt) over the tune
 # bench's 20 points, over the five corners and the six crossings (review/crossings.toml), on the
 # extracted core: `python3 design/spread.py build/signoff/resvane build/review/crossings/*` after
 # `signoff run signoff/resvane.toml` and `make review-crossings` (docs/corners.md). It replaces the
 # 3.5 % that the first plane assumed.
-SPREAD_LO = SPREAD_LO_VALUE        # slow corners: frequencies lower by this share
-SPREAD_HI = SPREAD_HI_VALUE        # fast corners: higher by this share
+SPREAD_LO = 0.0322          # slow corners: frequencies lower by this share (ss, -3.22 %)
+SPREAD_HI = 0.0362          # fast corners: higher by this share (x_ss_lowrc_hot, +3.62 %)
 F_MARGIN = 20e6             # Hz, guard on each end of 2.11 - 2.17 GHz
 F_LO = (2.11e9 - F_MARGIN) / (1 + SPREAD_HI)   # tt must reach this low for the fast corners
 F_HI = (2.17e9 + F_MARGIN) / (1 - SPREAD_LO)   # and this high for the slow ones
@@ -74,6 +74,9 @@ DF = 1e6                    # Hz, Leeson offset
 # bench (benches/gain.sp, schematic, worst of 4 bands x 3 VCTRL) at one point of the circuit:
 # these are that bench's figures, typed in from `signoff sim signoff/resvane.toml gain --corner C`
 # with the circuit at L_d = 2.55 nH, W = 185 um. cal = bench / model at that point, per corner.
+# This is the calibration that chose the point, on the first circuit's schematic and its 5.9 mA
+# tail; the drawn core later raised the tail to 1:78 (6.67 mA in oscillation) for its excess gain
+# at ss_hot (docs/layout.md), which this plane does not redraw.
 GAIN_BENCH = {"L": 2.55e-9, "W": 185.0, "tt": 3.449, "ss_hot": 1.800}
 KVCO_BUDGET = 330e6         # Hz/V at ff, band 0 (limit 370 MHz/V)
 K_B = 1.380649e-23

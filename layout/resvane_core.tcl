@@ -28,7 +28,6 @@ namespace eval ::core {
     variable YT 33.0     ;# tail's bottom edge
     variable YK 93.0     ;# tank's bottom edge
     variable YTOP 153.0  ;# top edge (tank top = YK + 60)
-    variable XE 70.0     ;# half width of the core
 }
 
 proc ::core::P {layer x1 y1 x2 y2} {
@@ -58,7 +57,7 @@ proc ::core::pin {name layer idx x1 y1 x2 y2} {
 }
 
 proc ::core::build {} {
-    variable YB; variable YT; variable YK; variable YTOP; variable XE
+    variable YB; variable YT; variable YK; variable YTOP
     load resvane_core -silent
     box values -200000 -200000 200000 200000
     select area

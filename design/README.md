@@ -39,9 +39,15 @@ Corners: tt = tt, 1.2 V, 27 C; ss_hot = ss, 1.08 V, 70 C, resistor and capacitor
 
 ## Equations
 
-Frequencies (s = 3.5 % centre-frequency spread, 20 MHz guard on each end):
+Frequencies (the centre-frequency spread s_lo = 3.22 %, s_hi = 3.62 % that the tune bench measures,
+20 MHz guard on each end):
 
-    f_lo = (2.11 GHz - 20 MHz) / (1 + s) = 2.0193 GHz,   f_hi = (2.17 GHz + 20 MHz)(1 + s) = 2.2666 GHz
+    f_lo = (2.11 GHz - 20 MHz) / (1 + s_hi) = 2.0170 GHz,   f_hi = (2.17 GHz + 20 MHz) / (1 - s_lo) = 2.2629 GHz
+
+The spread is the largest fall and rise of the mean of f / f(tt) over the tune bench's 20 points, over
+the five corners and the six crossings of `review/crossings.toml`, on the extracted core
+(`python3 design/spread.py build/signoff/resvane build/review/crossings/*`, docs/corners.md); the
+first plane assumed +-3.5 %.
     C_tot(f) = 1 / ((2π f)^2 L_d)
 
 Coil (Q = 8 at ω0 = 2π 2.14 GHz, tt):
@@ -110,8 +116,14 @@ analysis: it uses small-signal noise at the operating point and no flicker upcon
 
 - The pair's common mode is the small-signal one (V_GS at I_T/2); in oscillation it drops. The dotted
   line shows the width that leaves the tail 0.4 V at tt; the plane does not constrain on it.
-- The band plan assumes a 3.5 % centre-frequency spread; the fixed MIM's +-11.5 % corner on its share
-  of the tank is not modelled, and the tune bench at the corners is the check (README results).
+- The band plan uses the spread that the tune bench measures (above), which includes the fixed
+  MIM's capacitor corner on its share of the tank; the tune bench at the corners stays the check.
+- The calibration and I_T are the first circuit's (schematic, 5.9 mA), which chose the point. The
+  drawn core raised the tail to 1:78 (6.67 mA in oscillation at tt) for its excess gain at ss_hot.
+  Recalibrated on the extracted core's gain bench (3.533 tt, 1.816 ss_hot) at 6.67 mA, the plane's
+  lowest estimate in its region moves to 2.25 nH, W = 265 um (its Leeson estimate, white terms only,
+  -121.4 dBc/Hz against this plane's -121.0 at 2.55 nH, 185 um): a point for a later redesign, not
+  taken here.
 - The varactor is characterised with its gate at 0.77 V (the tank level at tt); the level moves with
   the corner and in oscillation.
 - The kit's MOS models have no gate resistance (rgatemod = 0), so the varactor Q (100-300) is high;

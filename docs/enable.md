@@ -26,7 +26,33 @@ sooner (i90 16 ns) and the tank grows from the kick: ten times the kick gains ln
 the tail reaches 90 % at every corner, so it seeds the growth rather than arriving after rounding
 has grown past it.
 
-EXTRACTED_DR15
+Re-run on the **extracted** core (the final circuit: 1:78 tail, 16.75 um fixed MIMs, the coil's
+leads), `make review-startup` (the `signoff sim` runs under build/review/startup/):
+
+| Corner | t90, no kick | t90, the kick | t90, ten times the kick | i90 (the kick) | 10x kick gains |
+|---|---|---|---|---|---|
+| tt | 24.95 ns | 24.94 ns | 24.99 ns | 27.67 ns | -0.05 ns |
+| ss_hot | 37.39 ns | 35.06 ns | 33.31 ns | 32.61 ns | **1.75 ns** |
+| ff | 15.78 ns | 15.78 ns | 15.78 ns | 18.08 ns | 0.00 ns |
+
+- **tt:** the tail's ramp sets t90; the seed does not matter.
+- **ff:** t90 does not move with the kick at all: the extracted core is not exactly symmetric (TP and
+  TN differ by under 1 fF in the tank block, more in the couplings), so the common-mode step at
+  enable leaves a differential seed of its own, far larger than the kick's ~27 uV, and the tank is
+  already growing when the kick fires. That seed is the layout's, a property of the drawn core, not
+  of rounding; the bench's only asymmetry is still the kick.
+- **ss_hot: not within the review's ~1 ns.** The larger tail (1:78) lets the tank grow while the
+  tail is still ramping, so t90 there is partly growth from the seed: ten times the kick gains
+  1.75 ns (ln 10 growth times of ~0.76 ns). The row does not rest on rounding: with no kick at all
+  (the layout's own seed alone) t90 is 37.4 ns, 12.6 ns under the limit. Tried, `signoff sim` at
+  ss_hot with the bench's `tkick`: the kick 5 ns after the edge, while the tail is still low, decays
+  before growth starts (t90 37.5 ns with the kick, 38.4 ns with ten times it: no seed); 15 ns after
+  the edge, ten times the kick still gains 1.6 ns (34.2 against 32.6 ns). The remedy the review
+  names, the tail up sooner, needs the tail gate to share charge with the filter capacitor at
+  enable (the tail gate then settles in ~2 ns where the reference's 100 uA now takes ~14 ns) and a
+  longer delayed enable for the filter node to recover before the filtered path closes: a change of
+  the tail and its layout that this stage did not make. It stands in `signoff/pending`
+  (startup_seed_ss_hot) with its figure.
 
 ## Enable conditions (DR23)
 
@@ -58,4 +84,17 @@ ss and ss_lowrc it is the 400 ns-lead run, equal to it within the figures' last 
   still starts within 50 ns, but F has not settled: the amplitude is up to 3.7 % low (ss_hot) and
   the tail's current ~3 % low, recovering only through the 600 kohm (tau ~9 us).
 
-EXTRACTED_DR23
+The least lead re-run on the **extracted** core (`make -j5 review-enable-lead`, the reference rising
+300 ns before EN), against the normal start of the sign-off run's startup row (band 3, VCTRL 0.2 V):
+
+| Corner | reference leading EN by 300 ns | normal start (`signoff run`) |
+|---|---|---|
+| tt | 24.82 ns, 2129 mVpp | 24.94 ns, 2133 mVpp |
+| ss | 29.58 ns, 1518 mVpp | 29.55 ns, 1519 mVpp |
+| ss_hot | 35.01 ns, 1128 mVpp | 35.06 ns, 1134 mVpp |
+| ss_lowrc | 22.25 ns, 2507 mVpp | 22.26 ns, 2508 mVpp |
+| ff | 15.70 ns, 2551 mVpp | 15.78 ns, 2555 mVpp |
+
+With 300 ns of reference before EN every corner starts within 50 ns, to within 0.5 % of its
+normal amplitude. The other cases (the reference rising with EN, EN low for 1 us) were run on the
+schematic only (the table above).

@@ -51,7 +51,7 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 Worst over the corners each row names. **Extracted**: the drawn core extracted (capacitance only,
 parallel fingers merged) with the lumped coil and its leads, from the `signoff run
 signoff/resvane.toml` (its `spec/table.md`) of the CI run of `.ci/run` on a clean clone of commit
-CI_COMMIT (the commit after it changed documents only). signoff labels these rows "met on the
+2064581 (the commits after it changed documents only). signoff labels these rows "met on the
 schematic" because the coil, which the specification keeps outside the drawn core, has no layout;
 the core itself is the extracted netlist. **Schematic**: the first circuit as it landed (estimated
 wire loads, 1:72 tail, 18.5 um fixed MIMs), from the CI run named in that commit's README.
@@ -125,4 +125,19 @@ of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 
 ## CI time
 
-CI_TIME_SECTION
+CI (`.ci/run`) runs `make check`: the tests, the core's layout and extraction, then `signoff run`
+on `signoff/resvane_core.toml` and on `signoff/resvane.toml`, whole, and prints `signoff/pending`.
+Measured in the CI run of `.ci/run` on a clean clone of 2064581, 8 cores, one ngspice thread a run:
+377 s in all, of which the macro's spec check took 307 s and its planted fault 8 s, the core's
+configuration about 35 s (DRC 10 s, LVS 5 s, extraction 4 s, its gain bench 8 s, its fault 7 s),
+and the tests 34 s. Seconds per run are from each run folder's deck and log times (ngspice's own
+run, the post script aside). Every bench simulates the extracted core with its fingers merged
+(`layout/merge_parallel.py`); without the merge one top run took 300 s.
+
+| Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
+|---|---|---|---|---|
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 42.0 / 48.3 | 1523 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.4 / 2.6 | 12 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 104.4 / 106.1 | 515 |
+| pnoise | 1 (tt) | 5 x 20 ns, one `.ac`, three `.noise` | 38.2 | 38 |
+| gain, `resvane_core.toml` | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.9 | 15 |

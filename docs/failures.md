@@ -163,3 +163,22 @@ unless a line says otherwise. Newest last.
   out 72 times too wide, caught by signoff's check against the schematic). Fix: Magic's extraction
   is taken through layout/extract.toml, which has no `extracted` key; m and mult carry one
   multiplier, not two.
+
+## The drawn core against its budgets
+
+- **Bands 4 % low after extraction.** Symptom: the first extraction put the centre code at VDD/2 at
+  2.056 GHz at tt (schematic 2.138) and the cover margin at -80 MHz at ss_hot: no band covered the
+  carrier at ss and ss_hot. Cause: ~320 fF of wiring on each tank node in the tank block (bars, MIM
+  straps, the pair's interleaved bands) where the schematic estimated 49 fF. Fix: the fixed MIMs
+  re-centred from 18.5 to 17.0 um (cover +17.4 MHz) and, after the tail change, 16.75 um (+20.3 MHz
+  worst, ss_hot), from the tune bench at the five corners.
+- **Excess gain under its budget after extraction.** Symptom: 1.664 at ss_hot on the extracted core,
+  1.611 with the coil's leads (budget 1.8, limit 1.5). Cause: the extracted tank's capacitance
+  lowers the lowest band's frequency, and with it R_p; the leads add series loss. Fix: the tail
+  mirrors the reference 1:78 through 6.1 um diode and buffer-leg fingers (6.67 mA in oscillation
+  at tt, 9.09 mW): 1.816 at ss_hot.
+- **Start-up at ss_hot depends on the seed (not mended).** Symptom: on the extracted core ten times
+  the kick shortens t90 at ss_hot by 1.75 ns (design review DR15 asks for ~1 ns). Cause: with the
+  larger tail the tank grows while the tail is still ramping; the tail's ramp is limited by the
+  reference's 100 uA charging the tail gate (~14 ns). Firing the kick 5 ns or 15 ns after the edge
+  did not help. Open: `signoff/pending` (startup_seed_ss_hot), docs/enable.md.

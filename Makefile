@@ -75,7 +75,7 @@ REVIEW_NOTE = echo "review: signoff sim ended non-zero (a row missed or not meas
 J ?= 3
 
 # DR15: t90 with no kick, the kick and ten times it, band 3, VCTRL 0.2 V, at tt, ss_hot and ff.
-review-startup: all
+review-startup: all extract
 	for cv in tt:1.2 ss_hot:1.08 ff:1.32; do c=$${cv%%:*}; v=$${cv#*:}; \
 	  $(SIM) top --corner $$c --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at kick=0,1,10 \
 	    -j $(J) --out build/review/startup/$$c || $(REVIEW_NOTE); done
@@ -83,7 +83,7 @@ review-startup: all
 # DR23: the reference rising with EN; EN low for 1 us then high; the reference leading EN by
 # 200, 300 and 400 ns. Band 3, VCTRL 0.2 V, every corner (make -j5 review-enable runs them at once).
 review-enable: $(foreach cv,$(CORNER_VDD),review-enable-$(firstword $(subst :, ,$(cv))))
-review-enable-%: all
+review-enable-%: all extract
 	v=$$(echo "$(CORNER_VDD)" | tr ' ' '\n' | sed -n 's/^$*://p'); \
 	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
 	  -j $(J) --out build/review/enable_with_en/$* || $(REVIEW_NOTE); \
@@ -94,26 +94,26 @@ review-enable-%: all
 
 # DR23, the least lead alone: the reference rising 300 ns before EN, every corner.
 review-enable-lead: $(foreach cv,$(CORNER_VDD),review-enable-lead-$(firstword $(subst :, ,$(cv))))
-review-enable-lead-%: all
+review-enable-lead-%: all extract
 	v=$$(echo "$(CORNER_VDD)" | tr ' ' '\n' | sed -n 's/^$*://p'); \
 	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=305e-9 -j $(J) --out build/review/enable_lead300/$* || $(REVIEW_NOTE)
 
 # The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.
-review-crossings: all
+review-crossings: all extract
 	for c in x_ss_1v32 x_ff_1v08 x_ss_lowrc_hot x_ff_highrc x_tt_0c x_tt_70c; do \
 	  signoff sim review/crossings.toml gain tune top --corner $$c --samples 0 -j $(J) \
 	    --out build/review/crossings/$$c || $(REVIEW_NOTE); done
 
 # Mismatch (review/mismatch.toml): 10 fixed-seed samples of gain at ss_hot and of tune at ss_lowrc.
-review-mismatch: all
+review-mismatch: all extract
 	signoff sim review/mismatch.toml gain --corner ss_hot -j $(J) --out build/review/mismatch_gain \
 	  || $(REVIEW_NOTE)
 	signoff sim review/mismatch.toml tune --corner ss_lowrc -j $(J) --out build/review/mismatch_tune \
 	  || $(REVIEW_NOTE)
 
 # DR19: nine control voltages per band at every corner (tune bench, npts = 9).
-review-kvco9: all
+review-kvco9: all extract
 	$(SIM) tune --at npts=9 -j $(J) --out build/review/kvco9 || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-png plane plots test signoff check clean review-startup review-enable review-crossings \

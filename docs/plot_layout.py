@@ -23,7 +23,7 @@ def main():
     ap.add_argument("--gds", default=str(ROOT / "build" / "layout" / "resvane_core.gds"))
     ap.add_argument("--cell", default="resvane_core")
     ap.add_argument("--out", default=str(ROOT / "docs" / "layout.png"))
-    ap.add_argument("--width", type=int, default=1200, help="picture width in pixels")
+    ap.add_argument("--width", type=int, default=800, help="picture width in pixels")
     args = ap.parse_args()
     try:
         import klayout.db as db

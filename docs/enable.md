@@ -47,12 +47,12 @@ leads), `make review-startup` (the `signoff sim` runs under build/review/startup
   (the layout's own seed alone) t90 is 37.4 ns, 12.6 ns under the limit. Tried, `signoff sim` at
   ss_hot with the bench's `tkick`: the kick 5 ns after the edge, while the tail is still low, decays
   before growth starts (t90 37.5 ns with the kick, 38.4 ns with ten times it: no seed); 15 ns after
-  the edge, ten times the kick still gains 1.6 ns (34.2 against 32.6 ns). The remedy the review
-  names, the tail up sooner, needs the tail gate to share charge with the filter capacitor at
-  enable (the tail gate then settles in ~2 ns where the reference's 100 uA now takes ~14 ns) and a
-  longer delayed enable for the filter node to recover before the filtered path closes: a change of
-  the tail and its layout that this stage did not make. It stands in `signoff/pending`
-  (startup_seed_ss_hot) with its figure.
+  the edge, ten times the kick still gains 1.6 ns (34.2 against 32.6 ns). The other remedy the
+  review names, the tail up sooner, would not lower it: a start limited by growth rather than by the
+  tail's ramp gains ln 10 growth times for ten times the seed by definition, so bringing the tail up
+  sooner makes t90 seed-dependent at every corner. What would lower it is faster growth at ss_hot
+  (more excess gain there), which this stage did not add beyond the 1:78 tail. It stands in
+  `signoff/pending` (startup_seed_ss_hot) with its figure.
 
 ## Enable conditions (DR23)
 

@@ -179,6 +179,6 @@ unless a line says otherwise. Newest last.
   at tt, 9.09 mW): 1.816 at ss_hot.
 - **Start-up at ss_hot depends on the seed (not mended).** Symptom: on the extracted core ten times
   the kick shortens t90 at ss_hot by 1.75 ns (design review DR15 asks for ~1 ns). Cause: with the
-  larger tail the tank grows while the tail is still ramping; the tail's ramp is limited by the
-  reference's 100 uA charging the tail gate (~14 ns). Firing the kick 5 ns or 15 ns after the edge
-  did not help. Open: `signoff/pending` (startup_seed_ss_hot), docs/enable.md.
+  larger tail the tank grows while the tail is still ramping, and growth at ss_hot is slow (excess
+  gain 1.82): ten times the seed gains ln 10 growth times. Firing the kick 5 ns or 15 ns after the
+  edge did not help. Open: `signoff/pending` (startup_seed_ss_hot), docs/enable.md.

@@ -64,19 +64,23 @@ corners with them). *Extracted, final*: the circuit now (1:78 tail, 16.75 um fix
 leads), `signoff run signoff/resvane.toml` of this stage; the README's results table has the CI
 run's figures.
 
-| Row | Schematic | Extracted, as drawn | Extracted, final | Final, where |
-|---|---|---|---|---|
-| main_tt (GHz) | 2.138 | 2.0556 (-3.9 %) | 2.1524 | tt |
-| main (mVpp) | 607 | not run | 688.9 | ss |
-| startup (ns) | 39.1 | not run (tt centre: 25.46) | 35.06 | ss_hot, band 3, 0.2 V |
-| startup_mc (ns) | 32.6 | not run | 24.23 | tt |
-| excess_gain_tt | 3.44 | 3.225 | 3.533 | tt |
-| excess_gain | 1.80 | 1.664 (1.611 with the leads) | 1.816 | ss_hot |
-| cover (MHz) | +11.2 | -80.0 (every band 4 % low) | +20.3 | ss_hot |
-| kvco (MHz/V) | 264 | 263.3 | 264.3 | ss_hot |
-| swing (mVpp) | 1414 | 1227 | 1547 | ss |
-| pn (dBc/Hz, estimate) | -116.6 | not run | -116.78 | tt |
-| power (mW) | 8.48 | 8.59 (tt) | 9.09 | tt |
+| Row | Schematic | Extracted, as drawn | Shift as drawn | Extracted, final | Shift to final | Final, where |
+|---|---|---|---|---|---|---|
+| main_tt (GHz) | 2.138 | 2.0556 | -3.9 % | 2.1524 | +0.7 % | tt |
+| main (mVpp) | 607 | not run | - | 688.9 | +13 % | ss |
+| startup (ns) | 39.1 | not run (tt centre: 25.46) | - | 35.06 | -10 % | ss_hot, band 3, 0.2 V |
+| startup_mc (ns) | 32.6 | not run | - | 24.23 | -26 % | tt |
+| excess_gain_tt | 3.44 | 3.225 | -6.3 % | 3.533 | +2.7 % | tt |
+| excess_gain | 1.80 | 1.664 (1.611 with the leads) | -7.6 % (-10.5 %) | 1.816 | +0.9 % | ss_hot |
+| cover (MHz) | +11.2 | -80.0 (every band ~4 % low) | -91 MHz | +20.3 | +9 MHz | ss_hot |
+| kvco (MHz/V) | 264 | 263.3 | -0.3 % | 264.3 | +0.1 % | ss_hot |
+| swing (mVpp) | 1414 | 1227 | -13 % | 1547 | +9.4 % | ss |
+| pn (dBc/Hz, estimate) | -116.6 | not run | - | -116.78 | -0.2 dB | tt |
+| power (mW) | 8.48 | 8.59 (tt) | +1.3 % | 9.09 | +7.2 % | tt |
+
+"Shift as drawn" is extraction alone (the same circuit); "shift to final" also holds this stage's
+changes to the circuit (the tail at 1:78, the fixed MIMs re-centred, the coil's leads, the filter's
+re-tie while disabled).
 
 What moved and what was done:
 
@@ -95,6 +99,26 @@ What moved and what was done:
   fingers, the tail's 72 fingers of 6.6 um unchanged, the same L): 6.4 mA at tt, 9.09 mW, within the
   6.5 mA and 10 mW budgets; 1.816 at ss_hot.
 - **Start-up and swing** improved with the larger tail current.
+
+## The architecture's budgets, extracted
+
+From the same `signoff run` (and the review runs of docs/corners.md where named):
+
+| Budget | Target | Extracted, final | |
+|---|---|---|---|
+| power, tt | <= 10 mW | 9.09 mW | met |
+| tail current, tt | <= 6.5 mA | 6.67 mA (mean in oscillation, read in the coil's centre-tap lead) | 0.17 mA over its line; the buffer (~1.1 mA) is 0.4 mA under its 1.5 mA, and the total is within 10 mW |
+| excess gain, ss_hot | >= 1.8 | 1.816 (mismatch: 1.770 .. 1.843) | met at nominal; 3 of 10 mismatch samples under 1.8 |
+| excess gain, tt | >= 2.5 | 3.53 | met |
+| tank swing, ss | >= 800 mVpp | 1547 mVpp | met |
+| phase-noise estimate, tt | <= -116 dBc/Hz | -116.78 dBc/Hz | met (without the pair's common-mode term, DR16, which comes with the datasheet) |
+| Kvco | <= 330 MHz/V | 264.8 MHz/V (nine points, ss_hot) | met |
+| cover margin, every corner | >= +15 MHz | +20.3 MHz (ss_hot) | met; crossings down to +9.1 MHz |
+| centre code at VDD/2, tt | 2.14 GHz +- 15 MHz | 2.152 GHz (top bench), 2.148 GHz (tune bench) | met |
+| divider-input swing | >= 500 mVpp | 689 mVpp (ss) | met |
+| start-up | growth <= 30 ns, 10 ns spare | 35.1 ns worst (15 ns spare) | met |
+| wiring and MIM bottom plates | <= 5 % of the tank | ~8 % (extracted, tank block: 127 fF a node to VSS, 92 fF TP-TN) | over; absorbed by the re-centring (the fixed MIM shrank by 18 %) |
+| core area | <= 0.03 mm^2 | 0.0202 mm^2 | met |
 
 ## The tank's wiring as the coil's leads (design review DR22)
 

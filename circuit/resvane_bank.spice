@@ -28,7 +28,7 @@ XR1P A1P B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XR1N A1N B1N VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Fixed capacitance: two MIMs across the tank, top plates on opposite sides so that each side carries
 * one bottom plate. Their sum (~1.12 pF differential, 2 x 281 um2) centres the tank on the extracted
-* core with the coil's leads and the 6.4 mA tail: the centre code at VDD/2 at 2.148 GHz at tt, and a
+* core with the coil's leads and the 1:78 tail: the centre code at VDD/2 at 2.148 GHz at tt, and a
 * cover margin of at least +20 MHz at each of the five corners (tune bench; re-centred from the
 * 18.5 um sides that the schematic's estimated wire loads had set; docs/layout.md). It is what the
 * design plane calls padding: the share of C_tot that the varactor swing, the bank steps, the pair

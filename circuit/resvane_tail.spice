@@ -22,13 +22,13 @@
 * tank's common mode at 1.08 V; the low-threshold device carries ~15 uA/um at |V_GS| ~ 0.72 V (tt).
 .subckt resvane_tail VDD VSS EN IREF CT IBUF
 * Reference diode: one 6.1 um finger at 100 uA, ~16 uA/um: the tail's 72 fingers of 6.6 um mirror it
-* 1:78 (475.2 / 6.1 = 77.9), 6.4 mA at tt. 72 fingers over a 6.6 um diode (1:72, 5.9 mA) left the
-* excess gain at ss_hot at 1.73 on the extracted core against the 1.8 budget (docs/failures.md); a
-* narrower diode finger at the same L keeps the tail's layout and its unit.
+* 1:78 (475.2 / 6.1 = 77.9), 6.67 mA at tt (mean in oscillation, top bench). 72 fingers over a 6.6 um
+* diode (1:72) left the excess gain at ss_hot at 1.73 on the extracted core against the 1.8 budget
+* (docs/failures.md); a narrower diode finger at the same L keeps the tail's layout and its unit.
 XMD IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.35 nf=1 ad=1.77 as=1.77 pd=12.78 ps=12.78
-* Tail: 72 fingers of 6.6 um: 1:78 over the diode, 6.4 mA at tt (60 fingers over a 6.6 um diode gave
-* 4.9 mA: the tail's V_SD is ~0.45 V against the diode's 0.72 V; the power plan's tail budget is
-* <= 6.5 mA).
+* Tail: 72 fingers of 6.6 um: 1:78 over the diode, 6.67 mA at tt (60 fingers over a 6.6 um diode gave
+* 4.9 mA: the tail's V_SD is ~0.45 V against the diode's 0.72 V). The power plan's tail line is
+* <= 6.5 mA: 0.17 mA over, within the 10 mW total (9.09 mW at tt).
 XMT CT TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=475.2 l=0.35 nf=72 ad=137.8 as=137.8 pd=1044 ps=1044
 * Buffer bias leg: one finger of the diode's 6.1 um, 100 uA into the buffer's NMOS diode.
 XMB IBUF TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.35 nf=1 ad=1.77 as=1.77 pd=12.78 ps=12.78

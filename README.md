@@ -22,7 +22,7 @@ core's tank wiring as its leads. There is no Verilog-A model yet and no datashee
  EN ───┤ filter 600k/15p, fast enable,  │                           │ poly loads, 1 mA tail
        │ filter re-tied while disabled  │                           │
        └──────────────┬─────────────────┘                           │
-                      │ CT (centre tap, 6.4 mA at tt)               ├──► OUTP/OUTN ──► CML ÷2
+                      │ CT (centre tap, 6.7 mA at tt)               ├──► OUTP/OUTN ──► CML ÷2
             resvane_ind: 2.55 nH, Q = 8 (res_generic_m5 loss),      │   (bench load, own supply)
             with the core's tank wiring as its leads                │
                ┌──────┴──────┐                                      │

@@ -96,8 +96,9 @@ What moved and what was done:
   the top bench at tt. The bank step was not changed.
 - **Excess gain.** The extracted tank fell to 1.664 at ss_hot (budget 1.8), 1.611 with the coil's
   leads. The tail now mirrors the reference 1:78 (the diode and the buffer leg drawn as 6.1 um
-  fingers, the tail's 72 fingers of 6.6 um unchanged, the same L): 6.4 mA at tt, 9.09 mW, within the
-  6.5 mA and 10 mW budgets; 1.816 at ss_hot.
+  fingers, the tail's 72 fingers of 6.6 um unchanged, the same L): 6.67 mA in oscillation at tt and
+  9.09 mW, within the 10 mW budget (the tail's own 6.5 mA line is 0.17 mA over, below); 1.816 at
+  ss_hot.
 - **Start-up and swing** improved with the larger tail current.
 
 ## The architecture's budgets, extracted

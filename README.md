@@ -51,7 +51,8 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 Worst over the corners each row names. **Extracted**: the drawn core extracted (capacitance only,
 parallel fingers merged) with the lumped coil and its leads, from the `signoff run
 signoff/resvane.toml` (its `spec/table.md`) of the CI run of `.ci/run` on a clean clone of commit
-2064581 (the commits after it changed documents only). signoff labels these rows "met on the
+2064581 (later commits changed documents, comments and review targets only; a CI run on a clean
+clone of e38ffd1, with the shared lock beside it, gave the same table). signoff labels these rows "met on the
 schematic" because the coil, which the specification keeps outside the drawn core, has no layout;
 the core itself is the extracted netlist. **Schematic**: the first circuit as it landed (estimated
 wire loads, 1:72 tail, 18.5 um fixed MIMs), from the CI run named in that commit's README.
@@ -130,7 +131,8 @@ on `signoff/resvane_core.toml` and on `signoff/resvane.toml`, whole, and prints 
 Measured in the CI run of `.ci/run` on a clean clone of 2064581, 8 cores, one ngspice thread a run:
 377 s in all, of which the macro's spec check took 307 s and its planted fault 8 s, the core's
 configuration about 35 s (DRC 10 s, LVS 5 s, extraction 4 s, its gain bench 8 s, its fault 7 s),
-and the tests 34 s. Seconds per run are from each run folder's deck and log times (ngspice's own
+and the tests 34 s (the CI run of e38ffd1 took 348 s). Seconds per run are from each run folder's
+deck and log times (ngspice's own
 run, the post script aside). Every bench simulates the extracted core with its fingers merged
 (`layout/merge_parallel.py`); without the merge one top run took 300 s.
 

@@ -132,9 +132,8 @@ Measured in the CI run of `.ci/run` on a clean clone of 2064581, 8 cores, one ng
 377 s in all, of which the macro's spec check took 307 s and its planted fault 8 s, the core's
 configuration about 35 s (DRC 10 s, LVS 5 s, extraction 4 s, its gain bench 8 s, its fault 7 s),
 and the tests 34 s (the CI run of e38ffd1 took 348 s). Seconds per run are from each run folder's
-deck and log times (ngspice's own
-run, the post script aside). Every bench simulates the extracted core with its fingers merged
-(`layout/merge_parallel.py`); without the merge one top run took 300 s.
+deck and log times (ngspice's own run, the post script aside). Every bench simulates the extracted
+core with its fingers merged (`layout/merge_parallel.py`); without the merge one top run took 300 s.
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|

@@ -70,33 +70,33 @@ clean:
 # exits non-zero when a row is missed or unmeasured, which some of these cases are meant to show:
 # the call goes on to the next case and says so (REVIEW_NOTE); the tables in docs/ say which.
 CORNER_VDD = tt:1.2 ss:1.08 ss_hot:1.08 ss_lowrc:1.08 ff:1.32
+corners = $(foreach cv,$(CORNER_VDD),$(firstword $(subst :, ,$(cv))))
+vdd_of = $(patsubst $(1):%,%,$(filter $(1):%,$(CORNER_VDD)))
 SIM = signoff sim signoff/resvane.toml
 REVIEW_NOTE = echo "review: signoff sim ended non-zero (a row missed or not measured; see its table)"
 J ?= 3
 
 # DR15: t90 with no kick, the kick and ten times it, band 3, VCTRL 0.2 V, at tt, ss_hot and ff.
 review-startup: all extract
-	for cv in tt:1.2 ss_hot:1.08 ff:1.32; do c=$${cv%%:*}; v=$${cv#*:}; \
-	  $(SIM) top --corner $$c --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at kick=0,1,10 \
-	    -j $(J) --out build/review/startup/$$c || $(REVIEW_NOTE); done
+	$(foreach c,tt ss_hot ff,$(SIM) top --corner $(c) --samples 0 --at vdd=$(call vdd_of,$(c)) \
+	  --at band=3 --at vc=0 --at kick=0,1,10 -j $(J) --out build/review/startup/$(c) \
+	  || $(REVIEW_NOTE);)
 
 # DR23: the reference rising with EN; EN low for 1 us then high; the reference leading EN by
 # 200, 300 and 400 ns. Band 3, VCTRL 0.2 V, every corner (make -j5 review-enable runs them at once).
-review-enable: $(foreach cv,$(CORNER_VDD),review-enable-$(firstword $(subst :, ,$(cv))))
+review-enable: $(addprefix review-enable-,$(corners))
 review-enable-%: all extract
-	v=$$(echo "$(CORNER_VDD)" | tr ' ' '\n' | sed -n 's/^$*://p'); \
-	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  -j $(J) --out build/review/enable_with_en/$* || $(REVIEW_NOTE); \
-	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at toff=100e-9 \
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at toff=100e-9 \
 	  -j $(J) --out build/review/enable_relow/$* || $(REVIEW_NOTE); \
-	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=205e-9,305e-9,405e-9 -j $(J) --out build/review/enable_lead/$* || $(REVIEW_NOTE)
 
 # DR23, the least lead alone: the reference rising 300 ns before EN, every corner.
-review-enable-lead: $(foreach cv,$(CORNER_VDD),review-enable-lead-$(firstword $(subst :, ,$(cv))))
+review-enable-lead: $(addprefix review-enable-lead-,$(corners))
 review-enable-lead-%: all extract
-	v=$$(echo "$(CORNER_VDD)" | tr ' ' '\n' | sed -n 's/^$*://p'); \
-	$(SIM) top --corner $* --samples 0 --at vdd=$$v --at band=3 --at vc=0 --at tref=5e-9 \
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=305e-9 -j $(J) --out build/review/enable_lead300/$* || $(REVIEW_NOTE)
 
 # The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.

@@ -16,7 +16,7 @@
 .param band=1 vc=0.5
 .param ten=5n kick=1 tkick=10n tref=-1 toff=0 tlow=1u
 .param tlast={toff > 0 ? toff+tlow : ten}
-.csparam tstop={(toff > 0 ? toff+tlow : ten)+145n}
+.csparam tstop={tlast+145n}
 * Supplies: the macro's VDD, the IREF sink's and the divider's own.
 VDD vddm 0 {vdd}
 VDDR vddr 0 {vdd}

@@ -320,15 +320,21 @@ def startup_t90(t, tank, t_en, window, floor_pp, settle_tol=0.02, frac=0.9):
                       f"(limit +-{100 * settle_tol:g} %)")
     if t_en >= tw:
         return None, "the enable edge lies inside the last window"
-    target = frac * amp
-    after = np.flatnonzero((tp >= t_en) & (ep >= target))
+    return rise_time(tp, ep, t_en, frac * amp, f"{100 * frac:g} % of the settled amplitude")
+
+
+def rise_time(t, y, t_edge, target, what):
+    """Time from t_edge to the first point after it where y reaches target, linear between the
+    sample before and that point (never negative). Returns (time in s, None) or (None, reason):
+    y never reaches target after the edge, or it was already there at the edge."""
+    after = np.flatnonzero((t >= t_edge) & (y >= target))
     if after.size == 0:
-        return None, f"envelope never reached {100 * frac:g} % of the settled amplitude"
+        return None, f"never reaches {what}"
     i = int(after[0])
-    if i == 0 or ep[i - 1] >= target:
-        return None, f"tank already at {100 * frac:g} % of its amplitude at the enable edge"
-    tc = tp[i - 1] + (target - ep[i - 1]) / (ep[i] - ep[i - 1]) * (tp[i] - tp[i - 1])
-    return max(tc - t_en, 0.0), None
+    if i == 0 or y[i - 1] >= target:
+        return None, f"already at {what} at the edge"
+    tc = t[i - 1] + (target - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1])
+    return max(tc - t_edge, 0.0), None
 
 
 def running_mean(t, x, span):
@@ -356,16 +362,8 @@ def ramp_t90(t, x, t_edge, window, span=1e-9, frac=0.9):
     final = mean_over(t, x, tw, t[-1])
     if not final > 0:
         return None, f"settled value {final:.4g} is not positive"
-    m = running_mean(t, x, span)
-    target = frac * final
-    after = np.flatnonzero((t >= t_edge) & (m >= target))
-    if after.size == 0:
-        return None, f"never reaches {100 * frac:g} % of its settled value"
-    i = int(after[0])
-    if i == 0 or t[i - 1] < t_edge or m[i - 1] >= target:
-        return None, f"already at {100 * frac:g} % of its settled value at the edge"
-    tc = t[i - 1] + (target - m[i - 1]) / (m[i] - m[i - 1]) * (t[i] - t[i - 1])
-    return tc - t_edge, None
+    return rise_time(t, running_mean(t, x, span), t_edge, frac * final,
+                     f"{100 * frac:g} % of its settled value")
 
 
 # ---------------------------------------------------------------------------------------------

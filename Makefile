@@ -1,9 +1,12 @@
 # Resvane: build, plane, tests and sign-off.
-#   make          netlist the xschem top (build/xschem/resvane_vco.spice)
+#   make          netlist the xschem top (build/xschem/resvane_vco.spice) and compile the Verilog-A
+#                 model (build/model/resvane_vco.osdi, OpenVAF)
 #   make layout   draw the core in Magic (build/layout/resvane_core.mag and .gds)
 #   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
-#   make plots    redraw docs/tuning.png from the last signoff run
+#   make plots    redraw the datasheet's curves (docs/tuning.png, startup.png, budget.png) from a
+#                 signoff run (RUN=build/signoff/resvane) and print its tables (datasheet_figures.py)
+#   make model-loop  the model's example loop (benches/model_loop.sp) and docs/model_loop.png
 #   make layout-png  redraw docs/layout.png from the drawn core
 #   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
@@ -14,7 +17,15 @@ XSCHEM_NET = build/xschem/resvane_vco.spice
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout/resvane_core.mag
 
-all: $(XSCHEM_NET)
+MODEL_OSDI = build/model/resvane_vco.osdi
+
+all: $(XSCHEM_NET) $(MODEL_OSDI)
+
+# The Verilog-A model, compiled by OpenVAF (a missing openvaf fails the build).
+$(MODEL_OSDI): model/resvane_vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+	test -s $@
 
 # The drawn core: Magic in batch runs the top script, which sources the three block scripts.
 layout: $(LAYOUT)
@@ -53,8 +64,13 @@ check: test signoff
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
+RUN ?= build/signoff/resvane
+RUN_LABEL ?= extracted core and lumped coil, signoff run
 plots:
-	$(PYTHON) docs/plot_tuning.py --run build/signoff/resvane --label "extracted core and lumped coil, tune bench of signoff run"
+	$(PYTHON) docs/plot_tuning.py --run $(RUN) --label "$(RUN_LABEL)"
+	$(PYTHON) docs/plot_startup.py --run $(RUN) --label "$(RUN_LABEL)"
+	$(PYTHON) docs/plot_budget.py --run $(RUN) --label "$(RUN_LABEL)"
+	$(PYTHON) docs/datasheet_figures.py --run $(RUN)
 
 # The layout picture for the datasheet (KLayout's Python: $PYTHON_EXE has the klayout module).
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
@@ -116,5 +132,37 @@ review-mismatch: all extract
 review-kvco9: all extract
 	$(SIM) tune --at npts=9 -j $(J) --out build/review/kvco9 || $(REVIEW_NOTE)
 
+# The model's example loop (benches/model_loop.sp; an example of using the model, not a sign-off
+# bench): run from build/model_loop/, where the deck loads ../model/resvane_vco.osdi; then its lock
+# figures (post/model_loop.py, non-zero when it does not lock) and docs/model_loop.png (matplotlib).
+model-loop: $(MODEL_OSDI)
+	rm -rf build/model_loop && mkdir -p build/model_loop
+	cd build/model_loop && ngspice -b ../../benches/model_loop.sp > model_loop.log 2>&1 \
+	  || { tail -20 model_loop.log; exit 1; }
+	test -s build/model_loop/model_loop.dat
+	$(PYTHON) post/model_loop.py --dat build/model_loop/model_loop.dat
+	$(PYTHON) docs/plot_model_loop.py --dat build/model_loop/model_loop.dat --out docs/model_loop.png
+
+# DR21: EN falling 100 ns after it rose and staying low for 1 us (top bench, toff), at the design
+# centre, every corner: the turn-off time and the disabled supply current.
+review-disable: $(addprefix review-disable-,$(corners))
+review-disable-%: all extract
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at toff=100e-9 \
+	  -j $(J) --out build/review/disable/$* || $(REVIEW_NOTE)
+
+# DR24: the IREF pin with the bench's simple mirror sink (sink = 0, as in sign-off) and with a
+# wide-swing cascoded sink (sink = 1, benches/lib/iref_sink_cascode.spice), at the design centre,
+# every corner: the pin's level, the reference current and the tail current with each.
+review-iref-sink: $(addprefix review-iref-sink-,$(corners))
+review-iref-sink-%: all extract
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at sink=0,1 \
+	  -j $(J) --out build/review/iref_sink/$* || $(REVIEW_NOTE)
+
+# The phase-noise estimate across VCTRL in the code that covers the carrier at tt (code 1): the
+# steepest and the flattest control voltages are among the five tune points.
+review-pn-vctrl: all extract
+	$(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
+	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
+
 .PHONY: all layout extract layout-png plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-enable-lead
+	review-mismatch review-kvco9 review-enable-lead review-disable review-pn-vctrl review-iref-sink model-loop

@@ -11,33 +11,25 @@ A missing corner, point or file is an error (exit 1): the plot shows every point
 """
 
 import argparse
-import re
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from datasheet_figures import (BANDS, POINTS, FigureError, bench_figures, corners,  # noqa: E402
+                               need, vctrl_points)
 
 ROOT = Path(__file__).resolve().parents[1]
 CARRIER = (2.11, 2.17)
-FIG = re.compile(r"^f_b(\d)_v(\d)_ghz\s*=\s*(\S+)\s*$")
-
-
-def corners():
-    lock = tomllib.loads((ROOT / "signoff" / "resvane.limits.toml").read_text())
-    return [(c["name"], float(c["vdd"])) for c in lock["corner"]]
 
 
 def read_points(run, name):
-    path = run / "spec" / "tune" / name / "post.log"
-    if not path.is_file():
-        raise SystemExit(f"plot_tuning.py: {path} is missing")
-    f = {}
-    for line in path.read_text().splitlines():
-        m = FIG.match(line.strip())
-        if m:
-            f[(int(m[1]), int(m[2]))] = float(m[3])
-    if len(f) != 20:
-        raise SystemExit(f"plot_tuning.py: {path} holds {len(f)} of the 20 points")
-    return f
+    try:
+        figs = bench_figures(run, "tune", name)
+        return {(b, k): need(figs, f"f_b{b}_v{k}_ghz", f"tune at {name}")
+                for b in range(BANDS) for k in range(POINTS)}
+    except FigureError as err:
+        raise SystemExit(f"plot_tuning.py: {err}") from None
 
 
 def main():
@@ -53,10 +45,10 @@ def main():
     fig, axes = plt.subplots(1, len(cs), figsize=(14, 3.6), dpi=80, sharey=True)
     for ax, (name, vdd) in zip(axes, cs):
         f = read_points(run, name)
-        vc = [0.2 + k / 4 * (vdd - 0.4) for k in range(5)]
+        vc = vctrl_points(vdd)
         ax.axhspan(*CARRIER, color="#cfe8cf")
-        for b in range(4):
-            ax.plot(vc, [f[(b, k)] for k in range(5)], "o-", ms=3, label=f"code {b}")
+        for b in range(BANDS):
+            ax.plot(vc, [f[(b, k)] for k in range(POINTS)], "o-", ms=3, label=f"code {b}")
         ax.set_title(f"{name} ({vdd:g} V)", fontsize=10)
         ax.set_xlabel("VCTRL (V)")
         ax.grid(alpha=0.3)

@@ -5,7 +5,9 @@ Required: f0_hz (oscillation frequency), vpp_diff (differential tank swing, Vpp)
 (differential parallel loss resistance of the tank at f0), q_tank (loaded Q), s_pair (A^2/Hz,
 density of (i_n1 - i_n2)/2 of the pair at f0), s_tail (A^2/Hz, tail output noise at 2 f0).
 FM terms, any number, as pairs fm_<name>_k (dF/dV at the node, Hz/V) and fm_<name>_s (noise
-voltage density there at the offset, V^2/Hz). Other names are listed in a comment and not used.
+voltage density there at the offset, V^2/Hz); the bench gives ct (the centre tap), vctrl and paircm
+(the pair's common-mode gate offset against its gate-referred common-mode noise; see
+post/pnoise_ingredients.py). Other names are listed in a comment and not used.
 
 Estimate at --offset-hz (default 1 MHz), T from the corner temperature (resvane_meas.leeson_terms):
   V0 = vpp_diff/2, X = (f0/(2 q_tank df))^2

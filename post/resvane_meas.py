@@ -366,6 +366,39 @@ def ramp_t90(t, x, t_edge, window, span=1e-9, frac=0.9):
                      f"{100 * frac:g} % of its settled value")
 
 
+def fall_time(t, y, t_edge, target, what):
+    """Time from t_edge to the first point after it where y falls to target, linear between the
+    sample before and that point (never negative): rise_time() of -y to -target. Returns
+    (time in s, None) or (None, reason)."""
+    return rise_time(t, -np.asarray(y, dtype=float), t_edge, -target, what)
+
+
+def ramp_fall(t, x, t_edge, level, span=1e-9, frac=0.1):
+    """Time from t_edge until the `span` running mean of x first falls to frac * level (level: the
+    value before the edge, positive), linear between samples. Returns (time in s, None) or
+    (None, reason)."""
+    if not level > 0:
+        return None, f"level before the edge {level:.4g} is not positive"
+    return fall_time(t, running_mean(t, x, span), t_edge, frac * level,
+                     f"{100 * frac:g} % of its level before the edge")
+
+
+def settled_mean(t, x, ta, tb, rel_tol=0.01, abs_tol=0.0):
+    """Mean of x over [ta, tb] (mean_over), if x has settled there: the means over the two halves
+    of the span differ by at most rel_tol * |mean| + abs_tol. Returns (mean, None) or
+    (None, reason)."""
+    if not (ta >= t[0] and tb <= t[-1]):
+        return None, (f"span {ta * 1e9:.4g}..{tb * 1e9:.4g} ns is not inside the record "
+                      f"({t[0] * 1e9:.4g}..{t[-1] * 1e9:.4g} ns)")
+    m = mean_over(t, x, ta, tb)
+    tm = 0.5 * (ta + tb)
+    m1, m2 = mean_over(t, x, ta, tm), mean_over(t, x, tm, tb)
+    if abs(m2 - m1) > rel_tol * abs(m) + abs_tol:
+        return None, (f"not settled: mean {m1:.6g} over the first half of "
+                      f"{ta * 1e9:.4g}..{tb * 1e9:.4g} ns, {m2:.6g} over the second")
+    return m, None
+
+
 # ---------------------------------------------------------------------------------------------
 # tune: coverage and gain of the tuning
 # ---------------------------------------------------------------------------------------------
@@ -498,6 +531,161 @@ def leeson_terms(f0, vpp_diff, rp, q, s_pair, s_tail, temp_c, offset, fm=None):
 def dbc(ratio):
     """10 log10 of a ratio per Hz: dBc/Hz."""
     return 10 * math.log10(ratio)
+
+
+# ---------------------------------------------------------------------------------------------
+# top: voltages across the core's MOS devices
+# ---------------------------------------------------------------------------------------------
+
+MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
+PASSIVE_MODEL = re.compile(r"^sky130_fd_pr__(res|cap)_", re.IGNORECASE)
+TERMINALS = ("d", "g", "s", "b")
+
+
+def read_subckts(path):
+    """The subcircuits of a SPICE file: {name (lower case): (ports, elements)}, each element the
+    list of tokens of one element line (continuation lines joined, comments dropped, a ``$`` or
+    ``;`` comment cut off). Raises MeasError for a missing file, an element outside any .subckt,
+    an unterminated or repeated .subckt."""
+    p, text = _read_ascii(path)
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise MeasError(f"{p}: continuation line first")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    out = {}
+    cur = None
+    for line in lines:
+        tok = line.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            if cur is not None:
+                raise MeasError(f"{p}: .subckt {tok[1]} inside .subckt {cur}")
+            cur = tok[1].lower()
+            if cur in out:
+                raise MeasError(f"{p}: .subckt {tok[1]} twice")
+            out[cur] = ([t for t in tok[2:] if "=" not in t], [])
+        elif key == ".ends":
+            if cur is None:
+                raise MeasError(f"{p}: .ends outside a .subckt")
+            cur = None
+        elif key.startswith("."):
+            continue
+        elif cur is None:
+            raise MeasError(f"{p}: element {tok[0]} outside a .subckt")
+        else:
+            out[cur][1].append(tok)
+    if cur is not None:
+        raise MeasError(f"{p}: .subckt {cur} has no .ends")
+    return out
+
+
+def _nets_and_model(tok):
+    """(nets, model) of an X or M element line: the tokens before the first parameter."""
+    head = []
+    for t in tok[1:]:
+        if "=" in t:
+            break
+        head.append(t)
+    if len(head) < 2:
+        raise MeasError(f"element {tok[0]}: no nets and model")
+    return head[:-1], head[-1]
+
+
+def mos_devices(circuit_dir, core="resvane_core"):
+    """The MOS devices of the core, from its schematic files: circuit_dir/CORE.spice instantiates
+    each block as X<BLOCK> of a subcircuit kept in circuit_dir/<subcircuit>.spice.
+
+    Nets are named as in the extracted core, lower case: a core port or core net by its own name
+    (``tp``, ``vss``, ``ibuf``), a block's inner net as ``x<block>_<net>`` (``xtail_tg``), the
+    hierarchical name with '_'. Returns a list of dicts {block, name, d, g, s, b}, block being the
+    instance name without its X, in the order of the files. A MOS device is an element whose
+    model is sky130_fd_pr__nfet_* or pfet_* (four nets); kit resistors and capacitors and R, C, L
+    elements carry no MOS and are passed over. Raises MeasError for a missing file or subcircuit,
+    a port count that does not match, a MOS device without four nets, or an instance of any other
+    subcircuit inside a block (its devices would be missed)."""
+    d = Path(circuit_dir)
+    subs = read_subckts(d / f"{core}.spice")
+    if core.lower() not in subs:
+        raise MeasError(f"{d / f'{core}.spice'}: no .subckt {core}")
+    _, elements = subs[core.lower()]
+    devices = []
+    for tok in elements:
+        if tok[0][0].lower() != "x":
+            continue
+        nets, model = _nets_and_model(tok)
+        if PASSIVE_MODEL.match(model):
+            continue
+        if MOS_MODEL.match(model):
+            raise MeasError(f"{core}: MOS device {tok[0]} at the core's own level (no block)")
+        inst = tok[0].lower()
+        block = inst[1:]
+        bsubs = read_subckts(d / f"{model}.spice")
+        if model.lower() not in bsubs:
+            raise MeasError(f"{d / f'{model}.spice'}: no .subckt {model}")
+        ports, belements = bsubs[model.lower()]
+        if len(ports) != len(nets):
+            raise MeasError(f"{core}: {tok[0]} gives {len(nets)} nets to {model}'s "
+                            f"{len(ports)} ports")
+        portmap = {p.lower(): n.lower() for p, n in zip(ports, nets)}
+
+        def net(n, portmap=portmap, inst=inst):
+            n = n.lower()
+            return portmap.get(n, f"{inst}_{n}")
+
+        for btok in belements:
+            kind = btok[0][0].lower()
+            if kind not in "xm":
+                continue
+            bnets, bmodel = _nets_and_model(btok)
+            if PASSIVE_MODEL.match(bmodel):
+                continue
+            if not MOS_MODEL.match(bmodel):
+                raise MeasError(f"{model}: {btok[0]} is an instance of {bmodel}, neither a kit "
+                                f"MOS device nor a kit resistor or capacitor")
+            if len(bnets) != 4:
+                raise MeasError(f"{model}: MOS device {btok[0]} has {len(bnets)} nets, not 4")
+            dev = {"block": block, "name": btok[0]}
+            dev.update({k: net(n) for k, n in zip(TERMINALS, bnets)})
+            devices.append(dev)
+    if not devices:
+        raise MeasError(f"{d / f'{core}.spice'}: no MOS device in any block")
+    return devices
+
+
+def device_voltages(t, volts, devices, ta, tb, ground="vss"):
+    """Largest |V_GS|, |V_GD|, |V_GB| and |V_DS| of each block's devices over the samples in
+    [ta, tb]: V_XY = v(X) - v(Y) at each sample, the net `ground` at 0 V, every other net from
+    volts {net: array on t}. Returns {block: {"vgs": (value, device), "vgd": ..., "vgb": ...,
+    "vds": ...}}, blocks in order of first appearance, device the name of the (first) device
+    that holds the largest value. Raises MeasError for a net with no waveform or an empty span."""
+    sel = (t >= ta) & (t <= tb)
+    if np.count_nonzero(sel) < 2:
+        raise MeasError(f"fewer than 2 samples in {ta * 1e9:.4g}..{tb * 1e9:.4g} ns")
+    need = sorted({dev[k] for dev in devices for k in TERMINALS} - {ground})
+    missing = [n for n in need if n not in volts]
+    if missing:
+        raise MeasError(f"no waveform of net(s) {', '.join(missing)}")
+    zero = np.zeros(np.count_nonzero(sel))
+
+    def v(n):
+        return zero if n == ground else np.asarray(volts[n], dtype=float)[sel]
+
+    pairs = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vgb": ("g", "b"), "vds": ("d", "s")}
+    out = {}
+    for dev in devices:
+        blk = out.setdefault(dev["block"], {})
+        for key, (x, y) in pairs.items():
+            val = float(np.max(np.abs(v(dev[x]) - v(dev[y]))))
+            if key not in blk or val > blk[key][0]:
+                blk[key] = (val, dev["name"])
+    return out
 
 
 # ---------------------------------------------------------------------------------------------

@@ -140,3 +140,124 @@ def test_read_wrdata(tmp_path, write_wrdata):
         rm.read_wrdata(tmp_path / "nothing.dat")
     with pytest.raises(rm.MeasError):
         rm.check_time(np.array([0.0, 2.0, 1.0]), "x")
+
+
+def test_fall_time_and_ramp_fall(time_scale):
+    t = time_scale(60e-9, 11e-12, seed=6)
+    # 4 mA until 20 ns, then a linear fall to 0 over 8 ns, with a 2 GHz ripple of 1 mA that a
+    # 1 ns running mean removes: the mean lags by 0.5 ns, 10 % is left at 7.2 + 0.5 ns
+    x = 4e-3 * np.clip(1 - (t - 20e-9) / 8e-9, 0.0, 1.0) + 1e-3 * np.sin(2 * np.pi * 2e9 * t)
+    toff, why = rm.ramp_fall(t, x, 20e-9, 4e-3)
+    assert why is None
+    assert toff == pytest.approx(7.7e-9, abs=0.03e-9)
+    # from a later edge it is shorter by as much; a 50 % level is reached sooner
+    assert rm.ramp_fall(t, x, 21e-9, 4e-3)[0] == pytest.approx(6.7e-9, abs=0.03e-9)
+    assert rm.ramp_fall(t, x, 20e-9, 4e-3, frac=0.5)[0] == pytest.approx(4.5e-9, abs=0.03e-9)
+    # a current that rises instead never falls to the level; a level that is not positive
+    assert rm.ramp_fall(t, -x + 4e-3, 20e-9, 4e-3)[0] is None
+    assert rm.ramp_fall(t, x, 20e-9, -4e-3)[0] is None
+    # fall_time on a plain ramp: 1 - t/10 ns reaches 0.25 at 7.5 ns
+    y = 1 - t / 10e-9
+    assert rm.fall_time(t, y, 0.0, 0.25, "x")[0] == pytest.approx(7.5e-9, rel=1e-9)
+    assert rm.fall_time(t, y, 8e-9, 0.25, "x")[0] is None  # already below at the edge
+
+
+def test_settled_mean(time_scale):
+    t = time_scale(10e-9, 13e-12, seed=8)
+    flat = 100e-6 + 1e-6 * np.sin(2 * np.pi * 1e9 * t)  # whole periods in each half of 2..8 ns
+    m, why = rm.settled_mean(t, flat, 2e-9, 8e-9)
+    assert why is None and m == pytest.approx(100e-6, rel=1e-6)
+    decay = 100e-6 + 20e-6 * np.exp(-t / 3e-9)  # halves differ by ~4 uA
+    m, why = rm.settled_mean(t, decay, 2e-9, 8e-9)
+    assert m is None and why.startswith("not settled")
+    # a looser absolute tolerance accepts it; a span outside the record does not
+    assert rm.settled_mean(t, decay, 2e-9, 8e-9, abs_tol=10e-6)[0] is not None
+    assert rm.settled_mean(t, flat, -1e-9, 8e-9)[0] is None
+    assert rm.settled_mean(t, flat, 2e-9, 11e-9)[0] is None
+
+
+def _write_circuit(folder, files):
+    folder.mkdir(exist_ok=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return folder
+
+
+CORE = """* core
+.subckt resvane_core VDD VSS A Y
+XONE VDD VSS A M resvane_one
+XTWO VDD VSS M Y resvane_one $ the second stage
+XR A Y sky130_fd_pr__res_generic_po w=1 l=10
+.ends resvane_core
+"""
+ONE = """* one inverter, and a resistor that carries no MOS
+.subckt resvane_one VDD VSS IN OUT
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN OUT IN
++ N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ; series device
+XN2 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XR IN VDD VSS sky130_fd_pr__res_high_po_0p35 l=20
+C1 OUT VSS 1f
+.ends resvane_one
+"""
+
+
+def test_mos_devices_maps_to_extracted_names(tmp_path):
+    d = _write_circuit(tmp_path / "c", {"resvane_core.spice": CORE, "resvane_one.spice": ONE})
+    devs = rm.mos_devices(d)
+    got = [(x["block"], x["name"], x["d"], x["g"], x["s"], x["b"]) for x in devs]
+    assert got == [
+        ("one", "XP", "m", "a", "vdd", "vdd"), ("one", "XN", "m", "a", "xone_n1", "vss"),
+        ("one", "XN2", "xone_n1", "a", "vss", "vss"),
+        ("two", "XP", "y", "m", "vdd", "vdd"), ("two", "XN", "y", "m", "xtwo_n1", "vss"),
+        ("two", "XN2", "xtwo_n1", "m", "vss", "vss")]
+
+
+@pytest.mark.parametrize("fault", ["no_core", "no_block_file", "port_count", "three_nets",
+                                   "foreign", "no_ends", "mos_in_core"])
+def test_mos_devices_faults(tmp_path, fault):
+    core, one = CORE, ONE
+    files = {}
+    if fault == "port_count":
+        core = core.replace("XONE VDD VSS A M resvane_one", "XONE VDD VSS A resvane_one")
+    elif fault == "three_nets":
+        one = one.replace("XN2 N1 IN VSS VSS", "XN2 N1 IN VSS")
+    elif fault == "foreign":
+        one = one.replace("C1 OUT VSS 1f", "XI OUT IN my_cell")
+    elif fault == "no_ends":
+        one = one.replace(".ends resvane_one", "")
+    elif fault == "mos_in_core":
+        core = core.replace(".ends", "XM A Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends")
+    if fault != "no_core":
+        files["resvane_core.spice"] = core
+    if fault != "no_block_file":
+        files["resvane_one.spice"] = one
+    d = _write_circuit(tmp_path / "c", files)
+    with pytest.raises(rm.MeasError):
+        rm.mos_devices(d)
+
+
+def test_device_voltages_known(time_scale):
+    t = time_scale(20e-9, 3e-12, seed=12)
+    s = np.sin(2 * np.pi * 1e9 * t)
+    devices = [{"block": "p", "name": "M1", "d": "a", "g": "b", "s": "vss", "b": "vss"},
+               {"block": "p", "name": "M2", "d": "b", "g": "a", "s": "vss", "b": "c"},
+               {"block": "q", "name": "M3", "d": "c", "g": "a", "s": "c", "b": "vss"}]
+    # a = 0.5 + 0.4 s, b = 0.45 - 0.4 s, c = 1.5; a spike on a before 10 ns is outside the span
+    volts = {"a": 0.5 + 0.4 * s + np.where(t < 5e-9, 3.0, 0.0), "b": 0.45 - 0.4 * s,
+             "c": np.full(t.size, 1.5)}
+    out = rm.device_voltages(t, volts, devices, 10e-9, 20e-9)
+    assert list(out) == ["p", "q"]
+    p, q = out["p"], out["q"]
+    assert p["vgs"] == (pytest.approx(0.9, rel=1e-4), "M2")  # max a over M1's max b, 0.85
+    assert p["vgd"][0] == pytest.approx(0.85, rel=1e-4)  # |b - a| = |0.05 + 0.8 s|
+    assert p["vgb"] == (pytest.approx(1.4, rel=1e-4), "M2")  # |a - c| up to 1.5 - 0.1
+    assert p["vds"] == (pytest.approx(0.9, rel=1e-4), "M1")  # max a over M2's max b
+    assert q["vgs"] == (pytest.approx(1.4, rel=1e-4), "M3")
+    assert q["vgd"][0] == pytest.approx(1.4, rel=1e-4)
+    assert q["vgb"][0] == pytest.approx(0.9, rel=1e-4)
+    assert q["vds"][0] == 0.0
+    with pytest.raises(rm.MeasError):
+        rm.device_voltages(t, {"a": volts["a"], "b": volts["b"]}, devices, 10e-9, 20e-9)
+    with pytest.raises(rm.MeasError):
+        rm.device_voltages(t, volts, devices, 30e-9, 40e-9)

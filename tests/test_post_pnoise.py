@@ -70,6 +70,35 @@ def test_swing_and_q_scale_as_leeson(tmp_path, run_post):
     assert r.fig["pn_fm_dbc"] == pytest.approx(EXPECT["pn_fm_dbc"], abs=0.005)
 
 
+def test_pair_common_mode_term(tmp_path, run_post):
+    # the pair's common-mode term of the bench (fm_paircm_k / fm_paircm_s) goes through the same FM
+    # form and into both sums: (8e7)^2 * 2.5e-17 / (2 * 1e12) = 8e-14 -> -130.969 dBc/Hz; the sign
+    # of k does not matter, a missing 1/2 (or a doubled S) would give -127.96
+    write_pnoise(tmp_path, fm_paircm_k="-8e7", fm_paircm_s="2.5e-17")
+    r = run_post("pnoise", tmp_path, temp=27)
+    assert r.rc == 0, r.stderr
+    assert r.fig["pn_fm_paircm_dbc"] == pytest.approx(-130.9691, abs=0.005)
+    assert r.fig["pn_fm_dbc"] == pytest.approx(-130.9566, abs=0.005)
+    assert r.fig["pn1m_est_dbc"] == pytest.approx(-124.4050, abs=0.005)
+    for name in ("pn_tank_dbc", "pn_pair_dbc", "pn_tail_dbc", "pn_fm_ct_dbc", "pn_fm_vb_dbc"):
+        assert r.fig[name] == pytest.approx(EXPECT[name], abs=0.005), name
+    write_pnoise(tmp_path, fm_paircm_k="8e7", fm_paircm_s="2.5e-17")
+    assert run_post("pnoise", tmp_path, temp=27).fig["pn_fm_paircm_dbc"] == pytest.approx(-130.9691,
+                                                                                        abs=0.005)
+
+
+@pytest.mark.parametrize("change", [
+    {"fm_paircm_k": "-8e7"},                          # S missing
+    {"fm_paircm_s": "2.5e-17"},                       # k missing
+    {"fm_paircm_k": "-8e7", "fm_paircm_s": "-2.5e-17"},
+    {"fm_paircm_k": "-8e7", "fm_paircm_s": "2.5e-17 V2"},
+])
+def test_bad_pair_common_mode_term_fails(tmp_path, run_post, change):
+    write_pnoise(tmp_path, **change)
+    r = run_post("pnoise", tmp_path, temp=27)
+    assert r.rc != 0 and r.stdout == ""
+
+
 def test_without_fm_terms(tmp_path, run_post):
     write_pnoise(tmp_path, fm_ct_k=None, fm_ct_s=None, fm_vb_k=None, fm_vb_s=None)
     r = run_post("pnoise", tmp_path, temp=27)

@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Resvane datasheet tables: the figures of one `signoff run signoff/resvane.toml`, per corner.
+
+Reads the figures that each bench run printed (post.log of a deck bench, command.log of the model
+bench) from a build folder (default build/signoff/resvane) and prints, in markdown, the tables
+that docs/datasheet.md quotes: tuning ends and Kvco per band, the top bench's figures at the
+design centre (frequency, swing, power and current by part, IREF levels, disabled current, device
+voltages), start-up at the row's points, the model's error per band, and the figure of merit.
+Derived figures (Kvco per band, figure of merit) are computed here; every other number is
+printed as the bench printed it. A missing run or figure is an error (exit 1).
+
+    python3 docs/datasheet_figures.py [--run build/signoff/resvane]
+"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+BANDS = 4
+POINTS = 5
+BLOCKS = ("pair", "tail", "var", "bank", "buf")
+
+
+class FigureError(Exception):
+    """A run or a figure that the tables need is missing or unreadable."""
+
+
+def read_log(path):
+    """{name: value} from the 'name = number' lines of a post.log or command.log. Comment lines
+    ('#') and lines of other forms (ngspice's own output in a command log) are skipped; a figure
+    whose value is not a finite number, or that is printed twice, is an error."""
+    p = Path(path)
+    if not p.is_file():
+        raise FigureError(f"{p} is missing")
+    out = {}
+    for line in p.read_text(errors="replace").splitlines():
+        if line.lstrip().startswith("#"):
+            continue
+        m = LINE.match(line)
+        if not m:
+            continue
+        try:
+            x = float(m[2])
+        except ValueError:
+            raise FigureError(f"{p}: {m[1]} = {m[2]!r} is not a number") from None
+        if not math.isfinite(x):
+            raise FigureError(f"{p}: {m[1]} is not finite")
+        if m[1] in out:
+            raise FigureError(f"{p}: {m[1]} printed twice")
+        out[m[1]] = x
+    if not out:
+        raise FigureError(f"{p} holds no figure")
+    return out
+
+
+def bench_figures(run, bench, point):
+    """The figures of one run: spec/BENCH/POINT/post.log, or command.log for a command bench."""
+    folder = Path(run) / "spec" / bench / point
+    for name in ("post.log", "command.log"):
+        if (folder / name).is_file():
+            return read_log(folder / name)
+    raise FigureError(f"{folder}: no post.log or command.log")
+
+
+def need(figs, name, where):
+    if name not in figs:
+        raise FigureError(f"{where}: no figure {name}")
+    return figs[name]
+
+
+def corners():
+    """(name, vdd) of each corner, from the locked limits."""
+    lock = tomllib.loads((ROOT / "signoff" / "resvane.limits.toml").read_text())
+    return [(c["name"], float(c["vdd"])) for c in lock["corner"]]
+
+
+def vctrl_points(vdd, n=POINTS):
+    """VCTRL of the tune bench's points: 0.2 + K/(n-1) (VDD - 0.4)."""
+    return [0.2 + k / (n - 1) * (vdd - 0.4) for k in range(n)]
+
+
+def kvco_per_band(f_ghz, vctrl):
+    """Largest |df/dVCTRL| between neighbouring points of each band, MHz/V.
+    f_ghz: {band: [f at each VCTRL point]} in GHz; vctrl: the points in V, rising."""
+    out = {}
+    for b, f in sorted(f_ghz.items()):
+        if len(f) != len(vctrl) or len(f) < 2:
+            raise FigureError(f"band {b}: {len(f)} frequencies for {len(vctrl)} control voltages")
+        out[b] = max(abs(f[k + 1] - f[k]) * 1e3 / (vctrl[k + 1] - vctrl[k])
+                     for k in range(len(f) - 1))
+    return out
+
+
+def fom_dbc(pn_dbc, f0_hz, p_mw, offset_hz=1e6):
+    """Figure of merit of an oscillator, dB: -L(df) + 20 log10(f0/df) - 10 log10(P / 1 mW)."""
+    if not (f0_hz > 0 and p_mw > 0 and offset_hz > 0):
+        raise FigureError("figure of merit needs a positive f0, power and offset")
+    return -pn_dbc + 20 * math.log10(f0_hz / offset_hz) - 10 * math.log10(p_mw)
+
+
+def tune_table(run):
+    rows = ["| Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |",
+            "|---|---|---|---|---|---|"]
+    for name, vdd in corners():
+        figs = bench_figures(run, "tune", name)
+        where = f"tune at {name}"
+        f = {b: [need(figs, f"f_b{b}_v{k}_ghz", where) for k in range(POINTS)] for b in range(BANDS)}
+        kv = kvco_per_band(f, vctrl_points(vdd))
+        for b in range(BANDS):
+            lo, hi = min(f[b]), max(f[b])
+            covers = "yes" if lo <= 2.11 and hi >= 2.17 else "no"
+            rows.append(f"| {name} | {b} | {f[b][0]:.4f} | {f[b][-1]:.4f} | {kv[b]:.0f} | {covers} |")
+    return "\n".join(rows)
+
+
+TOP = [("fosc_ghz", "f (GHz)", ".4f"), ("tank_mvpp", "tank (mVpp)", ".0f"),
+       ("div_in_mvpp", "divider input (mVpp)", ".0f"), ("power_mw", "power (mW)", ".2f"),
+       ("i_tail_ma", "tail (mA)", ".2f"), ("i_buf_ma", "buffer and bias leg (mA)", ".2f"),
+       ("i_ref_ma", "IREF pin (mA)", ".3f"), ("iref_on_v", "IREF enabled (V)", ".3f"),
+       ("iref_off_v", "IREF disabled (V)", ".3f"), ("idd_off_ua", "VDD disabled (uA)", ".1f"),
+       ("t90_ns", "t90 (ns)", ".1f")]
+
+
+def top_table(run):
+    cs = corners()
+    rows = ["| Figure | " + " | ".join(f"{n} ({v:g} V)" for n, v in cs) + " |",
+            "|---|" + "---|" * len(cs)]
+    figs = {n: bench_figures(run, "top", n) for n, _ in cs}
+    for key, label, fmt in TOP:
+        rows.append(f"| {label} | " + " | ".join(
+            format(need(figs[n], key, f"top at {n}"), fmt) for n, _ in cs) + " |")
+    return "\n".join(rows)
+
+
+def stress_table(run):
+    cs = corners()
+    rows = ["| Block | largest of | " + " | ".join(n for n, _ in cs) + " |",
+            "|---|---|" + "---|" * len(cs)]
+    figs = {n: bench_figures(run, "top", n) for n, _ in cs}
+    for blk in BLOCKS:
+        for v in ("vgs", "vgd", "vgb", "vds"):
+            key = f"{v}_max_{blk}_v"
+            rows.append(f"| {blk} | \\|{v.upper()}\\| | " + " | ".join(
+                f"{need(figs[n], key, f'top at {n}'):.2f}" for n, _ in cs) + " |")
+    return "\n".join(rows)
+
+
+def startup_table(run):
+    cs = corners()
+    pts = [(0, 0), (0, 1), (3, 0), (3, 1)]
+    rows = ["| Corner | " + " | ".join(f"code {b}, VCTRL {'0.2 V' if v == 0 else 'VDD - 0.2 V'}"
+                                     for b, v in pts) + " |",
+            "|---|" + "---|" * len(pts)]
+    for n, _ in cs:
+        cells = []
+        for b, v in pts:
+            point = f"{n}_band_{b}_vc_{v}"
+            cells.append(f"{need(bench_figures(run, 'top', point), 't90_ns', point):.1f}")
+        rows.append(f"| {n} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def model_table(run):
+    rows = ["| Corner | " + " | ".join(f"code {b} (%)" for b in range(BANDS))
+            + " | largest, check points (%) | largest, fit points (%) |",
+            "|---|" + "---|" * (BANDS + 2)]
+    for n, _ in corners():
+        figs = bench_figures(run, "model", n)
+        where = f"model at {n}"
+        cells = [f"{need(figs, f'err_b{b}_pct', where):.3f}" for b in range(BANDS)]
+        cells += [f"{need(figs, 'freq_err_pct', where):.3f}", f"{need(figs, 'fit_err_pct', where):.3f}"]
+        rows.append(f"| {n} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def fom_line(run):
+    pn = bench_figures(run, "pnoise", "tt")
+    top = bench_figures(run, "top", "tt")
+    f0 = need(pn, "pni_f0_hz", "pnoise at tt")
+    est = need(pn, "pn1m_est_dbc", "pnoise at tt")
+    p = need(top, "power_mw", "top at tt")
+    return (f"Figure of merit (estimate): {fom_dbc(est, f0, p):.1f} dB from the phase-noise "
+            f"estimate {est:.2f} dBc/Hz at 1 MHz, f0 {f0 / 1e9:.4f} GHz (pnoise at tt) and "
+            f"{p:.2f} mW (top at tt)")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "resvane"))
+    ap.add_argument("--only", choices=["tune", "top", "stress", "startup", "model", "fom"],
+                    help="print one table")
+    args = ap.parse_args()
+    parts = {"tune": tune_table, "top": top_table, "stress": stress_table,
+             "startup": startup_table, "model": model_table, "fom": fom_line}
+    try:
+        for key, fn in parts.items():
+            if args.only in (None, key):
+                print(f"<!-- {key}: printed by docs/datasheet_figures.py from {args.run} -->")
+                print(fn(args.run))
+                print()
+    except FigureError as err:
+        print(f"datasheet_figures.py: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

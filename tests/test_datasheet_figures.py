@@ -1,0 +1,85 @@
+"""Tests of docs/datasheet_figures.py: the derived figures (Kvco per band, figure of merit) on
+known answers, and the reading of run logs (missing or garbled input fails)."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "docs"))
+
+import datasheet_figures as df  # noqa: E402
+
+
+def test_fom_known_answer():
+    # -(-120) + 20 log10(2e9 / 1e6) - 10 log10(10) = 120 + 66.0206 - 10
+    assert df.fom_dbc(-120.0, 2e9, 10.0) == pytest.approx(176.0206, abs=1e-4)
+    # twice the power costs 3.01 dB; a phase noise 1 dB higher costs 1 dB
+    assert df.fom_dbc(-120.0, 2e9, 20.0) == pytest.approx(176.0206 - 10 * math.log10(2), abs=1e-4)
+    assert df.fom_dbc(-119.0, 2e9, 10.0) == pytest.approx(175.0206, abs=1e-4)
+
+
+def test_fom_rejects_nonpositive_power():
+    with pytest.raises(df.FigureError):
+        df.fom_dbc(-120.0, 2e9, 0.0)
+
+
+def test_kvco_per_band_known_answer_both_orders():
+    vc = [0.2, 0.4, 0.6]
+    # band 0: steps of 30 and 50 MHz over 0.2 V -> 250 MHz/V; band 1: 20 then 10 -> 100 MHz/V
+    f = {0: [2.00, 2.03, 2.08], 1: [2.10, 2.12, 2.13]}
+    assert df.kvco_per_band(f, vc) == {0: pytest.approx(250.0), 1: pytest.approx(100.0)}
+    # the same curves under swapped codes keep their own figures
+    g = {1: f[0], 0: f[1]}
+    assert df.kvco_per_band(g, vc) == {0: pytest.approx(100.0), 1: pytest.approx(250.0)}
+    # a falling curve counts by its magnitude
+    assert df.kvco_per_band({0: [2.08, 2.03, 2.00]}, vc)[0] == pytest.approx(250.0)
+
+
+def test_kvco_per_band_point_count_must_match():
+    with pytest.raises(df.FigureError):
+        df.kvco_per_band({0: [2.0, 2.1]}, [0.2, 0.4, 0.6])
+
+
+def test_vctrl_points_span_the_window():
+    assert df.vctrl_points(1.2) == pytest.approx([0.2, 0.4, 0.6, 0.8, 1.0])
+
+
+def test_read_log_skips_comments_and_tool_output(tmp_path):
+    p = tmp_path / "post.log"
+    p.write_text("# an estimate, not a periodic analysis\nfosc_ghz = 2.15\nngspice says hello\n"
+                 "power_mw = 9.09\n")
+    assert df.read_log(p) == {"fosc_ghz": 2.15, "power_mw": 9.09}
+
+
+def test_read_log_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(df.FigureError):
+        df.read_log(tmp_path / "none.log")
+    p = tmp_path / "post.log"
+    p.write_text("fosc_ghz = 2.1x5\n")
+    with pytest.raises(df.FigureError):
+        df.read_log(p)
+    p.write_text("fosc_ghz = nan\n")
+    with pytest.raises(df.FigureError):
+        df.read_log(p)
+    p.write_text("fosc_ghz = 2.1\nfosc_ghz = 2.2\n")
+    with pytest.raises(df.FigureError):
+        df.read_log(p)
+    p.write_text("nothing here\n")
+    with pytest.raises(df.FigureError):
+        df.read_log(p)
+
+
+def test_bench_figures_reads_post_or_command_log(tmp_path):
+    (tmp_path / "spec" / "top" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "top" / "tt" / "post.log").write_text("t90_ns = 23.7\n")
+    (tmp_path / "spec" / "model" / "ss").mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "ss" / "command.log").write_text("freq_err_pct = 0.31\n")
+    assert df.bench_figures(tmp_path, "top", "tt") == {"t90_ns": 23.7}
+    assert df.bench_figures(tmp_path, "model", "ss") == {"freq_err_pct": 0.31}
+    with pytest.raises(df.FigureError):
+        df.bench_figures(tmp_path, "top", "ff")
+    with pytest.raises(df.FigureError):
+        df.need({"a": 1.0}, "b", "top at tt")

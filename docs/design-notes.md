@@ -81,6 +81,11 @@ AC-couples its clock input and has latches without a tail for the same headroom 
 
 The pnoise bench's estimate (post/pnoise_ingredients.py, post/pnoise.py) is a Leeson form: white
 current noise (tank 4kT/R_p, the pair's (i1 - i2)/2 at f0, the tail at 2 f0 with weight 1/pi^2)
-through the loaded tank, plus FM terms k^2 S_v / (2 df^2) for the centre tap and the VCTRL pin. It
-is an estimate from `.noise` densities at the operating point and from nudged transients, not a
-periodic noise analysis; flicker upconversion through the pair is not in it.
+through the loaded tank, plus FM terms k^2 S_v / (2 df^2) for the centre tap, the VCTRL pin and the
+pair's common mode (design review DR16). The last takes k from the oscillating macro with both pair
+devices' gates offset by +-10 mV at constant tail current (through their BSIM4 delvto, which reads k
+about 3 % low against a true series source) and S from the held pair copy's `.noise`: the density
+of i1 + i2 over (gm1 + gm2)^2. It is an estimate from `.noise` densities at the operating point and
+from nudged transients, not a periodic noise analysis; flicker upconversion through the pair's
+differential switching is not in it. The same bench prints the pushing for the datasheet: df/dI of a
+current injected at the centre tap and df/dVDD of the macro's supply pin.

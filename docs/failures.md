@@ -182,3 +182,64 @@ unless a line says otherwise. Newest last.
   larger tail the tank grows while the tail is still ramping, and growth at ss_hot is slow (excess
   gain 1.82): ten times the seed gains ln 10 growth times. Firing the kick 5 ns or 15 ns after the
   edge did not help. Open: `signoff/pending` (startup_seed_ss_hot), docs/enable.md.
+
+## The phase-noise bench
+
+- **pnoise bench, nudged runs without a reset.** Symptom: the two runs with the supply (or the pair's
+  delvto) changed by `alter` and no `reset` between them drifted apart in frequency (one up, one
+  down over 20 ns), giving a supply pushing of +17 MHz/V, where the runs each started from a reset
+  gave -95 MHz/V. Cause: a `tran` straight after another `tran` starts from a different state (the
+  centre tap at 1.26 V instead of 0.61 V at tt). Fix: `reset` before every nudged run and the
+  `alter` after the reset (an `alter` done before a `reset` is undone by it).
+- **pnoise bench, `.if` around the fixtures.** Symptom: ngspice stopped with "Undefined parameter
+  [rrdl]", "[cp1f]" ... in the kit's model files. Cause: in ngspice 45 any `.if` in the deck breaks
+  the kit's parameter evaluation. Fix: no `.if`; the fixtures stay netlisted during the transients
+  (the tail copy costs ~2 s of each ~6.5 s transient).
+- **pnoise bench, `.save` to speed the transients.** Symptom: `.noise` wrote nothing ("no data saved
+  for Noise analysis") and the transients were no faster. Fix: no `.save` in this deck.
+
+## Model
+
+- **Phase node singular in the transient's operating point.** Symptom: the first model runs warned
+  "singular matrix: check node n1#phi", gmin and source stepping failed, and OUTP - OUTN started at
+  -0.52 V instead of 0. Cause: the phase integrator c d(phi)/dt = c f has no DC equation; the model
+  held phi with a conductance under `analysis("static")`, which ngspice (OSDI) sets for `op` but not
+  for the operating point of a transient (there `analysis("tran")` is true at time 0). Fix: hold phi
+  also while `$abstime <= 0`; a 1 us run then reads its set frequency within 2e-9.
+- Model example loop (benches/model_loop.sp): ngspice stopped on `.param ... {2*pi*fc}` with
+  "Undefined parameter [pi]". Cause: ngspice's .param expressions have no built-in `pi`. Fix: the
+  deck defines `.param pi=3.141592653589793` itself.
+
+## Top bench and reference pin (design review DR17, DR21, DR24)
+
+- Top bench, sink selection: `.if (sink == 1) ... .else ... .endif` around the sink instance made
+  ngspice stop with "Undefined parameter" in the kit's parameter files (signoff sim, tt). Cause:
+  ngspice's .if pass does not go with the kit's included parameter files. Fix: both sinks are
+  instanced; the selected one reaches the pin through 1 mohm, the other through 1 Tohm with its
+  reference off, and the cascoded one is the deck's last instance so that mismatch draws stay.
+- Top bench, device voltages: `.save v(xdut.xcore.xtail.tg)` (the schematic's path) saved nothing
+  under `signoff sim` with the extracted core, silently. Cause: the extracted core is flat, its
+  inner nets are `xtail_tg` etc., and signoff does not map schematic paths. Fix: save
+  `v(xdut.xcore.xtail_tg)`; post/top.py fails when a net is missing, and a test checks the deck's
+  list against the schematic's devices.
+- Top bench, windowed output: `let w_$n = $n[iw0, iw1]` in a foreach loop gave "syntax error in
+  line segment". Cause: ngspice reads `$n[...]` as an index into the variable n. Fix: `{$n}[...]`.
+- Bench reference sink (lib/iref_sink.spice): its comment said it holds 100 uA down to ~0.15 V and
+  that the IREF pin sits 0.3 V and more above VSS. Measured (DC sweep and top bench): it reaches
+  98 % of its current only at 0.39 V, and the enabled pin sits at 0.215 V at ss, where the sink
+  passes 92.4 uA (97.2 uA at tt). Fix: the comment states the measured figures; the sink is kept
+  (sign-off figures unchanged); the cascoded sink is a bench option (sink = 1).
+- Cascoded sink, first sizing: RB 1.3 kohm with 40 um cascodes left the mirror devices near triode
+  (V_DS 0.13-0.16 V) and lost output resistance: 98 % of the current needed 0.25-0.26 V at ss_hot
+  and ff. Fix: RB 1.8 kohm and 80 um cascodes: 98 % at 0.20-0.24 V over the five corners.
+- **IREF pin too low for a cascoded sink with margin; the remedy breaks start-up (not mended).**
+  Symptom: the enabled IREF pin sits 0.215 V above VSS at ss (1.08 V, 0 C); a wide-swing cascoded
+  sink (benches/lib/iref_sink_cascode.spice) passes 97.9 uA there, at its knee. Cause: the lvt
+  reference diode runs at ~16 uA/um. Attempt (design review DR24's remedy; a scratch `signoff sim`
+  configuration, not kept, of the schematic and the top deck before its device-voltage nets, at ss_hot,
+  band 3, VCTRL 0.2 V): diode, tail and buffer
+  leg all twice as wide (1:78 kept, half the current density): IREF rose from 0.275 to 0.406 V, but
+  the tail's enable ramp (i90) went from 28.1 to 56.7 ns and t90 from 30.4 to 58.5 ns, over the
+  50 ns row: at enable the reference's 100 uA has to slew twice the tail-gate capacitance. Open:
+  the density can come down only with an enable path that does not rest on the reference current
+  (`signoff/pending`, iref_compliance).

@@ -24,7 +24,7 @@ those rows now show them extracted.
 | DR13 | CI time: millions of time points | Tune points start from `.ic` near amplitude and run 20 ns; only the needed nodes are saved; the extracted core's parallel fingers are merged (`layout/merge_parallel.py`), which took a top run from 300 s to 48 s; the README keeps the measured table of runs and times | run: `.ci/run` on a clean clone (README, CI time); tests: `test_merge_parallel.py` | handled; the model bench does not exist yet |
 | DR14 | The first extraction arrives late; MIM bottom plates appear only then | The core is drawn and extracted in this stage; the estimated wire loads (49 fF a tank node) were ~6x short of the ~320 fF extracted, every band fell ~4 %, and the tank was re-centred with the fixed MIMs (18.5 -> 16.75 um), docs/layout.md | run: `signoff run signoff/resvane_core.toml` (DRC, LVS, extraction); tune at the five corners (row cover) | handled |
 | DR15 | What sets t90 is not recorded; the row may rest on rounding | The table of t90 with no kick, the kick and ten times the kick, with the tail's 90 % current time (`i90_ns`, read in the coil's centre-tap lead), at tt, ss_hot and ff, band 3, VCTRL 0.2 V, on the schematic (ten times the kick gains at most 0.84 ns, ff) and on the extracted core: tt 0.05 ns, ff 0 ns (the layout's own asymmetry seeds it), ss_hot 1.75 ns, over the ~1 ns asked; with no kick at all ss_hot starts in 37.4 ns. Firing the kick earlier or later did not help (docs/enable.md) | run: `make review-startup` (docs/enable.md); tests: `test_post_top.py::test_i90_known_ramp`, `::test_t90_and_i90_from_the_last_enable_edge` | open at ss_hot extracted: `signoff/pending` (startup_seed_ss_hot) |
-| DR16 | The estimate has no term for the pair's common-mode 1 MHz noise | Not built in this stage: comes with the datasheet (`signoff/pending`, datasheet) | - | open |
+| DR16 | The estimate has no term for the pair's common-mode 1 MHz noise | The pnoise bench adds the term: k from a +-10 mV common-mode gate offset of the two pair devices (their delvto) in the oscillating macro at constant tail current, S from `.noise` of the held pair copy (i1 + i2 over (gm1 + gm2)^2); the run fails unless the offset landed on the pair devices (size, nets, equal offsets, restored). At tt, extracted: k = -95 MHz/V, S = 2.6e-17 V^2/Hz, term -129.3 dBc/Hz (review: about -130), estimate -116.5 dBc/Hz | run: pnoise at tt in CI (`pn_fm_paircm_dbc`); tests: `test_post_pnoise_ingredients.py::test_known_answers`, `::test_paircm_bookkeeping_fails`, `::test_paircm_garbled_fails`, `test_post_pnoise.py::test_bad_pair_common_mode_term_fails` | handled |
 | DR17 | Device stress not shown | Not built in this stage: comes with the datasheet (`signoff/pending`, datasheet) | - | open |
 | DR18 | Coverage thin at the slow cold corners; extraction moves every band down | Re-centred on the extracted core with the fixed MIMs: worst cover margin +20.3 MHz (ss_hot); tt +32.6, ss +29.5, ss_lowrc +22.4, ff +32.9 MHz | run: tune at the five corners (row cover, `signoff run`); docs/layout.md | handled |
 | DR19 | Kvco read on five points per band; nothing shows the peak after extraction | Nine control voltages per band at every corner, once after extraction and outside CI (`npts = 9` of the tune bench); the largest neighbour slope is recorded beside the five-point `kvco_mhz_v` in docs/corners.md; CI keeps five points | run: `make review-kvco9`; tests: `test_post_tune.py::test_nine_points_find_the_peak_between_five`, `::test_nine_point_input_faults` | handled |

@@ -150,9 +150,41 @@ def stress_table(run):
     return "\n".join(rows)
 
 
+STARTUP_POINTS = [(0, 0), (0, 1), (3, 0), (3, 1)]
+
+
+def top_points(corner):
+    """The top bench's runs at a corner in a signoff run: the design centre (the main rows') and
+    the start-up row's four points."""
+    return [corner] + [f"{corner}_band_{b}_vc_{v}" for b, v in STARTUP_POINTS]
+
+
+def worst_point(values):
+    """(value, point) of the largest value; values: [(point, value)], in any order."""
+    if not values:
+        raise FigureError("no values to pick the largest from")
+    point, value = max(values, key=lambda pv: pv[1])
+    return value, point
+
+
+def stress_worst_table(run):
+    cs = corners()
+    rows = ["| Block | " + " | ".join(n for n, _ in cs) + " |", "|---|" + "---|" * len(cs)]
+    figs = {p: bench_figures(run, "top", p) for n, _ in cs for p in top_points(n)}
+    for blk in BLOCKS + ("all",):
+        key = "vmax_v" if blk == "all" else f"vmax_{blk}_v"
+        cells = []
+        for n, _ in cs:
+            v, p = worst_point([(p, need(figs[p], key, f"top at {p}")) for p in top_points(n)])
+            where = "centre" if p == n else p[len(n) + 1:].replace("band_", "code ").replace("_vc_", ", vc ")
+            cells.append(f"{v:.2f} ({where})")
+        rows.append(f"| {blk} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
 def startup_table(run):
     cs = corners()
-    pts = [(0, 0), (0, 1), (3, 0), (3, 1)]
+    pts = STARTUP_POINTS
     rows = ["| Corner | " + " | ".join(f"code {b}, VCTRL {'0.2 V' if v == 0 else 'VDD - 0.2 V'}"
                                      for b, v in pts) + " |",
             "|---|" + "---|" * len(pts)]
@@ -192,10 +224,12 @@ def fom_line(run):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "resvane"))
-    ap.add_argument("--only", choices=["tune", "top", "stress", "startup", "model", "fom"],
+    ap.add_argument("--only", choices=["tune", "top", "stress", "stress_worst", "startup", "model",
+                                       "fom"],
                     help="print one table")
     args = ap.parse_args()
     parts = {"tune": tune_table, "top": top_table, "stress": stress_table,
+             "stress_worst": stress_worst_table,
              "startup": startup_table, "model": model_table, "fom": fom_line}
     try:
         for key, fn in parts.items():

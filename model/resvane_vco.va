@@ -7,8 +7,11 @@
 // transistor runs of the same corner (benches/model/model_bench.py). Defaults: the tuning
 // coefficients, v_ref, vcm_drop and vpp_out are that bench's fit at tt (1.2 V, 27 C; vpp_out is the
 // swing it measured into the divider, so behind r_out the model reads a few % lower into that load);
-// i_on rounds the top bench's 9.09 mW at tt (7.58 mA at the pin, IREF's 0.1 mA included there, which
-// the model adds on top); t90 is a round start-up time; t_off, vth_ref and n_ref are assumed.
+// the enable, supply and pushing defaults are the transistor runs' figures at tt (extracted core, the
+// design centre, code 1, VCTRL = VDD/2; docs/datasheet.md names the runs): t90 the top bench's
+// start-up time, t_off its turn-off time (EN falling to the tail current under 10 %), i_on and i_off
+// its steady and disabled supply currents less the IREF pin's current (which the model adds on top),
+// kvdd the pnoise bench's supply pushing; vth_ref and n_ref are assumed.
 //
 // Continuous time only, no events. Equations:
 //   band weights   w0 = L((V(B0) - VDD/2)/v_bit),  w1 = L((V(B1) - VDD/2)/v_bit),
@@ -66,15 +69,15 @@ module resvane_vco(VDD, VSS, EN, IREF, VCTRL, B0, B1, OUTP, OUTN);
     parameter real b3_a2 = 0.057145;              // 1/V^2
     parameter real b3_a3 = 0.132183;              // 1/V^3
     parameter real s_min = 0.25 from (0:inf);     // 1, floor of s far outside the window (f <= f_ref/sqrt(s_min))
-    parameter real kvdd = 0.0;                    // Hz/V, supply pushing about vdd_fit (0: not modelled)
+    parameter real kvdd = -94.6e6;                // Hz/V, supply pushing about vdd_fit (0: none)
     parameter real v_bit = 0.03 from (0:inf);     // V, width of the logistic that decodes B0 and B1
 
     // --- enable, supply and reference ---
     parameter real v_en = 0.03 from (0:inf);      // V, width of the logistic that decodes EN
-    parameter real t90 = 30e-9 from (0:inf);      // s, enable edge to 90 % of the output amplitude
-    parameter real t_off = 5e-9 from (0:inf);     // s, disable edge to 10 % of the output amplitude (assumed)
-    parameter real i_on = 7.6e-3 from [0:inf);    // A, VDD to VSS while running (IREF's current comes on top)
-    parameter real i_off = 0.1e-3 from [0:inf);   // A, VDD to VSS while disabled
+    parameter real t90 = 23.7e-9 from (0:inf);    // s, enable edge to 90 % of the output amplitude
+    parameter real t_off = 8.2e-9 from (0:inf);   // s, disable edge to 10 % of the output amplitude
+    parameter real i_on = 7.48e-3 from [0:inf);   // A, VDD to VSS while running (IREF's current comes on top)
+    parameter real i_off = 0.3e-6 from [0:inf);   // A, VDD to VSS while disabled (IREF's current comes on top)
     parameter real vdd_min = 0.5 from [0:inf);    // V, supply below which the macro draws no current
     parameter real i_ref = 100e-6 from (0:inf);   // A, reference current at which V(VDD, IREF) = v_ref
     parameter real v_ref = 0.764 from (0:inf);    // V, VDD - V(IREF) at i_ref

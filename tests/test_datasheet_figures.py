@@ -83,3 +83,15 @@ def test_bench_figures_reads_post_or_command_log(tmp_path):
         df.bench_figures(tmp_path, "top", "ff")
     with pytest.raises(df.FigureError):
         df.need({"a": 1.0}, "b", "top at tt")
+
+
+def test_worst_point_both_orders():
+    assert df.worst_point([("tt", 1.68), ("tt_band_0_vc_1", 1.75)]) == (1.75, "tt_band_0_vc_1")
+    assert df.worst_point([("tt_band_0_vc_1", 1.75), ("tt", 1.68)]) == (1.75, "tt_band_0_vc_1")
+    with pytest.raises(df.FigureError):
+        df.worst_point([])
+
+
+def test_top_points_name_the_startup_runs():
+    assert df.top_points("ss") == ["ss", "ss_band_0_vc_0", "ss_band_0_vc_1", "ss_band_3_vc_0",
+                                   "ss_band_3_vc_1"]

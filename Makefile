@@ -12,7 +12,8 @@
 #   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19), review-disable
-# (DR21), review-iref-sink (DR24), review-pn-vctrl (the estimate across VCTRL).
+# (DR21), review-iref-sink (DR24), review-pn-vctrl and review-pn-corners (the estimate across VCTRL
+# and at the other corners).
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
 
@@ -163,6 +164,12 @@ review-disable-%: all extract
 	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=1 --at vc=0.5 --at toff=100e-9 \
 	  -j $(J) --out build/review/disable/$* || $(REVIEW_NOTE)
 
+# The phase-noise estimate at the design centre at the corners other than tt (the row is judged at
+# tt in sign-off).
+review-pn-corners: $(addprefix review-pn-corners-,$(filter-out tt,$(corners)))
+review-pn-corners-%: all extract
+	$(SIM) pnoise --corner $* --samples 0 -j $(J) --out build/review/pn_corners/$* || $(REVIEW_NOTE)
+
 # DR24: the IREF pin with the bench's simple mirror sink (sink = 0, as in sign-off) and with a
 # wide-swing cascoded sink (sink = 1, benches/lib/iref_sink_cascode.spice), at the design centre,
 # every corner: the pin's level, the reference current and the tail current with each.
@@ -178,4 +185,4 @@ review-pn-vctrl: all extract
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-png plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-enable-lead review-disable review-pn-vctrl review-iref-sink model-loop model-cards
+	review-mismatch review-kvco9 review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners model-loop model-cards

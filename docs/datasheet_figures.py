@@ -59,11 +59,26 @@ def read_log(path):
 
 
 def bench_figures(run, bench, point):
-    """The figures of one run: spec/BENCH/POINT/post.log, or command.log for a command bench."""
+    """The figures of one run: a deck bench's post.log with what the deck printed itself in
+    run.log (as signoff reads both), or a command bench's command.log. A figure printed in both
+    logs is an error."""
     folder = Path(run) / "spec" / bench / point
-    for name in ("post.log", "command.log"):
-        if (folder / name).is_file():
-            return read_log(folder / name)
+    if (folder / "post.log").is_file():
+        figs = read_log(folder / "post.log")
+        if (folder / "run.log").is_file():
+            try:
+                deck = read_log(folder / "run.log")
+            except FigureError as err:
+                if "holds no figure" not in str(err):
+                    raise
+                deck = {}
+            both = sorted(set(figs) & set(deck))
+            if both:
+                raise FigureError(f"{folder}: {', '.join(both)} printed by the deck and the post script")
+            figs.update(deck)
+        return figs
+    if (folder / "command.log").is_file():
+        return read_log(folder / "command.log")
     raise FigureError(f"{folder}: no post.log or command.log")
 
 

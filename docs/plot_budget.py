@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TERMS = [("pn_tank_dbc", "tank loss"), ("pn_pair_dbc", "pair at f0"), ("pn_tail_dbc", "tail at 2f0"),
          ("pn_fm_ct_dbc", "centre tap (tail 1 MHz)"), ("pn_fm_vctrl_dbc", "VCTRL pin"),
          ("pn_fm_paircm_dbc", "pair common mode")]
-PARTS = [("i_tail_ma", "tail"), ("i_buf_ma", "buffer and bias leg"), ("i_ref_ma", "reference diode")]
+PARTS = [("i_tail_ma", "tail"), ("i_buf_ma", "buffer and\nbias leg"), ("i_ref_ma", "reference\ndiode")]
 
 
 def main():

@@ -95,3 +95,14 @@ def test_worst_point_both_orders():
 def test_top_points_name_the_startup_runs():
     assert df.top_points("ss") == ["ss", "ss_band_0_vc_0", "ss_band_0_vc_1", "ss_band_3_vc_0",
                                    "ss_band_3_vc_1"]
+
+
+def test_bench_figures_add_the_decks_own_prints(tmp_path):
+    d = tmp_path / "spec" / "top" / "tt"
+    d.mkdir(parents=True)
+    (d / "post.log").write_text("fosc_ghz = 2.15\n")
+    (d / "run.log").write_text("Circuit: top\niref_off_v = 4.3568e-01\nDoing analysis at TEMP = 27\n")
+    assert df.bench_figures(tmp_path, "top", "tt") == {"fosc_ghz": 2.15, "iref_off_v": 0.43568}
+    (d / "run.log").write_text("fosc_ghz = 2.2\n")
+    with pytest.raises(df.FigureError):
+        df.bench_figures(tmp_path, "top", "tt")

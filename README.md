@@ -10,8 +10,11 @@ against tuning range (`design/`).
 
 The core is drawn (a Magic Tcl script over the kit's device generators), clean in DRC and LVS, and
 every bench simulates it extracted (capacitance only) with the lumped coil, whose model carries the
-core's tank wiring as its leads. There is no Verilog-A model yet and no datasheet yet;
-`signoff/pending` lists all that is open.
+core's tank wiring as its leads. A Verilog-A model of the macro (`model/`, compiled by OpenVAF) is
+fitted to transistor runs of the extracted core at every corner, for the PLL team's loop
+simulations. **The datasheet is [`docs/datasheet.md`](docs/datasheet.md)**: pins and levels, the
+curves, the figure of merit, Kvco per band, pushing, device voltages, enable and disable, the IREF
+pin, and how to use the model. `signoff/pending` lists all that is open.
 
 ## Block diagram
 
@@ -38,8 +41,10 @@ coil. The top is also the xschem schematic `xschem/resvane_vco.sch`, netlisted b
 (`tests/test_netlist.py` checks it against `circuit/resvane_vco.spice`). The layout is in `layout/`
 (one script per block and the top assembly, `docs/layout.md`), benches in `benches/` (bench loads in
 `benches/lib/`), their measurements in `post/`, the design plane in `design/`, review runs outside CI
-in `review/` and the Makefile, notes in `docs/` (design notes, the layout, enable conditions, corners
-and mismatch, the review table, design failures).
+in `review/` and the Makefile, the Verilog-A model and its fit in `model/` (its comparison bench in
+`benches/model/`, an example loop in `benches/model_loop.sp`), notes in `docs/` (the datasheet,
+design notes, the layout, enable conditions, corners and mismatch, the review table, design
+failures).
 
 ![The drawn core](docs/layout.png)
 
@@ -48,42 +53,44 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 
 ## Results
 
-Worst over the corners each row names. **Extracted**: the drawn core extracted (capacitance only,
-parallel fingers merged) with the lumped coil and its leads, from the `signoff run
-signoff/resvane.toml` (its `spec/table.md`) of the CI run of `.ci/run` on a clean clone of commit
-2064581 (later commits changed documents, comments and review targets only; a CI run on a clean
-clone of e38ffd1, with the shared lock beside it, gave the same table). signoff labels these rows "met on the
-schematic" because the coil, which the specification keeps outside the drawn core, has no layout;
-the core itself is the extracted netlist. **Schematic**: the first circuit as it landed (estimated
-wire loads, 1:72 tail, 18.5 um fixed MIMs), from the CI run named in that commit's README.
+The same table as the datasheet's ([`docs/datasheet.md`](docs/datasheet.md), which also gives every
+corner's figures at the design centre). Worst over the corners each row names, from the CI run of
+`.ci/run` on a clean clone of commit c2e4846 (`spec/table.md` of `signoff run
+signoff/resvane.toml`; both configurations ended SIGNOFF PASS). **Extracted**: the drawn core
+extracted (capacitance only, parallel fingers merged) with the lumped coil and its leads; signoff
+labels these rows "met on the schematic" because the coil, which the specification keeps outside
+the drawn core, has no layout. **Model**: the Verilog-A model against those transistor runs.
 Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C high), ss_hot (1.08 V, 70 C, high), ss_lowrc
 (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). The phase noise is an **estimate** from `.noise`
-densities, not a periodic noise analysis.
+densities, not a periodic noise analysis. The first circuit's schematic figures are in the README
+of the commit that landed it.
 
-| Row | Limit | Extracted | Where (extracted) | Schematic | Bench |
+| Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, centre code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.152 GHz | tt | 2.138 GHz | top |
-| main: divider input swing while dividing | >= 400 mVpp | 689 mVpp | ss | 607 mVpp | top |
-| startup: enable to 90 % amplitude, bands 0 and 3, VCTRL ends | <= 50 ns | 35.1 ns | ss_hot, band 3, 0.2 V | 39.1 ns | top |
-| startup_mc: 10 mismatch samples | <= 50 ns | 24.2 ns | tt | 32.6 ns | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.1 ns | ss, 1.0 V | 26.2 ns | top |
-| excess_gain_tt | >= 2 | 3.53 | tt | 3.44 | gain |
-| excess_gain | >= 1.5 | 1.82 | ss_hot | 1.80 | gain |
-| cover: margin of the best monotone band | >= 0 MHz | +20.3 MHz | ss_hot | +11.2 MHz | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | 264 MHz/V | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1547 mVpp | ss | 1414 mVpp | tune |
-| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.8 dBc/Hz | tt | -116.6 dBc/Hz | pnoise |
-| pn_stretch (estimate) | -115 dBc/Hz | -116.8 dBc/Hz | tt | -116.6 dBc/Hz | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | 8.48 mW | top |
-| excess_gain, drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.82 | ss_hot | - | gain |
-| model: Verilog-A against transistors | within 1 % | not built | ss | - | (pending) |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.152 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 689 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.1 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 24.2 ns | tt | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.1 ns | ss, 1.0 V | extracted | top |
+| excess_gain_tt | >= 2 | 3.53 | tt | extracted | gain |
+| excess_gain | >= 1.5 | 1.82 | ss_hot | extracted | gain |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.3 MHz | ss_hot | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1547 mVpp | ss | extracted | tune |
+| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
+| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | extracted | top |
+| model: frequency against the transistors, between fit points | within 1 % | 0.021 % | ss | model | model |
+| model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.82 | ss_hot | extracted | gain |
 
 Terms of the phase-noise estimate at tt, extracted (dBc/Hz): tank -131.9, pair -123.1, tail (at
-2 f0) -133.1, centre-tap FM -119.2, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -125.5.
-The design point (2.55 nH, 185 um) and its plane are in `design/plane.txt` and `design/plane.png`
-(made by `make plane`). What moved between the schematic and the drawn core, and the re-centring,
-are in `docs/layout.md`; start-up and enable conditions (DR15, DR23) in `docs/enable.md`; the
-crossings, mismatch, the measured spread and Kvco on nine points (DR19) in `docs/corners.md`.
+2 f0) -133.1, centre-tap FM -119.2, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -125.5,
+the pair's common-mode FM -129.3. The design point (2.55 nH, 185 um) and its plane are in
+`design/plane.txt` and `design/plane.png` (made by `make plane`). What moved between the schematic
+and the drawn core, and the re-centring, are in `docs/layout.md`; start-up and enable conditions
+(DR15, DR23) in `docs/enable.md`; the crossings, mismatch, the measured spread and Kvco on nine
+points (DR19) in `docs/corners.md`.
 
 ![Tuning curves at the five corners](docs/tuning.png)
 
@@ -97,10 +104,15 @@ The project needs `signoff`, its tested sign-off command (on the machine's PATH;
 Only a last line `SIGNOFF PASS` is signed off. While anything stands in `signoff/pending`, a run that
 fails only there ends `SIGNOFF OPEN`; any other failure ends `SIGNOFF FAIL` and fails CI.
 
-- `signoff/resvane.toml` (kind models): every row, on the extracted core with the lumped coil;
-  includes the byte copy of the locked limits `signoff/resvane.limits.toml`. It ends SIGNOFF OPEN on
-  the model row alone. Its planted fault (`tests/faults/coil_strip_width.patch`, the coil's loss
-  strips half as wide) is caught by the excess-gain row.
+- `signoff/resvane.toml` (kind models): every row, on the extracted core with the lumped coil, and
+  the model row, on the Verilog-A model against transistor runs at the same corner (the `model`
+  command bench); includes the byte copy of the locked limits `signoff/resvane.limits.toml`. It ends
+  **SIGNOFF PASS**. Its planted faults: `tests/faults/coil_strip_width.patch` (the coil's loss
+  strips half as wide), caught by the excess-gain row; `tests/faults/model_bits_on_vctrl.patch`
+  (the core's band-bit places carrying VCTRL in the macro's top, with the coil's loss strips drawn
+  twice as long), caught by the model row at 1.37 %. No single slip in the parts simulated as
+  written (the macro's top and the coil) was found that moves the model's figure past 1 %: the
+  tries are in `docs/failures.md`.
 - `signoff/resvane_core.toml` (kind analog): DRC, LVS and extraction of the drawn core and the
   excess-gain row on it alone; includes the byte copy `signoff/resvane_core.limits.toml`. It ends
   **SIGNOFF PASS**. Its planted fault (`tests/faults/b1_drop_onto_b0.patch`, B1's drop drawn onto
@@ -108,37 +120,45 @@ fails only there ends `SIGNOFF OPEN`; any other failure ends `SIGNOFF FAIL` and 
 
 ## Set-up
 
-Tools: ngspice, xschem, Magic, netgen, KLayout, signoff, SKY130 in `$PDK_ROOT`, Python 3 with numpy
-and pytest (`.ci/run` installs the Python packages and checks the rest). `make plane` and
-`make plots` also need matplotlib (`python3 -m pip install matplotlib`); `make layout-png` needs a
-Python with the klayout module (`$PYTHON_EXE` here).
+Tools: ngspice, OpenVAF, xschem, Magic, netgen, KLayout, signoff, SKY130 in `$PDK_ROOT`, Python 3
+with numpy and pytest (`.ci/run` installs the Python packages and checks the rest). `make plane`,
+`make plots` and `make model-loop` also need matplotlib (`python3 -m pip install matplotlib`);
+`make layout-png` needs a Python with the klayout module (`$PYTHON_EXE` here).
 
     signoff sim signoff/resvane.toml top --corner tt     # run: one bench at one corner
     make check                                           # test: build, tests, both signoff runs, pending
 
-`make` netlists the xschem top; `make layout` draws the core into `build/layout/` (Magic, ~2 s);
-`make extract` extracts it and merges its parallel fingers into `build/extracted/`; `make plane`
-regenerates the design plane (~30 s); `make plots` redraws `docs/tuning.png` from the last
-`signoff run`; `make layout-png` redraws `docs/layout.png`. Review runs outside CI, recorded in
-`docs/`: `make review-startup` (DR15), `make -j5 review-enable` (DR23), `make review-crossings`,
-`make review-mismatch`, `make review-kvco9` (DR19). `benches/dev/buf_div.sp` is the development deck
+`make` netlists the xschem top and compiles the Verilog-A model (`build/model/resvane_vco.osdi`);
+`make layout` draws the core into `build/layout/` (Magic, ~2 s); `make extract` extracts it and
+merges its parallel fingers into `build/extracted/`; `make plane` regenerates the design plane
+(~30 s); `make plots RUN=...` redraws the datasheet's curves (`docs/tuning.png`, `startup.png`,
+`budget.png`) from a `signoff run` folder and prints its tables; `make model-cards RUN=...` writes
+the model's fitted cards (`model/cards/`) from the same run; `make model-loop` runs the model's
+example loop and draws `docs/model_loop.png`; `make layout-png` redraws `docs/layout.png`. Review
+runs outside CI, recorded in `docs/`: `make review-startup` (DR15), `make -j5 review-enable`
+(DR23), `make review-crossings`, `make review-mismatch`, `make review-kvco9` (DR19),
+`make -j3 review-disable` (DR21), `make -j2 review-iref-sink J=1` (DR24), `make review-pn-vctrl`
+and `make review-pn-corners`. `benches/dev/buf_div.sp` is the development deck
 of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 
 ## CI time
 
-CI (`.ci/run`) runs `make check`: the tests, the core's layout and extraction, then `signoff run`
-on `signoff/resvane_core.toml` and on `signoff/resvane.toml`, whole, and prints `signoff/pending`.
-Measured in the CI run of `.ci/run` on a clean clone of 2064581, 8 cores, one ngspice thread a run:
-377 s in all, of which the macro's spec check took 307 s and its planted fault 8 s, the core's
-configuration about 35 s (DRC 10 s, LVS 5 s, extraction 4 s, its gain bench 8 s, its fault 7 s),
-and the tests 34 s (the CI run of e38ffd1 took 348 s). Seconds per run are from each run folder's
-deck and log times (ngspice's own run, the post script aside). Every bench simulates the extracted
-core with its fingers merged (`layout/merge_parallel.py`); without the merge one top run took 300 s.
+CI (`.ci/run`) runs `make check`: the build (the xschem netlist and the Verilog-A model), the
+tests, the core's layout and extraction, then `signoff run` on `signoff/resvane_core.toml` and on
+`signoff/resvane.toml`, whole, and prints `signoff/pending`. Measured in the CI run of `.ci/run` on
+a clean clone of c2e4846, 8 cores, one ngspice thread a run, nothing else running: **576 s** in all
+(9 min 36 s), of which the macro's spec check took 385 s and its two planted faults 99 s (the model
+fault reruns the model bench at ss), the core's configuration about 30 s (DRC 9 s, LVS 4 s,
+extraction 4 s, its gain bench 7 s, its fault 6 s), and the tests 69 s. Seconds per run are from
+each run folder's deck and log times (for the model bench, its command's: transistor runs, fit,
+OpenVAF and model runs, at most two ngspice runs at once). Every bench simulates the extracted core
+with its fingers merged (`layout/merge_parallel.py`); without the merge one top run took 300 s.
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 42.0 / 48.3 | 1523 |
-| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.4 / 2.6 | 12 |
-| tune | 5 (one per corner) | 20 points x 20 ns | 104.4 / 106.1 | 515 |
-| pnoise | 1 (tt) | 5 x 20 ns, one `.ac`, three `.noise` | 38.2 | 38 |
-| gain, `resvane_core.toml` | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.9 | 15 |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 38.8 / 41.9 | 1390 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 1.9 / 2.0 | 10 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 107.9 / 117.4 | 552 |
+| pnoise | 1 (tt) | 9 x 20 ns, one `.ac`, three `.noise` | 76.2 | 76 |
+| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 112.7 / 136.7 | 605 |
+| gain, `resvane_core.toml` | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.1 / 2.3 | 11 |

@@ -243,3 +243,17 @@ unless a line says otherwise. Newest last.
   50 ns row: at enable the reference's 100 uA has to slew twice the tail-gate capacitance. Open:
   the density can come down only with an enable path that does not rest on the reference current
   (`signoff/pending`, iref_compliance).
+- **No single circuit slip moved the model's figure past 1 % (the planted model fault is two).**
+  Symptom: slips in the parts that the benches simulate as written (the macro's top
+  `circuit/resvane_vco.spice` and the coil `circuit/resvane_ind.spice`; the core is simulated from
+  its extraction) left the model bench's freq_err_pct at ss under 1 %: VCTRL and B0 swapped on the
+  core's instance 0.36 %, VCTRL and B1 0.32 %, both band bits on VCTRL 0.55 %, the varactor on B0
+  with both bits on VCTRL 0.61 %, the coil's loss strips twice as long 0.33 %, the centre-tap lead
+  ten times as long 0.61 % with the bits on VCTRL, the centre-tap lead's inductance in nH for pH
+  0.03 %; the coupling's sign reversed and the coil's pins in the wrong order stop the oscillation
+  (no figure). Cause: the bank switches, the only sharp parts, turn on over ~0.3 V as the tank's
+  swing pumps their inner nodes, and the smooth varactor curves stay within what a cubic over five
+  points follows (about 0.6 % at most). Fix: the planted fault takes two slips, both bits on VCTRL
+  and the loss strips twice as long (smaller, sharper swing): 1.37 % at ss, caught by the model row
+  (CI run of commit c2e4846). All figures from `signoff sim` of the model bench at ss on patched
+  copies.

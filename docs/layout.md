@@ -112,7 +112,7 @@ From the same `signoff run` (and the review runs of docs/corners.md where named)
 | excess gain, ss_hot | >= 1.8 | 1.816 (mismatch: 1.770 .. 1.843) | met at nominal; 3 of 10 mismatch samples under 1.8 |
 | excess gain, tt | >= 2.5 | 3.53 | met |
 | tank swing, ss | >= 800 mVpp | 1547 mVpp | met |
-| phase-noise estimate, tt | <= -116 dBc/Hz | -116.78 dBc/Hz | met (without the pair's common-mode term, DR16, which comes with the datasheet) |
+| phase-noise estimate, tt | <= -116 dBc/Hz | -116.78 dBc/Hz (-116.54 with the pair's common-mode term, DR16, CI run of c2e4846) | met |
 | Kvco | <= 330 MHz/V | 264.8 MHz/V (nine points, ss_hot) | met |
 | cover margin, every corner | >= +15 MHz | +20.3 MHz (ss_hot) | met; crossings down to +9.1 MHz |
 | centre code at VDD/2, tt | 2.14 GHz +- 15 MHz | 2.152 GHz (top bench), 2.148 GHz (tune bench) | met |

@@ -1,0 +1,437 @@
+# Resvane datasheet
+
+Resvane is a 1.2 V differential LC voltage-controlled oscillator macro on SKY130 for the line-rate
+PLL of a serial optical-link transceiver: carrier 2.11 to 2.17 GHz, phase-noise estimate at most
+-110 dBc/Hz at 1 MHz offset, at most 11 mW. An NMOS cross-coupled pair (nfet_01v8) is fed at the
+centre tap of a lumped coil by a PMOS tail mirrored 1:78 from the PLL's 100 uA reference; a
+pfet_01v8 varactor pair and a two-bit switched MIM bank tune it, and a resistively loaded CML
+buffer drives the PLL's divide-by-two.
+
+**Where the figures come from.** Every figure below says whether it comes from the **extracted**
+core (the drawn core, capacitance only, with the lumped coil and its leads), the **schematic**, or
+the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit c2e4846 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
+from `.noise` densities at the operating point and nudged transients (ngspice has no periodic noise
+analysis); it is labelled so wherever it appears. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C
+high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). All
+transistor figures are taken with the bench's reference sink, a simple NMOS mirror
+(`benches/lib/iref_sink.spice`) that passes 92.4 uA at ss and ss_lowrc, 94.4 uA at ss_hot, 97.2 uA
+at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
+
+## Pins and levels
+
+| Pin | Kind | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | the macro's own pin: tail, reference diode, buffer, logic |
+| VSS | ground | 0 V | one substrate tap |
+| EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner; turn-off and disabled current below |
+| IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.215 V (ss, 0 C) to 0.670 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
+| VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
+| B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band) |
+| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 689 (ss) to 824 (tt) mVpp differential at the divider's input at the design centre (extracted; top bench and the model bench's fit, CI run of commit c2e4846) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
+
+The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
+the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
+core's top edge.
+
+## Block diagram
+
+```
+ VDD ──┬────────────────────────────────┬───────────────────────────┐
+       │ resvane_tail                   │ IBUF (100 uA bias leg)    │ resvane_buf (CML)
+ IREF ─┤ lvt PMOS mirror 1:78, gate     ├──────────────────────────►│ AC-coupled NMOS pair,
+ EN ───┤ filter 600k/15p, fast enable,  │                           │ poly loads, 1 mA tail
+       │ filter re-tied while disabled  │                           │
+       └──────────────┬─────────────────┘                           │
+                      │ CT (centre tap)                             ├──► OUTP/OUTN ──► CML ÷2
+            resvane_ind: 2.55 nH, Q = 8, with the core's            │   (bench load, own supply)
+            tank wiring as its leads                                │
+               ┌──────┴──────┐                                      │
+              TP             TN ────────────────────────────────────┘
+               ├── resvane_var:  2 x 60 pfet_01v8 5/0.5, gate on tank, n-well on VCTRL, S/D on VSS
+               ├── resvane_bank: 2-bit cap_mim_m3_1 – nfet switch – cap_mim_m3_1, fixed MIM pair
+               └── resvane_pair: cross-coupled nfet_01v8 2 x 185/0.15 ── VSS
+```
+
+## Design point and its plane
+
+The coil's inductance and the pair's width were chosen on the plane of excess gain against tuning
+range ("Design of the Voltage Controlled Oscillator for Low Voltage", Korean-language journal paper,
+2012, translated title, section 2.3 and its equation 2): L = 2.55 nH, W = 185 um per device, the
+lowest Leeson estimate inside the region where the excess gain is at least 2.5 at tt and 1.8 at
+ss_hot in the lowest band and the tank still covers the carrier (`design/plane.txt`, made by
+`make plane` from ngspice characterisation runs of the kit's devices, schematic level).
+
+![Design plane](../design/plane.png)
+
+## Results
+
+Worst over the corners each row names, from the CI run of commit c2e4846 (`spec/table.md` of
+`signoff run signoff/resvane.toml`). **Extracted**: the drawn core extracted, with the lumped coil
+(signoff's table says "met on the schematic" for these rows because the coil, which the
+specification keeps outside the core, has no layout). **Model**: the Verilog-A model against those
+transistor runs.
+
+| Row | Limit | Figure | Where | From | Bench |
+|---|---|---|---|---|---|
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.152 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 689 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.1 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 24.2 ns | tt | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.1 ns | ss, 1.0 V | extracted | top |
+| excess_gain_tt | >= 2 | 3.53 | tt | extracted | gain |
+| excess_gain | >= 1.5 | 1.82 | ss_hot | extracted | gain |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.3 MHz | ss_hot | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1547 mVpp | ss | extracted | tune |
+| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
+| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | extracted | top |
+| model: frequency against the transistors, between fit points | within 1 % | 0.021 % | ss | model | model |
+| model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.82 | ss_hot | extracted | gain |
+
+At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
+commit c2e4846, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
+draws 11.3 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
+lead, the reference's at the IREF pin; the rest of the VDD pin's current is the buffer and its bias
+leg (with the logic's leakage).
+
+| Figure | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
+|---|---|---|---|---|---|
+| f (GHz) | 2.1524 | 2.0845 | 2.1006 | 2.1845 | 2.2054 |
+| tank (mVpp) | 2373 | 1906 | 1590 | 2712 | 2825 |
+| divider input (mVpp) | 824 | 689 | 705 | 713 | 816 |
+| power (mW) | 9.09 | 6.84 | 7.12 | 6.73 | 11.29 |
+| tail (mA) | 6.67 | 5.62 | 5.84 | 5.51 | 7.47 |
+| buffer and bias leg (mA) | 0.81 | 0.62 | 0.66 | 0.63 | 0.98 |
+| IREF pin (mA) | 0.097 | 0.092 | 0.094 | 0.092 | 0.099 |
+| IREF enabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
+| IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
+| VDD disabled (uA) | 97.5 | 92.4 | 94.6 | 92.4 | 129.6 |
+| t90 (ns) | 23.7 | 23.5 | 27.6 | 20.5 | 15.1 |
+
+
+## Curves
+
+![Tuning curves](tuning.png)
+
+Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit c2e4846, drawn by
+`make plots`). Each code is monotone in VCTRL at every corner, and at every corner one code spans
+2.11-2.17 GHz.
+
+![Start-up](startup.png)
+
+Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit c2e4846): at the design centre at tt,
+and at the slowest start-up point (ss_hot, code 3, VCTRL 0.2 V). The lower panels show the tail's
+current (1 ns mean) ramping up through the fast enable path.
+
+![Budgets](budget.png)
+
+Phase-noise estimate by term and power by part at tt (`docs/budget.png`, extracted, pnoise and top
+benches of the CI run of commit c2e4846). The phase-noise terms are an estimate.
+
+![Layout](layout.png)
+
+The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm²** without the coil
+(budget 0.03 mm²).
+
+## Tuning: bands and Kvco per band
+
+Extracted, tune bench of the CI run of commit c2e4846 (printed by `docs/datasheet_figures.py`): the frequency at both
+ends of the control window and the largest slope between neighbouring points of the five, per code.
+The Kvco row of the specification is at most 370 MHz/V.
+
+| Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |
+|---|---|---|---|---|---|
+| tt | 0 | 2.1335 | 2.2745 | 189 | no |
+| tt | 1 | 2.0774 | 2.2112 | 183 | yes |
+| tt | 2 | 2.0258 | 2.1530 | 177 | no |
+| tt | 3 | 1.9768 | 2.0974 | 172 | no |
+| ss | 0 | 2.0805 | 2.2186 | 218 | yes |
+| ss | 1 | 2.0159 | 2.1500 | 215 | no |
+| ss | 2 | 1.9545 | 2.0853 | 215 | no |
+| ss | 3 | 1.8954 | 2.0225 | 215 | no |
+| ss_hot | 0 | 2.0897 | 2.2350 | 257 | yes |
+| ss_hot | 1 | 2.0147 | 2.1573 | 261 | no |
+| ss_hot | 2 | 1.9434 | 2.0831 | 264 | no |
+| ss_hot | 3 | 1.8787 | 2.0120 | 259 | no |
+| ss_lowrc | 0 | 2.1736 | 2.2950 | 186 | no |
+| ss_lowrc | 1 | 2.1237 | 2.2411 | 180 | no |
+| ss_lowrc | 2 | 2.0782 | 2.1924 | 176 | yes |
+| ss_lowrc | 3 | 2.0342 | 2.1445 | 170 | no |
+| ff | 0 | 2.1765 | 2.3267 | 175 | no |
+| ff | 1 | 2.1245 | 2.2665 | 168 | no |
+| ff | 2 | 2.0771 | 2.2115 | 163 | yes |
+| ff | 3 | 2.0319 | 2.1587 | 157 | no |
+
+## Pushing
+
+From the pnoise bench at tt (extracted, the CI run of commit c2e4846), code 1, VCTRL = VDD/2:
+
+- tail-current pushing -21.1 MHz/mA: the shift for a current injected at the centre tap at
+  constant mirror bias (+-0.2 mA);
+- supply pushing -94.6 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
+  source.
+
+## Phase noise and figure of merit (estimates)
+
+At the design centre at tt (code 1, VCTRL = VDD/2; extracted, pnoise bench of the CI run of commit c2e4846) the
+phase-noise **estimate** at 1 MHz is -116.54 dBc/Hz (limit -110, stretch -115), with these terms:
+
+| Term | dBc/Hz at 1 MHz (estimate) |
+|---|---|
+| tank loss (4kT/R_p) | -131.9 |
+| pair, white, at f0 | -123.1 |
+| tail at 2 f0 | -133.1 |
+| centre-tap FM (the tail's 1 MHz noise) | -119.2 |
+| VCTRL-pin FM (with the bench's 1 kohm) | -125.5 |
+| pair common-mode FM (design review DR16) | -129.3 |
+| **sum** | **-116.54** |
+
+The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 173.6 dB from
+the estimate, f0 of the pnoise bench and the top bench's power at tt: **an estimate**, like the
+phase noise it rests on.
+
+**Across the control voltage.** The estimate at the five control voltages of code 1, the code that
+covers the carrier at tt (extracted, `make review-pn-vctrl`, run with the benches and circuits of commit c2e4846); the slope is the
+pnoise bench's own df/dVCTRL (+-10 mV nudge) at each point:
+
+| vc | VCTRL (V) | f0 (GHz) | df/dVCTRL (MHz/V) | estimate (dBc/Hz) | centre tap | VCTRL pin | pair common mode |
+|---|---|---|---|---|---|---|---|
+| 0.0 | 0.2 | 2.0774 | 159 | -118.39 | -122.5 | -126.8 | -129.1 |
+| 0.25 | 0.4 | 2.1114 | 179 | -117.43 | -120.7 | -125.8 | -129.4 |
+| 0.5 | 0.6 | 2.1480 | 184 | -116.54 | -119.2 | -125.5 | -129.3 |
+| 0.75 | 0.8 | 2.1833 | 163 | -116.17 | -118.5 | -126.6 | -128.2 |
+| 1.0 | 1.0 | 2.2113 | 112 | -116.74 | -119.3 | -129.8 | -126.5 |
+
+The steepest point (VCTRL = 0.6 V, 184 MHz/V) gives -116.5 dBc/Hz and the flattest (1.0 V,
+112 MHz/V) -116.7 dBc/Hz; the highest estimate in the code, -116.2 dBc/Hz, is at 0.8 V, where the
+centre-tap term is largest.
+
+**At the other corners** (extracted, `make review-pn-corners`, run with the benches and circuits of commit c2e4846): the
+specification's row is judged at tt only.
+
+| Corner | f0 (GHz) | estimate | tank | pair | tail 2f0 | centre tap | VCTRL pin | pair CM | supply pushing (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 2.0831 | -119.3 | -129.6 | -122.6 | -132.2 | -130.4 | -124.5 | -138.3 | -58.5 |
+| ss_hot | 2.1003 | -116.4 | -125.9 | -119.8 | -129.6 | -142.4 | -122.3 | -125.5 | 2.3 |
+| ss_lowrc | 2.1809 | -118.2 | -134.5 | -124.9 | -134.5 | -121.5 | -126.2 | -127.9 | -179.2 |
+| ff | 2.2009 | -109.9 | -133.7 | -123.3 | -133.5 | -110.4 | -125.9 | -126.3 | -87.4 |
+
+At ff the estimate is -109.9 dBc/Hz, just past -110: the centre-tap term grows there (-110.4 dBc/Hz; the tail's 1 MHz noise through the pushing at the highest current). The row binds at tt only; a PLL running at ff, 1.32 V, 70 C should budget about -110 dBc/Hz.
+
+
+## Device voltages against the 1.8 V devices' rating (design review DR17)
+
+The top bench prints the largest |V_GS|, |V_GD|, |V_GB| and |V_DS| of each block's MOS devices over
+the last 30 ns of the run (steady oscillation), with the devices and their terminals read from the
+schematic files and the voltages from the extracted core's nets. All devices are the kit's 1.8 V
+devices.
+
+Largest over each corner's five top-bench points (the design centre and the start-up row's four),
+V, with the point that gives it (code B, vc: VCTRL = 0.2 V + vc (VDD - 0.4 V); extracted, top bench
+of the CI run of commit c2e4846):
+
+| Block | tt | ss | ss_hot | ss_lowrc | ff |
+|---|---|---|---|---|---|
+| pair | 1.34 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.47 (code 0, vc 1) | 1.60 (code 0, vc 1) |
+| tail | 1.21 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.33 (code 0, vc 1) |
+| var | 1.34 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.47 (code 0, vc 1) | 1.60 (code 0, vc 1) |
+| bank | 1.76 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.01 (code 0, vc 1) |
+| buf | 1.75 (code 0, vc 1) | 1.48 (code 0, vc 1) | 1.41 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.00 (code 0, vc 1) |
+| all | 1.76 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.01 (code 0, vc 1) |
+
+At tt and at the slow corners every device stays within 1.8 V. **At ff (1.32 V, 70 C) two places
+exceed it by up to 0.21 V (2.01 V):** the bank switches' gate-drain while a switch is off (its gate at
+VSS, its inner node biased at VDD and swinging with the tank through the bank's MIM), and the
+buffer input pair's gate-bulk (its gates biased at VDD and AC-coupled to the tank). These are peaks
+of each cycle in steady oscillation at the highest supply, not DC levels. No circuit change was made
+in this release; biasing the off switches' inner nodes and the buffer's gates lower would remove
+them, and the finding stays open in `signoff/pending` (device_voltage_ff). At the design centre,
+each terminal pair (V):
+
+| Block | largest of | tt | ss | ss_hot | ss_lowrc | ff |
+|---|---|---|---|---|---|---|
+| pair | \|VGS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
+| pair | \|VGD\| | 1.19 | 0.95 | 0.80 | 1.36 | 1.41 |
+| pair | \|VGB\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
+| pair | \|VDS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
+| tail | \|VGS\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
+| tail | \|VGD\| | 1.21 | 1.09 | 1.09 | 1.09 | 1.33 |
+| tail | \|VGB\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
+| tail | \|VDS\| | 1.21 | 1.09 | 1.09 | 1.09 | 1.33 |
+| var | \|VGS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
+| var | \|VGD\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
+| var | \|VGB\| | 0.61 | 0.50 | 0.45 | 0.78 | 0.72 |
+| var | \|VDS\| | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| bank | \|VGS\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.91 |
+| bank | \|VGD\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.91 |
+| bank | \|VGB\| | 1.25 | 1.14 | 1.14 | 1.12 | 1.37 |
+| bank | \|VDS\| | 1.22 | 1.12 | 1.11 | 1.10 | 1.34 |
+| buf | \|VGS\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
+| buf | \|VGD\| | 1.21 | 1.09 | 1.09 | 1.10 | 1.33 |
+| buf | \|VGB\| | 1.67 | 1.41 | 1.36 | 1.64 | 1.91 |
+| buf | \|VDS\| | 1.21 | 1.09 | 1.09 | 1.10 | 1.33 |
+
+
+## Enable, disable and the reference
+
+**Start-up.** From EN rising to 90 % of the settled tank amplitude, at the start-up row's four
+points of each corner (extracted, top bench of the CI run of commit c2e4846; the limit is 50 ns):
+
+| Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V |
+|---|---|---|---|---|
+| tt | 23.8 | 23.6 | 24.9 | 24.8 |
+| ss | 22.9 | 21.1 | 29.5 | 29.0 |
+| ss_hot | 27.5 | 25.2 | 35.1 | 31.7 |
+| ss_lowrc | 20.4 | 19.7 | 22.3 | 21.5 |
+| ff | 15.5 | 15.2 | 15.8 | 16.0 |
+
+The tail comes up through a fast enable path (the reference's own current charges the tail gate),
+then its gate is handed to the 600 kohm / 15 pF noise filter; under mismatch (10 fixed-seed
+samples at tt) the slowest start-up was 24.2 ns, and at 1.0 V, ss, 0 C 27.1 ns (the specification's stretch row).
+
+**Enable conditions** (design review DR23, `docs/enable.md`, band 3, VCTRL 0.2 V). The reference
+must lead EN by **at least 300 ns** (from the start of its 10 ns rise to the enable edge): shown at
+every corner on the extracted core (`make -j5 review-enable-lead`), each starting within 50 ns and
+within 0.5 % of its normal amplitude. With EN low for 1 us and high again the macro restarts within
+50 ns at every corner (slowest 39.3 ns at ss_hot), and with the reference rising together with EN
+it does not start within 50 ns, which is therefore not supported; these two cases were run on the
+schematic only (`make -j5 review-enable`, before the core was drawn).
+
+**Turn-off and the disabled current** (design review DR21; extracted, `make -j3 review-disable`:
+top bench at the design centre, EN falling 100 ns after it rose and staying low for 1 us, run with the
+benches and circuits of commit c2e4846). t_off is from EN falling through VDD/2 to the tail current's 1 ns mean falling
+under 10 % of its enabled mean; the disabled current is the VDD pin's mean from 400 ns after EN
+falls to the next edge (it creeps down over the first few hundred ns), and before the first enable
+edge of every sign-off run (`idd_off_ua`).
+
+| Corner | t_off (ns) | disabled VDD current, 400 ns after EN falls (uA) | before the first enable (uA) |
+|---|---|---|---|
+| tt | 8.2 | 97.6 | 97.5 |
+| ss | 20.1 | 92.6 | 92.4 |
+| ss_hot | 14.4 | 94.7 | 94.6 |
+| ss_lowrc | 20.5 | 92.5 | 92.4 |
+| ff | 4.9 | 129.6 | 129.6 |
+
+With EN low the reference diode keeps conducting, so almost all of the disabled current is the
+reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 30 uA of it through
+the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
+
+**The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
+disabled, within 1 mV of the same level (extracted, top bench of the CI run of commit c2e4846, `iref_on_v` and
+`iref_off_v`):
+
+| | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
+|---|---|---|---|---|---|
+| IREF enabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
+| IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
+| reference current with the bench sink (uA) | 97.2 | 92.4 | 94.4 | 92.4 | 99.4 |
+
+The PLL's reference sink must therefore hold 100 uA down to **0.20 V** at the slow, cold corner. The
+bench's simple mirror sink does not (92.4 uA at ss); a wide-swing cascoded NMOS sink
+(`benches/lib/iref_sink_cascode.spice`, bench load) holds 98 % of its current from 0.20-0.24 V up
+and, at the pin, 97.9 uA at ss, at its knee. `make -j2 review-iref-sink J=1` (extracted, the design
+centre, run with the benches and circuits of commit c2e4846) compares the two sinks:
+
+| Corner | sink | IREF pin (V) | reference (uA) | tail (mA) | f (GHz) | tank (mVpp) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | bench mirror | 0.436 | 97.2 | 6.667 | 2.1524 | 2373 | 9.09 |
+| tt | cascoded | 0.430 | 99.9 | 6.824 | 2.1486 | 2404 | 9.31 |
+| ss | bench mirror | 0.215 | 92.4 | 5.615 | 2.0845 | 1906 | 6.84 |
+| ss | cascoded | 0.204 | 97.9 | 5.915 | 2.0813 | 1971 | 7.20 |
+| ss_hot | bench mirror | 0.275 | 94.4 | 5.836 | 2.1006 | 1590 | 7.12 |
+| ss_hot | cascoded | 0.264 | 98.9 | 6.088 | 2.0996 | 1649 | 7.42 |
+| ss_lowrc | bench mirror | 0.215 | 92.4 | 5.508 | 2.1845 | 2712 | 6.73 |
+| ss_lowrc | cascoded | 0.203 | 98.2 | 5.782 | 2.1767 | 2785 | 7.06 |
+| ff | bench mirror | 0.670 | 99.4 | 7.472 | 2.2054 | 2825 | 11.29 |
+| ff | cascoded | 0.668 | 100.0 | 7.504 | 2.2045 | 2832 | 11.34 |
+
+With a full 100 uA the tail carries about 5 % more current at the slow corners, with a little more
+swing and a slightly faster start; at ff the macro's power is then 11.34 mW (11.29 mW with the bench
+sink). The remedy the design review names, halving the reference diode's current density with the
+1:78 ratio kept, raised the pin by 0.13 V but doubled the tail gate's capacitance that the
+reference slews at enable and took t90 at ss_hot from 30.4 to 58.5 ns (schematic; `docs/failures.md`),
+so it is not taken: the pin's low level at ss stays open in `signoff/pending` (iref_compliance).
+
+
+## The Verilog-A model
+
+`model/resvane_vco.va` is a Verilog-A model of the macro for loop simulation, compiled by OpenVAF
+(`make` puts it in `build/model/resvane_vco.osdi`). It is continuous-time only (no events): its
+phase is held on an internal node through `ddt`, and every input is decoded smoothly. Its equations
+are written out at the head of the file:
+
+- **Tuning.** Per band code b, the tank's normalised capacitance s_b = (f_ref/f)^2 is a cubic in
+  x = VCTRL - VDD_fit/2 over the control window, continued along its tangent outside the window, so
+  a loop may overshoot it; the codes are mixed by logistic weights of B0 and B1 about VDD/2, and f =
+  f_ref/sqrt(s) + kvdd (VDD - vdd_fit).
+- **Output.** OUTP - OUTN is a limited sine of the phase, scaled by the enable envelope, at the
+  buffer's common mode and swing, behind 500 ohm per side.
+- **Enable.** EN drives a first-order envelope with the macro's start-up time (t90, 90 % of the
+  amplitude) and turn-off time (t_off, to 10 %); the supply current follows it.
+- **IREF.** A diode-like load to VDD that holds the pin near the macro's level at 100 uA.
+
+**The fit.** `model/fit.py` fits each code's cubic by least squares to transistor runs of the
+macro (the extracted core and the coil) at five control voltages, 0.2 V to VDD - 0.2 V, at one
+corner. The model bench (`benches/model/model_bench.py`, signoff's `model` bench) does this at every
+corner in each sign-off run: it runs the transistors at the five fit points and at the four points
+between them in each code, fits, compiles the model, runs it at the same points with the same
+sources and loads, and prints the largest frequency error at the points between the fit points.
+The specification's model row (within 1 %) judges ss; the other corners are printed.
+
+| Corner | code 0 (%) | code 1 (%) | code 2 (%) | code 3 (%) | largest, check points (%) | largest, fit points (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.003 | 0.006 | 0.010 | 0.013 | 0.013 | 0.010 |
+| ss | 0.014 | 0.020 | 0.021 | 0.018 | 0.021 | 0.019 |
+| ss_hot | 0.039 | 0.061 | 0.085 | 0.103 | 0.103 | 0.060 |
+| ss_lowrc | 0.002 | 0.001 | 0.001 | 0.001 | 0.002 | 0.001 |
+| ff | 0.004 | 0.003 | 0.002 | 0.004 | 0.004 | 0.002 |
+
+**Using it.** Compile it (`make`, or `openvaf model/resvane_vco.va -o resvane_vco.osdi`), load it
+in ngspice with `pre_osdi resvane_vco.osdi` in the `.control` block, and instantiate the macro with
+a model card:
+
+```
+.include model/cards/tt.inc                 $ .model resvane_vco_fit resvane_vco (fitted at tt)
+N1 vdd vss en iref vctrl b0 b1 outp outn resvane_vco_fit
+```
+
+`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit c2e4846 (generated by `make
+model-cards` from that run's model bench; each file says so). Without a card, `.model NAME
+resvane_vco` gives the defaults, which are tt's fit. The tuning coefficients and the output and
+reference levels come from the fit; the enable times, the supply currents and the supply pushing
+are tt's figures from the transistor runs named in this datasheet, the same at every corner. The
+model does not model noise, amplitude dynamics beyond the envelope, or the band bits' settling; its
+frequency is the only figure compared with the transistors.
+
+**Example loop.** `benches/model_loop.sp` (`make model-loop`) is an example of using the model, not
+a sign-off bench: an ideal multiplier phase detector and an ideal charge-pump current into a series
+R-C with a shunt C close a type-II loop around the model (code 1, tt card defaults) and lock it to
+a 2.14 GHz reference. The loop's components are sized by equations in the deck for an 8 MHz
+crossover and 60 degrees of phase margin from the model's Kvco at the lock point. Run by `make model-loop` on commit c2e4846 (the model, not the transistors), it locks at 2.140000 GHz (-0.15 ppm) 1054 ns after the enable edge, with VCTRL settled at 0.556 V, after pulling in on the beat note from 2.115 GHz.
+
+![Example loop](model_loop.png)
+
+
+## What was not run, and what is an estimate
+
+- **Phase noise** is a Leeson-type estimate from `.noise` densities at the operating point and
+  from nudged transients; ngspice has no periodic noise analysis, and the flicker noise that the
+  pair's switching up-converts is not in it. The figure of merit rests on it.
+- **Extraction** is capacitance only (no wiring resistance); the coil is a lumped model with
+  estimated leads, not extracted or field-simulated (the specification keeps it outside the core).
+- **Mismatch** was run for start-up at tt in CI (10 fixed-seed samples) and, outside CI, for excess
+  gain at ss_hot and tuning at ss_lowrc (10 samples each, `docs/corners.md`); the other figures
+  are nominal.
+- **Device voltages** are scanned over the last 30 ns of the steady runs at the top bench's five
+  points of each corner, not over start-up, turn-off or band switching.
+- **The reference sink** in every run is a bench mirror, not the PLL's; its shortfall at the slow
+  corners is quantified above for one design point per corner.
+- **Not run:** supply-ripple and substrate coupling beyond the static pushing, ageing, ESD, the
+  band bits switched while running, temperatures outside 0-70 C, and the model against the
+  transistors in anything but frequency.
+- **The model's** enable times, supply currents and pushing are tt's, at every corner; its
+  frequency error is the only figure compared with the transistors.
+- **The example loop** uses an ideal phase detector and filter around the model; it shows the model
+  in use and is not a PLL design.

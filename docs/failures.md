@@ -236,9 +236,9 @@ unless a line says otherwise. Newest last.
   Symptom: the enabled IREF pin sits 0.215 V above VSS at ss (1.08 V, 0 C); a wide-swing cascoded
   sink (benches/lib/iref_sink_cascode.spice) passes 97.9 uA there, at its knee. Cause: the lvt
   reference diode runs at ~16 uA/um. Attempt (design review DR24's remedy; a scratch `signoff sim`
-  configuration, not kept, of the schematic and the top deck before its device-voltage nets, at ss_hot,
-  band 3, VCTRL 0.2 V): diode, tail and buffer
-  leg all twice as wide (1:78 kept, half the current density): IREF rose from 0.275 to 0.406 V, but
+  configuration, not kept, of the schematic and the top deck before its device-voltage nets, at
+  ss_hot, band 3, VCTRL 0.2 V): diode, tail and buffer leg all twice as wide (1:78 kept, half the
+  current density): IREF (its level before the enable edge) rose from 0.275 to 0.406 V, but
   the tail's enable ramp (i90) went from 28.1 to 56.7 ns and t90 from 30.4 to 58.5 ns, over the
   50 ns row: at enable the reference's 100 uA has to slew twice the tail-gate capacitance. Open:
   the density can come down only with an enable path that does not rest on the reference current

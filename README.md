@@ -149,7 +149,9 @@ tests, the core's layout and extraction, then `signoff run` on `signoff/resvane_
 a clean clone of c2e4846, 8 cores, one ngspice thread a run, nothing else running: **576 s** in all
 (9 min 36 s), of which the macro's spec check took 385 s and its two planted faults 99 s (the model
 fault reruns the model bench at ss), the core's configuration about 30 s (DRC 9 s, LVS 4 s,
-extraction 4 s, its gain bench 7 s, its fault 6 s), and the tests 69 s. Seconds per run are from
+extraction 4 s, its gain bench 7 s, its fault 6 s), and the tests 69 s. The CI run on a clean clone of 3e5cf02
+(documents, the datasheet's table script and the model cards changed since) gave the same table in
+569 s. Seconds per run are from
 each run folder's deck and log times (for the model bench, its command's: transistor runs, fit,
 OpenVAF and model runs, at most two ngspice runs at once). Every bench simulates the extracted core
 with its fingers merged (`layout/merge_parallel.py`); without the merge one top run took 300 s.

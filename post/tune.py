@@ -29,10 +29,11 @@ POINTS = 5  # the deck's default npts
 HOLD = 0.5  # last three cycles' swing over the first three's: below this the point dies away
 
 
-def measure_point(path, cycles):
-    """Return (f in Hz, swing in V, None) or (None, None, reason)."""
+def measure_point(path, cycles, column="tank"):
+    """Return (f in Hz, swing in V, None) or (None, None, reason), measured on `column` (the tank's
+    differential voltage here; the model bench measures the model's output the same way)."""
     cols = rm.read_wrdata(path)
-    t, tank = rm.need_columns(cols, ["time", "tank"], path)
+    t, tank = rm.need_columns(cols, ["time", column], path)
     t = rm.check_time(t, path)
     rise, k = rm.crossings(t, tank, "rise")
     if rise.size < cycles + 1:

@@ -10,8 +10,8 @@ A command bench of signoff (it runs once per corner, in $SIGNOFF_DIR, from the p
   3. compile: openvaf model/resvane_vco.va -> resvane_vco.osdi in the run folder;
   4. model runs: the same 36 points with the same sources and loads (va_band.sp);
   5. comparison: each point's frequency over its last 16 whole cycles between rising zero
-     crossings (post/tune.py's measure_point on the tank for the transistors; the same crossings
-     and mean on OUTP - OUTN for the model), and
+     crossings (post/tune.py's measure_point: on the tank for the transistors, on OUTP - OUTN for
+     the model), and
         err(B, K) = 100 |f_model - f_transistor| / f_transistor.
 Figures (%, GHz):
   freq_err_pct          largest err over the check points of every band (the specification's row)
@@ -63,29 +63,17 @@ def _check_span(t, path):
                            f"{T_STOP * 1e9:g} ns (a failed simulation)")
 
 
-def measure_tr(path):
-    """Frequency (Hz) of a transistor point from its tank column, as post/tune.py measures it."""
+def measure(path, column):
+    """Frequency (Hz) of one point over its last 16 whole cycles, as post/tune.py's measure_point
+    measures it, on `column`: tank (TP - TN) for a transistor run, out (OUTP - OUTN) for a model run.
+    A run that stopped before its end or whose oscillation dies away fails."""
     cols = rm.read_wrdata(path)
     t, = rm.need_columns(cols, ["time"], path)
     _check_span(rm.check_time(t, path), path)
-    f, _, why = tune.measure_point(path, CYCLES)
+    f, _, why = tune.measure_point(path, CYCLES, column=column)
     if f is None:
         raise rm.MeasError(f"{path}: no frequency: {why}")
     return f
-
-
-def measure_va(path):
-    """Frequency (Hz) of a model point: the mean over the last 16 whole cycles between rising zero
-    crossings of OUTP - OUTN (column out)."""
-    cols = rm.read_wrdata(path)
-    t, out = rm.need_columns(cols, ["time", "out"], path)
-    t = rm.check_time(t, path)
-    _check_span(t, path)
-    rise, _ = rm.crossings(t, out, "rise")
-    if rise.size < CYCLES + 1:
-        raise rm.MeasError(f"{path}: {rise.size} rising zero crossing(s) of OUTP - OUTN, "
-                           f"{CYCLES + 1} needed")
-    return rm.mean_frequency(rise[-(CYCLES + 1):])
 
 
 def errors_pct(f_tr, f_va):
@@ -111,11 +99,11 @@ def compare(f_tr, f_va):
     return max(per_band), per_band, float(err[:, list(FIT)].max())
 
 
-def measure_all(folder, prefix, measure):
+def measure_all(folder, prefix, column):
     f = np.full((BANDS, POINTS), np.nan)
     for b in range(BANDS):
         for k in range(POINTS):
-            f[b, k] = measure(Path(folder) / f"{prefix}_b{b}_v{k}.dat")
+            f[b, k] = measure(Path(folder) / f"{prefix}_b{b}_v{k}.dat", column)
     return f
 
 
@@ -139,8 +127,8 @@ def level_means(folder, b):
 
 def report(folder):
     """Measure both sides in `folder` and queue the figures."""
-    f_tr = measure_all(folder, "tr", measure_tr)
-    f_va = measure_all(folder, "va", measure_va)
+    f_tr = measure_all(folder, "tr", "tank")
+    f_va = measure_all(folder, "va", "out")
     worst, per_band, fit_worst = compare(f_tr, f_va)
     rm.emit("freq_err_pct", worst)
     for b in range(BANDS):
@@ -244,7 +232,7 @@ def simulate(folder, vdd):
                  f"band = {b}", f"vdd = {float(vdd)!r}"]
         vc = rm.vctrl_points(vdd, POINTS)
         for i, k in enumerate(FIT):
-            f_k = float(measure_tr(folder / f"tr_b{b}_v{k}.dat"))
+            f_k = float(measure(folder / f"tr_b{b}_v{k}.dat", "tank"))
             lines.append(f"vctrl_{i} = {float(vc[k])!r}")
             lines.append(f"f_{i}_hz = {f_k!r}")
         drop, vpp, vsg = level_means(folder, b)

@@ -9,8 +9,10 @@
 #   make model-loop  the model's example loop (benches/model_loop.sp) and docs/model_loop.png
 #   make model-cards the model's fitted cards at every corner (model/cards/) from a signoff run (RUN)
 #   make layout-png  redraw docs/layout.png from the drawn core
+#   make supply-cuts count the supply network's via cuts in the drawn core (layout/count_cuts.py)
 #   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
+# review-supply (the supply network's current, DR25),
 # review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19), review-disable
 # (DR21), review-iref-sink (DR24), review-pn-vctrl and review-pn-corners (the estimate across VCTRL
 # and at the other corners).
@@ -81,6 +83,10 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout-png: $(LAYOUT)
 	$(PYTHON_KLAYOUT) docs/plot_layout.py --gds build/layout/resvane_core.gds --out docs/layout.png
 
+# The via cuts of the supply network, behind the supply leads and the current-density table.
+supply-cuts: $(LAYOUT)
+	$(PYTHON_KLAYOUT) layout/count_cuts.py --gds build/layout/resvane_core.gds
+
 clean:
 	rm -rf build
 
@@ -124,6 +130,12 @@ review-crossings: all extract
 	for c in x_ss_1v32 x_ff_1v08 x_ss_lowrc_hot x_ff_highrc x_tt_0c x_tt_70c; do \
 	  signoff sim review/crossings.toml gain tune top --corner $$c --samples 0 -j $(J) \
 	    --out build/review/crossings/$$c || $(REVIEW_NOTE); done
+
+# The supply network's highest current (docs/layout.md): top at the fast corner and at the fast,
+# cold crossing (review/crossings.toml), both band ends at both VCTRL ends.
+review-supply: all extract
+	signoff sim review/crossings.toml top --corner ff,x_ff_1v32_cold --samples 0 --at vdd=1.32 \
+	  --at band=0,3 --at vc=0,1 -j $(J) --out build/review/supply || $(REVIEW_NOTE)
 
 # Mismatch (review/mismatch.toml): 10 fixed-seed samples of gain at ss_hot and of tune at ss_lowrc.
 review-mismatch: all extract
@@ -184,5 +196,5 @@ review-pn-vctrl: all extract
 	$(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
-.PHONY: all layout extract layout-png plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners model-loop model-cards
+.PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
+	review-mismatch review-kvco9 review-supply review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners model-loop model-cards

@@ -68,18 +68,21 @@ IINJ 0 xdut.ct dc {inj}
 * Test current for the tank's .ac.
 IAC xdut.tn xdut.tp dc 0 ac 1
 * The pair alone, biased alike, for Y_pair and its noise: drains held at the macro's TP level.
+* The copies' supplies sit at the core's own nodes behind the macro's supply leads.
+ESRC psrc 0 xdut.vssc 0 1
+ETVDD tvdd 0 xdut.vddc 0 1
 * Their bias sources are set to the macro's operating point by the control section.
 VPB pbias 0 dc 0.6
 VSP pbias sp dc 0
 VSN pbias sn dc 0
 LBP sp pp 1
 LBN sn pn 1
-XPAIR pp pn 0 resvane_pair
+XPAIR pp pn psrc resvane_pair
 IAP pn pp dc 0 ac 1
 * For the pair's noise, the same pair with its drains held directly (0 V sensing sources).
 VQP pbias qp2 dc 0
 VQN pbias qn2 dc 0
-XPAIRN qp2 qn2 0 resvane_pair
+XPAIRN qp2 qn2 psrc resvane_pair
 HPN npair 0 VQP 0.5
 HPN2 npair2 0 VQN 0.5
 EPN pairout 0 npair npair2 1
@@ -89,7 +92,7 @@ HCB paircm ncma VQN 1
 * The tail alone, biased alike, for its noise: its own sink, CT held at the macro's tap level.
 VDDR2 vddr2 0 {vdd}
 XSINK2 vddr2 0 iref2 iref_sink
-XTAILN vddm 0 en iref2 ct2 ibuf2 resvane_tail
+XTAILN tvdd psrc en iref2 ct2 ibuf2 resvane_tail
 VCTB ctbias 0 dc 0.6
 VQT ctbias ct2 dc 0
 * Its buffer leg into ~5.5 kohm, about the buffer's diode at 100 uA.

@@ -64,6 +64,8 @@ RSEL1 irefs isink1 {sink == 1 ? 1m : 1e12}
 XSINKC vddr 0 isink1 iref_sink_cascode ton={sink == 1 ? tref : 1}
 * The tail's current is read in the coil's centre-tap lead (CT into the coil).
 .save v(en) v(iref) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
+* the core's own supply nodes, behind the macro's supply leads
+.save v(xdut.vddc) v(xdut.vssc)
 .save @r.xdut.xind.rlc[i] i(viref)
 * Device voltages (design review DR17): the other nets of the core's MOS devices. The extracted core
 * is flat: its inner nets are x<block>_<net> (the schematic's path with '_'), reached as
@@ -90,16 +92,21 @@ let en = v(en)
 let itail = @r.xdut.xind.rlc[i]
 * The IREF pin's current, out of the pin into the sink.
 let iiref = i(viref)
+let vddc = v(xdut.vddc)
+let vssc = v(xdut.vssc)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat en tank divin divout ivdd vdd itail iiref
+wrdata top.dat en tank divin divout ivdd vdd itail iiref vddc vssc
 * topv.dat: the voltage of every net of the core's MOS devices over the last 32 ns (post/top.py's
-* 30 ns window and 2 ns), each under its net's name in the extracted core; VSS is the bench's ground.
-* post/top.py takes the devices from circuit/ and fails when a net it needs is not here.
+* 30 ns window and 2 ns), each under its net's name in the extracted core; vdd and vss are the
+* core's own nodes behind the supply leads. post/top.py takes the devices from circuit/ and fails
+* when a net it needs is not here.
+let vdd = v(xdut.vddc)
+let vss = v(xdut.vssc)
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 let ct = v(xdut.ct)
-set portnets = ( vdd en iref vctrl b0 b1 tp tn ct outp outn )
+set portnets = ( vdd vss en iref vctrl b0 b1 tp tn ct outp outn )
 set tailnets = ( ibuf xtail_tg xtail_f xtail_a xtail_an xtail_enb xtail_enf xtail_d xtail_dn xtail_nx )
 set banknets = ( xbank_b0n xbank_b1n xbank_a0p xbank_a0n xbank_a1p xbank_a1n )
 set bufnets = ( xbuf_enb xbuf_cs xbuf_gp xbuf_gn )

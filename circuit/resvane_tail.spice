@@ -7,7 +7,7 @@
 * Why a filter: the 1:78 mirror multiplies the reference's noise current (the sink's and the
 * diode's flicker and thermal noise) by ~6100 in power; at 1 MHz that noise moves the centre tap and,
 * through the varactors and the pair, the frequency (the centre-tap FM term of the phase-noise
-* estimate). The filter F is RF (600 kohm) with CF (~15 pF): a ~16 kHz pole, first order ~36 dB at
+* estimate). The filter F is RF (646 kohm) with CF (~15 pF): a ~16 kHz pole, first order ~36 dB at
 * 1 MHz. What remains is RF's own noise at the gate, 4kT/(R w^2 C^2), S2's channel noise and the tail
 * device's: 6.9e-21 A^2/Hz at 1 MHz at the tail's output in all (tt, .noise of the tail alone), 1.5e-21
 * with RF and S2 made noiseless; the first tail (1:60, no filter) gave 5.6e-19.
@@ -32,8 +32,60 @@ XMD IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.35 nf=1 ad=1.77 as=1
 XMT CT TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=475.2 l=0.35 nf=72 ad=137.8 as=137.8 pd=1044 ps=1044
 * Buffer bias leg: one finger of the diode's 6.1 um, 100 uA into the buffer's NMOS diode.
 XMB IBUF TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.35 nf=1 ad=1.77 as=1.77 pd=12.78 ps=12.78
-* Gate filter: 600 kohm of res_high_po (0.35 um x 600 um, ~1 kohm/um in ngspice at tt), folded ...
-XRF IREF F VSS sky130_fd_pr__res_high_po w=0.35 l=600
+* Gate filter: RF as drawn, 51 segments of res_high_po_0p35 (0.35 um x 11.76 um) in series, 646 kohm
+* at tt in ngspice (each segment's end resistance included) ...
+* typed out by: python3 circuit/res_chain.py RF IREF F VSS 51 11.76
+XRF1 IREF rf1 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF8 rf7 rf8 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF9 rf8 rf9 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF10 rf9 rf10 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF11 rf10 rf11 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF12 rf11 rf12 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF13 rf12 rf13 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF14 rf13 rf14 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF15 rf14 rf15 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF16 rf15 rf16 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF17 rf16 rf17 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF18 rf17 rf18 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF19 rf18 rf19 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF20 rf19 rf20 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF21 rf20 rf21 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF22 rf21 rf22 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF23 rf22 rf23 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF24 rf23 rf24 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF25 rf24 rf25 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF26 rf25 rf26 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF27 rf26 rf27 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF28 rf27 rf28 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF29 rf28 rf29 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF30 rf29 rf30 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF31 rf30 rf31 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF32 rf31 rf32 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF33 rf32 rf33 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF34 rf33 rf34 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF35 rf34 rf35 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF36 rf35 rf36 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF37 rf36 rf37 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF38 rf37 rf38 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF39 rf38 rf39 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF40 rf39 rf40 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF41 rf40 rf41 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF42 rf41 rf42 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF43 rf42 rf43 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF44 rf43 rf44 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF45 rf44 rf45 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF46 rf45 rf46 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF47 rf46 rf47 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF48 rf47 rf48 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF49 rf48 rf49 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF50 rf49 rf50 VSS sky130_fd_pr__res_high_po_0p35 l=11.76
+XRF51 rf50 F VSS sky130_fd_pr__res_high_po_0p35 l=11.76
 * ... and ~15 pF of low-threshold MOS capacitance to VDD (48 gates of 10 um x 5 um, inverted at the
 * bias, |V_GS| ~ 0.7 V > |V_T| ~ 0.4 V; 15.1 pF at tt in ngspice): 2400 um2, the largest area of the core.
 XCF VDD F VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48
@@ -51,7 +103,7 @@ XS1P IREF AN TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 
 * 0.3 V across RF (docs/failures.md); with the nfet alone F sits within 8 mV of the diode there.
 XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
 * S3 re-ties F to the diode while EN is low: a reference that rose while the macro was disabled then
-* charges CF through S3 (~1 kohm) rather than through RF (600 kohm, tau ~9 us), so F is at the bias
+* charges CF through S3 (~1 kohm) rather than through RF (646 kohm, tau ~10 us), so F is at the bias
 * when S2 later ties the tail gate to it. The sink's 100 uA alone has to move CF by up to ~0.8 V, so
 * the reference must lead EN by a few hundred ns (the least lead is measured in docs/enable.md).
 * A transmission gate: the nfet alone (body effect, source at the bias) left F 0.3 V high 200 ns
@@ -60,10 +112,25 @@ XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=
 * during the fast path too, so the charge the tail gate brings at enable stays off CF.
 XS3N F ENB IREF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=48 ps=48
 XS3P F EN IREF VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=48 ps=48
-* The delayed enable ENF: EN charges D through RD (160 kohm) into CD (~0.25 pF of nfet gate); the
+* The delayed enable ENF: EN charges D through RD (173 kohm) into CD (~0.25 pF of nfet gate); the
 * inverter's threshold is crossed 24-35 ns after EN rises (ff to ss). When EN falls, XDD empties D at
 * once, so ENF falls with EN and S2 never ties F to a gate being pulled up.
-XRD EN D VSS sky130_fd_pr__res_high_po w=0.35 l=160
+* RD as drawn, 14 segments of res_high_po_0p35 (0.35 um x 11.43 um), 173 kohm at tt in ngspice;
+* typed out by: python3 circuit/res_chain.py RD EN D VSS 14 11.43
+XRD1 EN rd1 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD2 rd1 rd2 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD3 rd2 rd3 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD4 rd3 rd4 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD5 rd4 rd5 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD6 rd5 rd6 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD7 rd6 rd7 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD8 rd7 rd8 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD9 rd8 rd9 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD10 rd9 rd10 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD11 rd10 rd11 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD12 rd11 rd12 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD13 rd12 rd13 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
+XRD14 rd13 D VSS sky130_fd_pr__res_high_po_0p35 l=11.43
 XCD VSS D VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDD D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Logic, minimum inverters (n 0.5 um, p 1 um, L = 0.15 um): ENB = not EN, DN = not D,

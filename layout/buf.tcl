@@ -296,9 +296,9 @@ namespace eval ::bufl {
     V2 11.5 [expr {$yP - 2.93}] 0.5 0.32
 
     # VSS: ring met1 bar down to the bottom edge
-    V1 0 [expr {$R0 + 0.28}] 0.6 0.3
-    V2 0 [expr {$R0 + 0.28}] 0.6 0.3
-    R m3 -0.4 0 0.4 [expr {$R0 + 0.5}]
+    V1 0 [expr {$R0 + 0.28}] 18.0 0.26
+    V2 0 [expr {$R0 + 0.28}] 3.0 0.28
+    R m3 -1.7 0 1.7 [expr {$R0 + 0.5}]
 
     # TP / TN: MIM top plates (met4) extended to the top edge
     set tpx1 [expr {$xC - 5.535}]; set tpx2 [expr {$xC + 4.075}]

@@ -661,10 +661,11 @@ def mos_devices(circuit_dir, core="resvane_core"):
 
 def device_voltages(t, volts, devices, ta, tb, ground="vss"):
     """Largest |V_GS|, |V_GD|, |V_GB| and |V_DS| of each block's devices over the samples in
-    [ta, tb]: V_XY = v(X) - v(Y) at each sample, the net `ground` at 0 V, every other net from
-    volts {net: array on t}. Returns {block: {"vgs": (value, device), "vgd": ..., "vgb": ...,
-    "vds": ...}}, blocks in order of first appearance, device the name of the (first) device
-    that holds the largest value. Raises MeasError for a net with no waveform or an empty span."""
+    [ta, tb]: V_XY = v(X) - v(Y) at each sample, the net `ground` at 0 V (None: no such net),
+    every other net from volts {net: array on t}. Returns {block: {"vgs": (value, device),
+    "vgd": ..., "vgb": ..., "vds": ...}}, blocks in order of first appearance, device the name of
+    the (first) device that holds the largest value. Raises MeasError for a net with no waveform
+    or an empty span."""
     sel = (t >= ta) & (t <= tb)
     if np.count_nonzero(sel) < 2:
         raise MeasError(f"fewer than 2 samples in {ta * 1e9:.4g}..{tb * 1e9:.4g} ns")

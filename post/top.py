@@ -2,14 +2,17 @@
 
 top.dat, columns found by name: time (s), en (V, EN pin), tank (V, TP - TN), divin (V, OUTP - OUTN
 at the divider's clock input), divout (V, differential output of the divide-by-two), ivdd (A,
-drawn from the macro's VDD pin, positive when drawn), vdd (V, that pin), itail (A, the tail's
-current into the coil's centre tap), iiref (A, the IREF pin's current, out of the pin into the
-bench's reference sink, read by a 0 V source in series).
+drawn from the macro's VDD pin, positive when drawn), vdd (V, that pin), vddc and vssc (V, the
+core's own VDD and VSS nodes inside the macro, behind the series resistance of the macro's supply
+wiring; the macro's VSS pin is the bench's ground), itail (A, the tail's current into the coil's
+centre tap), iiref (A, the IREF pin's current, out of the pin into the bench's reference sink,
+read by a 0 V source in series).
 topv.dat: time and the voltage (V) of every net of the core's MOS devices over the end of the run,
 each under its net's name in the extracted core (lower case: the core's ports, ``ibuf``, and the
-blocks' inner nets ``x<block>_<net>``); the core's VSS is the bench's ground, 0 V. The devices
-and their terminals come from the schematic (--circuit, default circuit/: resvane_core.spice and
-the block files it instantiates, resvane_meas.mos_devices); a net with no column is an error.
+blocks' inner nets ``x<block>_<net>``). Its vdd and vss are the core's own nodes (vddc and vssc of
+top.dat), not the macro's pins, and no net is taken as 0 V. The devices and their terminals come
+from the schematic (--circuit, default circuit/: resvane_core.spice and the block files it
+instantiates, resvane_meas.mos_devices); a net with no column is an error.
 
 Figures over the last --window-ns (default 30 ns) of the run:
   fosc_ghz     mean frequency of tank from its rising zero crossings
@@ -21,6 +24,10 @@ Figures over the last --window-ns (default 30 ns) of the run:
   i90_ns       the last enable edge to the 1 ns running mean of itail reaching 90 % of its mean
                over the window: the tail's enable ramp
   power_mw     mean(vdd) * mean(ivdd) over the whole tank cycles of the window, in mW
+  supply_drop_mv
+               mean of (vdd - vddc) + vssc over those cycles, in mV: the drop in the macro's VDD
+               wiring plus the rise in its VSS wiring; not printed when either mean is negative
+               (probe or sign wrong)
   i_tail_ma    mean itail over those cycles: the tail device's current through the tank and the
                pair
   i_ref_ma     mean iiref over those cycles: the reference diode's current, which the IREF pin
@@ -45,8 +52,8 @@ Printed only when EN falls after its first rise (the deck's toff > 0):
   idd_dis_ua   mean ivdd from 400 ns after EN falls to 0.5 ns before it rises again (or to the
                end of the run), at least 50 ns of it: the disabled supply current after
                turn-off; printed only if settled there (as idd_off_ua)
-fosc_ghz, div_in_mvpp, power_mw and the three currents need an oscillation: tank_mvpp at least
---floor-mvpp (default 200 mVpp), the same floor that t90 needs.
+fosc_ghz, div_in_mvpp, power_mw, supply_drop_mv and the three currents need an oscillation:
+tank_mvpp at least --floor-mvpp (default 200 mVpp), the same floor that t90 needs.
 """
 
 from pathlib import Path
@@ -56,7 +63,6 @@ import resvane_meas as rm
 DIV_TOL = 0.01  # divout's frequency within 1 % of fosc/2 counts as dividing by two
 DIV_HYST = 0.1  # divout's crossings need a swing beyond 10 % of its peak in the window
 CIRCUIT = Path(__file__).resolve().parents[1] / "circuit"
-GROUND = "vss"  # the core's VSS port is the bench's ground node, 0 V
 IREF = "iref"  # the IREF pin's net in topv.dat (iref_on_v)
 TERMS = ("vgs", "vgd", "vgb", "vds")
 OFF_SPAN = 4e-9  # idd_off: mean over 4 ns ...
@@ -81,8 +87,9 @@ def main():
         raise rm.MeasError("--window-ns and --floor-mvpp must be positive")
     path = folder / "top.dat"
     cols = rm.read_wrdata(path)
-    t, en, tank, divin, divout, ivdd, vdd, itail, iiref = rm.need_columns(
-        cols, ["time", "en", "tank", "divin", "divout", "ivdd", "vdd", "itail", "iiref"], path)
+    t, en, tank, divin, divout, ivdd, vdd, vddc, vssc, itail, iiref = rm.need_columns(
+        cols, ["time", "en", "tank", "divin", "divout", "ivdd", "vdd", "vddc", "vssc", "itail",
+               "iiref"], path)
     t = rm.check_time(t, path)
     window = args.window_ns * 1e-9
     floor_pp = args.floor_mvpp * 1e-3
@@ -98,16 +105,18 @@ def main():
     rise, k = rise[keep], k[keep]
     oscillating = False
     if rise.size < 2:
-        rm.note(f"tank_mvpp, fosc_ghz, div_in_mvpp, power_mw, i_*_ma: {rise.size} rising zero "
-                f"crossing(s) of tank in the last {args.window_ns:g} ns, no whole cycle")
+        rm.note(f"tank_mvpp, fosc_ghz, div_in_mvpp, power_mw, supply_drop_mv, i_*_ma: "
+                f"{rise.size} rising zero crossing(s) of tank in the last {args.window_ns:g} ns, "
+                f"no whole cycle")
     else:
         tank_pp = float(rm.cycle_ptp(t, tank, k).mean())
         oscillating = tank_pp >= floor_pp
         if oscillating:
             rm.emit("fosc_ghz", rm.mean_frequency(rise) / 1e9)
         else:
-            rm.note(f"fosc_ghz, div_in_mvpp, power_mw, i_*_ma: tank swing {tank_pp * 1e3:.4g} "
-                    f"mVpp is under the {args.floor_mvpp:g} mVpp floor, no oscillation")
+            rm.note(f"fosc_ghz, div_in_mvpp, power_mw, supply_drop_mv, i_*_ma: tank swing "
+                    f"{tank_pp * 1e3:.4g} mVpp is under the {args.floor_mvpp:g} mVpp floor, "
+                    f"no oscillation")
         rm.emit("tank_mvpp", tank_pp * 1e3)
 
     if oscillating:
@@ -154,19 +163,20 @@ def main():
             rm.note(f"power_mw: mean vdd {v_mean:.4g} V is not positive: probe wrong")
         else:
             rm.emit("power_mw", v_mean * i_mean * 1e3)
+        supply_drop(t, vdd, vddc, vssc, ta, tb)
         current_split(t, ivdd, itail, iiref, ta, tb)
 
     rm.emit("iref_on_v", rm.mean_over(tv, volts[IREF], tw, tv[-1]))
-    device_figures(rm.device_voltages(tv, volts, devices, tw, tv[-1], ground=GROUND))
+    device_figures(rm.device_voltages(tv, volts, devices, tw, tv[-1], ground=None))
     disabled_figures(t, en, ivdd, itail, en_rise, vdd_nominal, window)
 
 
 def read_topv(path, devices, t_end, tw):
-    """Time and {net: voltage} of topv.dat, every net the devices need but the ground, and the
-    IREF pin's; MeasError when a net is missing or the file does not span the window up to
-    top.dat's end."""
+    """Time and {net: voltage} of topv.dat, every net the devices need (the core's vss among
+    them) and the IREF pin's; MeasError when a net is missing or the file does not span the
+    window up to top.dat's end."""
     cols = rm.read_wrdata(path)
-    nets = sorted(({dev[k] for dev in devices for k in rm.TERMINALS} | {IREF}) - {GROUND})
+    nets = sorted({dev[k] for dev in devices for k in rm.TERMINALS} | {IREF})
     tv, *vs = rm.need_columns(cols, ["time"] + nets, path)
     tv = rm.check_time(tv, path)
     if abs(tv[-1] - t_end) > 1e-12:
@@ -176,6 +186,18 @@ def read_topv(path, devices, t_end, tw):
         raise rm.MeasError(f"{path}: starts at {tv[0] * 1e9:.6g} ns, after the window's start "
                            f"{tw * 1e9:.6g} ns")
     return tv, dict(zip(nets, vs))
+
+
+def supply_drop(t, vdd, vddc, vssc, ta, tb):
+    """supply_drop_mv over [ta, tb] (whole tank cycles): the VDD pin to the core's VDD plus the
+    core's VSS to the VSS pin (the bench's ground)."""
+    drop = rm.mean_over(t, vdd, ta, tb) - rm.mean_over(t, vddc, ta, tb)
+    rise = rm.mean_over(t, vssc, ta, tb)
+    if not (drop >= 0 and rise >= 0):
+        rm.note(f"supply_drop_mv: mean vdd - vddc {drop * 1e3:.4g} mV, mean vssc "
+                f"{rise * 1e3:.4g} mV: neither may be negative (probe or sign wrong)")
+        return
+    rm.emit("supply_drop_mv", (drop + rise) * 1e3)
 
 
 def current_split(t, ivdd, itail, iiref, ta, tb):

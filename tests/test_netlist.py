@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def cards(text):
-    """The subcircuit header and instance lines, upper-cased, continuation lines joined."""
+    """The subcircuit header, instance and resistor lines, upper-cased, continuation lines joined."""
     text = re.sub(r"\n\+", " ", text)
     out = []
     for line in text.splitlines():
@@ -17,7 +17,7 @@ def cards(text):
         words = line.split()
         if words[0].lower() == ".ends":
             out.append(".ENDS")  # the name after .ends is optional
-        elif words[0].lower() == ".subckt" or words[0][0].lower() == "x":
+        elif words[0].lower() == ".subckt" or words[0][0].lower() in "xr":
             out.append(" ".join(w.upper() for w in words))
     return sorted(out)
 
@@ -32,3 +32,27 @@ def test_cards_see_a_swapped_port():
     good = ".subckt t A B\nX1 A B c\n.ends\n"
     bad = ".subckt t A B\nX1 B A c\n.ends\n"
     assert cards(good) != cards(bad)
+
+
+def test_cards_see_a_resistor_moved():
+    good = ".subckt t A B\nX1 A N c\nR1 N B mrcvia2 m=10\n.ends\n"
+    assert cards(good) != cards(good.replace("m=10", "m=1"))
+    assert cards(good) != cards(good.replace("R1 N B", "R1 A B"))
+
+
+def test_typed_out_chains_match_their_generator():
+    import subprocess
+    import sys
+    mark = "* typed out by: python3 circuit/res_chain.py "
+    found = 0
+    for path in sorted((ROOT / "circuit").glob("*.spice")):
+        lines = path.read_text().splitlines()
+        for i, line in enumerate(lines):
+            if not line.startswith(mark):
+                continue
+            args = line[len(mark):].split()
+            out = subprocess.run([sys.executable, str(ROOT / "circuit" / "res_chain.py"), *args],
+                                 capture_output=True, text=True, check=True).stdout.splitlines()
+            assert lines[i + 1:i + 1 + len(out)] == out, f"{path.name}: chain after line {i + 1}"
+            found += 1
+    assert found == 2, f"expected the tail's two typed-out chains, found {found}"

@@ -22,16 +22,20 @@ TAU = 4e-9
 IDD_OFF = 101.5e-6  # supply current before the enable edge
 IREF_ON = 0.27  # mean IREF pin voltage in the window
 TOPV_SPAN = 32e-9  # topv.dat covers the last 32 ns, as the deck writes it
+VDD_DROP, VSS_RISE = 3e-3, 5e-3  # the macro's supply wiring: pins to the core's own nodes
 
 
 def _device_nets(circuit=CIRCUIT):
-    return sorted({d[k] for d in rm.mos_devices(circuit) for k in rm.TERMINALS} - {"vss"})
+    return sorted({d[k] for d in rm.mos_devices(circuit) for k in rm.TERMINALS})
 
 
 def _default_volts(t, nets):
-    """Every net at 0.6 V but IREF: 0.27 V with a 1 GHz ripple (whole periods in the window), and
-    0.5 V before the window (in topv.dat, which starts 2 ns earlier)."""
+    """Every net at 0.6 V but VSS and IREF. VSS is at VSS_RISE; IREF is 0.27 V with a 1 GHz
+    ripple (whole periods in the window), and 0.5 V before the window (in topv.dat, which starts
+    2 ns earlier)."""
     out = {n: np.full(t.size, 0.6) for n in nets}
+    if "vss" in out:
+        out["vss"] = np.full(t.size, VSS_RISE)
     if "iref" in out:
         out["iref"] = np.where(t < T_END - 30e-9, 0.5,
                                IREF_ON + 0.01 * np.sin(2 * math.pi * 1e9 * t))
@@ -60,7 +64,7 @@ def _rise(t):
 
 def write_top(path, write_wrdata, time_scale, envelope=_rise, amp=A0, divout="half",
               ivdd=None, vdd_pin=1.19, noise=1e-6, order=None, drop=None, step=5e-12,
-              itail=None, iiref=None, topv=True):
+              itail=None, iiref=None, vddc=None, vssc=None, topv=True):
     t = time_scale(T_END, step, seed=7)
     rng = np.random.default_rng(3)
     ph = 2 * math.pi * F0 * t + 0.3
@@ -82,6 +86,9 @@ def write_top(path, write_wrdata, time_scale, envelope=_rise, amp=A0, divout="ha
     cols["ivdd"] = (np.where(t < T_EN, IDD_OFF, 6.5e-3 + 4e-3 * np.sin(ph + 1.0)
                              + 1e-3 * np.sin(2 * ph)) if ivdd is None else ivdd(t, ph))
     cols["vdd"] = np.full(t.size, vdd_pin)
+    # the core's own supply nodes: 3 mV below the VDD pin and 5 mV above ground on average
+    cols["vddc"] = (vdd_pin - VDD_DROP + 2e-3 * np.sin(ph) if vddc is None else vddc(t, ph))
+    cols["vssc"] = (VSS_RISE + 2e-3 * np.cos(2 * ph) if vssc is None else vssc(t, ph))
     cols["itail"] = (5.9e-3 * _rise(t) + 1e-3 * np.sin(2 * ph)) if itail is None else itail(t, ph)
     cols["iiref"] = (np.full(t.size, 1e-4) + 2e-6 * np.sin(ph)) if iiref is None else iiref(t, ph)
     if drop:
@@ -104,6 +111,7 @@ def test_settled_start_gives_every_figure(tmp_path, write_wrdata, time_scale, ru
     assert r.fig["t90_ns"] == pytest.approx(TAU * math.log(10) * 1e9, rel=0.01)
     # mean of ivdd over whole cycles is 6.5 mA exactly; the vdd column (1.19 V) is used
     assert r.fig["power_mw"] == pytest.approx(1.19 * 6.5, rel=5e-4)
+    assert r.fig["supply_drop_mv"] == pytest.approx(8.0, rel=1e-3)
     assert r.fig["iref_on_v"] == pytest.approx(IREF_ON, rel=1e-4)
     assert r.fig["idd_off_ua"] == pytest.approx(IDD_OFF * 1e6, rel=1e-6)
     for block in ("pair", "tail", "var", "bank", "buf"):
@@ -114,7 +122,8 @@ def test_settled_start_gives_every_figure(tmp_path, write_wrdata, time_scale, ru
 
 
 def test_columns_found_by_name(tmp_path, write_wrdata, time_scale, run_post):
-    order = ["time", "iiref", "vdd", "itail", "ivdd", "divout", "divin", "tank", "en"]
+    order = ["time", "vssc", "iiref", "vdd", "itail", "ivdd", "divout", "vddc", "divin", "tank",
+             "en"]
     write_top(tmp_path, write_wrdata, time_scale, order=order)
     r = run_post("top", tmp_path, vdd=VDD)
     assert r.rc == 0, r.stderr
@@ -176,7 +185,7 @@ def test_held_off_tail_gives_nothing_but_the_noise_swing(tmp_path, write_wrdata,
     write_top(tmp_path, write_wrdata, time_scale, envelope=lambda t: 0 * t, noise=1e-4)
     r = run_post("top", tmp_path, vdd=VDD)
     assert r.rc == 0, r.stderr
-    for name in ("t90_ns", "fosc_ghz", "div_in_mvpp", "power_mw"):
+    for name in ("t90_ns", "fosc_ghz", "div_in_mvpp", "power_mw", "supply_drop_mv"):
         assert name not in r.fig
     assert r.fig.get("tank_mvpp", 0.0) < 5.0
 
@@ -234,6 +243,43 @@ def test_power_with_wrong_sign_is_not_printed(tmp_path, write_wrdata, time_scale
     assert "power_mw" not in r.fig
 
 
+def test_supply_drop_known(tmp_path, write_wrdata, time_scale, run_post):
+    # VDD pin at 1.19 V; the core's VDD 3 mV below it on average and the core's VSS 5 mV above
+    # ground, each with a 10 mV ripple at fosc (which a window not of whole cycles would catch)
+    # and one at 2 fosc: 3 + 5 = 8 mV
+    write_top(tmp_path, write_wrdata, time_scale,
+              vddc=lambda t, ph: 1.19 - 3e-3 + 10e-3 * np.sin(ph + 0.7) + 3e-3 * np.cos(2 * ph),
+              vssc=lambda t, ph: 5e-3 + 10e-3 * np.cos(ph) + 2e-3 * np.sin(2 * ph))
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    assert r.fig["supply_drop_mv"] == pytest.approx(8.0, rel=5e-4)
+
+
+def test_supply_drop_terms_are_not_swapped(tmp_path, write_wrdata, time_scale, run_post):
+    # a VDD drop of 7 mV and a VSS rise of 1 mV: a sign slip on either term gives -6 or 6 mV
+    write_top(tmp_path, write_wrdata, time_scale,
+              vddc=lambda t, ph: 1.19 - 7e-3 + 0 * t, vssc=lambda t, ph: 1e-3 + 0 * t)
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    assert r.fig["supply_drop_mv"] == pytest.approx(8.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("term", ["vdd", "vss"])
+def test_negative_supply_drop_is_not_printed(tmp_path, write_wrdata, time_scale, run_post, term):
+    # the core's VDD 3 mV above the pin, or its VSS 2 mV below ground, the other term normal
+    # (a sum of 7 mV or 1 mV): a probe or sign error, not a figure
+    if term == "vdd":
+        nodes = {"vddc": lambda t, ph: 1.19 + 3e-3 + 0 * t}
+    else:
+        nodes = {"vssc": lambda t, ph: -2e-3 + 0 * t}
+    write_top(tmp_path, write_wrdata, time_scale, **nodes)
+    r = run_post("top", tmp_path, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    assert "supply_drop_mv" not in r.fig
+    assert any(n.startswith("# supply_drop_mv:") for n in r.notes)
+    assert "power_mw" in r.fig
+
+
 def test_window_option(tmp_path, write_wrdata, time_scale, run_post):
     # frequency steps from 2.00 to 2.14 GHz at 100 ns: a 30 ns window sees 2.14 GHz; an 80 ns
     # window sees 30 ns at 2.00 and 50 ns at 2.14 GHz, (30 * 2.00 + 50 * 2.14)/80 cycles per ns
@@ -244,6 +290,7 @@ def test_window_option(tmp_path, write_wrdata, time_scale, run_post):
         "time": t, "en": VDD * (t > 5e-9), "tank": 0.6 * np.sin(ph),
         "divin": 0.3 * np.sin(ph), "divout": 0.4 * np.sin(ph / 2),
         "ivdd": np.full(t.size, 5e-3), "vdd": np.full(t.size, 1.2),
+        "vddc": np.full(t.size, 1.197), "vssc": np.full(t.size, 5e-3),
         "itail": np.full(t.size, 4e-3), "iiref": np.full(t.size, 1e-4)})
     write_topv(tmp_path, write_wrdata, time_scale, span=T_END)
     r = run_post("top", tmp_path, vdd=VDD)
@@ -254,12 +301,12 @@ def test_window_option(tmp_path, write_wrdata, time_scale, run_post):
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "header_only", "garbled", "short_row",
                                    "no_header", "no_divout", "nan", "short_run", "no_itail",
-                                   "no_iiref"])
+                                   "no_iiref", "no_vddc", "no_vssc"])
 def test_bad_input_fails(tmp_path, write_wrdata, time_scale, run_post, fault):
     if fault != "missing":
         write_top(tmp_path, write_wrdata, time_scale, step=10e-12,
-                  drop={"no_divout": "divout", "no_itail": "itail",
-                        "no_iiref": "iiref"}.get(fault))
+                  drop={"no_divout": "divout", "no_itail": "itail", "no_iiref": "iiref",
+                        "no_vddc": "vddc", "no_vssc": "vssc"}.get(fault))
     p = tmp_path / "top.dat"
     lines = p.read_text().splitlines(keepends=True) if p.exists() else []
     if fault == "empty":
@@ -283,6 +330,8 @@ def test_bad_input_fails(tmp_path, write_wrdata, time_scale, run_post, fault):
     assert r.rc != 0
     assert "error" in r.stderr
     assert r.stdout == ""  # no figure from a run that failed
+    if fault in ("no_vddc", "no_vssc"):
+        assert f"missing column(s) {fault[3:]};" in r.stderr
 
 
 def test_no_run_folder_or_supply_fails(tmp_path, write_wrdata, time_scale, run_post):
@@ -337,6 +386,7 @@ def test_t90_and_i90_from_the_last_enable_edge(tmp_path, write_wrdata, time_scal
         "time": t, "en": en, "tank": A0 * env * np.sin(ph), "divin": 0.3 * np.sin(ph),
         "divout": 0.4 * np.tanh(4 * np.sin(ph / 2)),
         "ivdd": np.full(t.size, 7e-3), "vdd": np.full(t.size, 1.2),
+        "vddc": np.full(t.size, 1.197), "vssc": np.full(t.size, 5e-3),
         "itail": 6.5e-3 * np.clip((t - t2) / 10e-9, 0.0, 1.0), "iiref": np.full(t.size, 1e-4)})
     write_topv(tmp_path, write_wrdata, time_scale)
     r = run_post("top", tmp_path, vdd=VDD)
@@ -352,14 +402,16 @@ def test_t90_and_i90_from_the_last_enable_edge(tmp_path, write_wrdata, time_scal
 F_V = 2.0e9  # the device-voltage waveforms' frequency
 
 
-def _case_volts(a=0.5, bias=0.5):
+def _case_volts(a=0.5, bias=0.5, vss=0.0):
     """Nets of the made-up core. Pair: tp = 0.6 + a s, tn = 0.5 - 0.8 a s (s = sin); buffer:
-    out = 0.9 - 0.2 s, its gate g = 1.2 + 0.375 s, cs = 0.3, the core net nb = bias, vdd = 1.2.
-    A 2.5 V spike on tp at 119 ns lies in topv.dat but before the 30 ns window."""
+    out = 0.9 - 0.2 s, its gate g = 1.2 + 0.375 s, cs = 0.3, the core net nb = bias, vdd = 1.2,
+    the core's own vss = vss. A 2.5 V spike on tp at 119 ns lies in topv.dat but before the 30 ns
+    window."""
     def volts(t):
         s = np.sin(2 * math.pi * F_V * t)
         tp = 0.6 + a * s + np.where((t > 119e-9) & (t < 119.05e-9), 2.5, 0.0)
         return {"tp": tp, "tn": 0.5 - 0.8 * a * s, "vdd": np.full(t.size, 1.2),
+                "vss": np.full(t.size, vss),
                 "out": 0.9 - 0.2 * s, "xbuf_g": 1.2 + 0.375 * s,
                 "xbuf_cs": np.full(t.size, 0.3), "nb": np.full(t.size, bias),
                 "iref": np.full(t.size, IREF_ON)}
@@ -372,27 +424,31 @@ def _case_run(tmp_path, write_wrdata, time_scale, run_post, volts, drop=None):
     return run_post("top", tmp_path, "--circuit", CASE_CIRCUIT, vdd=VDD)
 
 
-def _pair_expected(a):
-    # XM1 (d tp, g tn): |V_GS| = |V_GB| = max|tn| = 0.5 + 0.8a, |V_DS| = max|tp| = 0.6 + a;
-    # XM2 (d tn, g tp) the other way round; both |V_GD| = max|tn - tp| = 0.1 + 1.8a
-    return {"vgs": 0.6 + a, "vgd": 0.1 + 1.8 * a, "vgb": 0.6 + a, "vds": 0.6 + a}
+def _pair_expected(a, vss):
+    # XM1 (d tp, g tn, s b vss): |V_GS| = |V_GB| = max|tn - vss| = 0.5 - vss + 0.8a,
+    # |V_DS| = max|tp - vss| = 0.6 - vss + a; XM2 (d tn, g tp) the other way round; both
+    # |V_GD| = max|tn - tp| = 0.1 + 1.8a
+    return {"vgs": 0.6 - vss + a, "vgd": 0.1 + 1.8 * a, "vgb": 0.6 - vss + a,
+            "vds": 0.6 - vss + a}
 
 
-def _buf_expected(bias):
-    # XM1 (d out, g g, s cs): V_GS 1.575 - 0.3, V_GD max|0.3 + 0.575 s|, V_GB 1.575, V_DS 1.1 - 0.3;
-    # XMT (d cs, g nb, s vss): V_GS = V_GB = bias, V_GD |bias - 0.3|, V_DS 0.3;
-    # XP1 (d out, g s b vdd): V_GD = V_DS = 1.2 - 0.7
-    return {"vgs": max(1.275, bias), "vgd": max(0.875, abs(bias - 0.3), 0.5),
-            "vgb": max(1.575, bias), "vds": 0.8}
+def _buf_expected(bias, vss):
+    # XM1 (d out, g g, s cs, b vss): V_GS 1.575 - 0.3, V_GD max|0.3 + 0.575 s|, V_GB 1.575 - vss,
+    # V_DS 1.1 - 0.3; XMT (d cs, g nb, s b vss): V_GS = V_GB = bias - vss, V_GD |bias - 0.3|,
+    # V_DS 0.3 - vss; XP1 (d out, g s b vdd): V_GD = V_DS = 1.2 - 0.7
+    return {"vgs": max(1.275, bias - vss), "vgd": max(0.875, abs(bias - 0.3), 0.5),
+            "vgb": max(1.575, bias) - vss, "vds": 0.8}
 
 
-@pytest.mark.parametrize("a,bias", [(0.5, 0.5), (1.2, 0.5), (0.5, 1.5)])
-def test_device_voltages_known(tmp_path, write_wrdata, time_scale, run_post, a, bias):
+@pytest.mark.parametrize("a,bias,vss", [(0.5, 0.5, 0.0), (1.2, 0.5, 0.0), (0.5, 1.5, 0.0),
+                                        (0.5, 1.5, 0.1), (1.2, 0.5, 0.1)])
+def test_device_voltages_known(tmp_path, write_wrdata, time_scale, run_post, a, bias, vss):
     # (0.5, 0.5): the buffer is the worst block and XM1 its worst V_GS; (1.2, 0.5): the pair is
-    # the worst block; (0.5, 1.5): XMT's V_GS (and V_GD) exceed XM1's
-    r = _case_run(tmp_path, write_wrdata, time_scale, run_post, _case_volts(a, bias))
+    # the worst block; (0.5, 1.5): XMT's V_GS (and V_GD) exceed XM1's. The core's VSS at 0.1 V
+    # lowers XMT's V_GS from 1.5 to 1.4 V and the pair's V_GS, V_GB and V_DS by 0.1 V
+    r = _case_run(tmp_path, write_wrdata, time_scale, run_post, _case_volts(a, bias, vss))
     assert r.rc == 0, r.stderr
-    expected = {"pair": _pair_expected(a), "buf": _buf_expected(bias)}
+    expected = {"pair": _pair_expected(a, vss), "buf": _buf_expected(bias, vss)}
     for block, terms in expected.items():
         for key, val in terms.items():
             assert r.fig[f"{key}_max_{block}_v"] == pytest.approx(val, rel=1e-3), (block, key)
@@ -458,9 +514,14 @@ def _deck_sets(text):
 
 def test_deck_writes_and_saves_every_device_net():
     # benches/top.sp writes topv.dat with exactly the nets that the schematic's devices need, and
-    # saves each of the core's inner nets by its extracted name
+    # saves each of the core's inner nets by its extracted name; vdd and vss are the core's own
+    # nodes inside the macro, not its pins
     text = (ROOT / "benches" / "top.sp").read_text()
     sets = _deck_sets(text)
+    m = re.search(r"^wrdata top\.dat (.*)$", text, re.MULTILINE)
+    assert m, "the deck writes no top.dat"
+    assert sorted(m.group(1).split()) == sorted(["en", "tank", "divin", "divout", "ivdd", "vdd",
+                                                 "vddc", "vssc", "itail", "iiref"])
     m = re.search(r"^wrdata topv\.dat (.*)$", text, re.MULTILINE)
     assert m, "the deck writes no topv.dat"
     written = []
@@ -471,19 +532,20 @@ def test_deck_writes_and_saves_every_device_net():
         ln for ln in text.splitlines() if ln.lower().startswith(".save"))))
     for net in sets["corenets"]:
         assert f"xdut.xcore.{net}" in saved, net
-    ports = {"vdd": "vddm", "tp": "xdut.tp", "tn": "xdut.tn", "ct": "xdut.ct"}
+    ports = {"vdd": "xdut.vddc", "vss": "xdut.vssc", "tp": "xdut.tp", "tn": "xdut.tn",
+             "ct": "xdut.ct"}
     for net in sets["portnets"]:
         assert ports.get(net, net) in saved, net
 
 
-@pytest.mark.parametrize("fault", ["no_net", "no_topv", "garbled", "late_start", "other_run",
-                                   "no_circuit", "foreign_instance"])
+@pytest.mark.parametrize("fault", ["no_net", "no_vss", "no_topv", "garbled", "late_start",
+                                   "other_run", "no_circuit", "foreign_instance"])
 def test_device_voltage_input_faults_fail(tmp_path, write_wrdata, time_scale, run_post, fault):
     circuit = CASE_CIRCUIT
     write_top(tmp_path, write_wrdata, time_scale, topv=False)
     if fault != "no_topv":
         write_topv(tmp_path, write_wrdata, time_scale, volts=_case_volts(),
-                   drop="xbuf_cs" if fault == "no_net" else None,
+                   drop={"no_net": "xbuf_cs", "no_vss": "vss"}.get(fault),
                    span=25e-9 if fault == "late_start" else TOPV_SPAN,
                    t_end=T_END - 1e-9 if fault == "other_run" else T_END)
     p = tmp_path / "topv.dat"
@@ -507,6 +569,8 @@ def test_device_voltage_input_faults_fail(tmp_path, write_wrdata, time_scale, ru
     assert r.stdout == ""
     if fault == "no_net":
         assert "xbuf_cs" in r.stderr
+    if fault == "no_vss":
+        assert "missing column(s) vss;" in r.stderr
 
 
 # ---------------------------------------------------------------------------------------------
@@ -574,7 +638,8 @@ def _turn_off_run(path, write_wrdata, time_scale, t_low=500e-9, ramp=10e-9, fall
     zero = np.zeros(t.size)
     write_wrdata(path / "top.dat", {
         "time": t, "en": en, "tank": zero, "divin": zero, "divout": zero, "ivdd": ivdd,
-        "vdd": np.full(t.size, 1.2), "itail": tail, "iiref": np.full(t.size, 1e-4)})
+        "vdd": np.full(t.size, 1.2), "vddc": np.full(t.size, 1.197),
+        "vssc": np.full(t.size, 5e-3), "itail": tail, "iiref": np.full(t.size, 1e-4)})
     write_topv(path, write_wrdata, time_scale, t_end=t_end)
 
 

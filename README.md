@@ -10,7 +10,9 @@ against tuning range (`design/`).
 
 The core is drawn (a Magic Tcl script over the kit's device generators), clean in DRC and LVS, and
 every bench simulates it extracted (capacitance only) with the lumped coil, whose model carries the
-core's tank wiring as its leads. A Verilog-A model of the macro (`model/`, compiled by OpenVAF) is
+core's tank wiring as its leads. VDD and VSS are drawn as a power network for their current, and the
+network's resistance, which capacitance-only extraction cannot see, sits in the macro's top as
+supply leads of kit metal and via resistors. A Verilog-A model of the macro (`model/`, compiled by OpenVAF) is
 fitted to transistor runs of the extracted core at every corner, for the PLL team's loop
 simulations. **The datasheet is [`docs/datasheet.md`](docs/datasheet.md)**: pins and levels, the
 curves, the figure of merit, Kvco per band, pushing, device voltages, enable and disable, the IREF
@@ -22,7 +24,7 @@ pin, and how to use the model. `signoff/pending` lists all that is open.
  VDD ──┬────────────────────────────────┬───────────────────────────┐
        │ resvane_tail                   │ IBUF (100 uA bias leg)    │ resvane_buf (CML)
  IREF ─┤ lvt PMOS mirror 1:78, gate     ├──────────────────────────►│ AC-coupled NMOS pair,
- EN ───┤ filter 600k/15p, fast enable,  │                           │ poly loads, 1 mA tail
+ EN ───┤ filter 646k/15p, fast enable,  │                           │ poly loads, 1 mA tail
        │ filter re-tied while disabled  │                           │
        └──────────────┬─────────────────┘                           │
                       │ CT (centre tap, 6.7 mA at tt)               ├──► OUTP/OUTN ──► CML ÷2
@@ -37,7 +39,7 @@ pin, and how to use the model. `signoff/pending` lists all that is open.
 
 Blocks, one `.subckt` a file in `circuit/`: resvane_pair, resvane_tail, resvane_var, resvane_bank,
 resvane_buf, resvane_ind; resvane_core ties the first five (the drawn core), resvane_vco adds the
-coil. The top is also the xschem schematic `xschem/resvane_vco.sch`, netlisted by `make`
+coil and the supply leads. The top is also the xschem schematic `xschem/resvane_vco.sch`, netlisted by `make`
 (`tests/test_netlist.py` checks it against `circuit/resvane_vco.spice`). The layout is in `layout/`
 (one script per block and the top assembly, `docs/layout.md`), benches in `benches/` (bench loads in
 `benches/lib/`), their measurements in `post/`, the design plane in `design/`, review runs outside CI
@@ -121,7 +123,10 @@ fails only there ends `SIGNOFF OPEN`; any other failure ends `SIGNOFF FAIL` and 
 ## Set-up
 
 Tools: ngspice, OpenVAF, xschem, Magic, netgen, KLayout, signoff, SKY130 in `$PDK_ROOT`, Python 3
-with numpy and pytest (`.ci/run` installs the Python packages and checks the rest). `make plane`,
+with numpy and pytest (`.ci/run` installs the Python packages and checks the rest). Where pip
+refuses to install into `python3` because the distribution manages it, `.ci/run` installs numpy and
+pytest into a virtual environment in `build/venv` (adding the distribution's venv package with apt
+if it is missing) and puts that environment first on PATH for the rest of the run. `make plane`,
 `make plots` and `make model-loop` also need matplotlib (`python3 -m pip install matplotlib`);
 `make layout-png` needs a Python with the klayout module (`$PYTHON_EXE` here).
 
@@ -134,8 +139,9 @@ merges its parallel fingers into `build/extracted/`; `make plane` regenerates th
 (~30 s); `make plots RUN=...` redraws the datasheet's curves (`docs/tuning.png`, `startup.png`,
 `budget.png`) from a `signoff run` folder and prints its tables; `make model-cards RUN=...` writes
 the model's fitted cards (`model/cards/`) from the same run; `make model-loop` runs the model's
-example loop and draws `docs/model_loop.png`; `make layout-png` redraws `docs/layout.png`. Review
-runs outside CI, recorded in `docs/`: `make review-startup` (DR15), `make -j5 review-enable`
+example loop and draws `docs/model_loop.png`; `make layout-png` redraws `docs/layout.png`; `make supply-cuts`
+counts the supply network's via cuts in the drawn core. Review runs outside CI, recorded in
+`docs/`: `make review-startup` (DR15), `make review-supply` (DR25, the highest supply current), `make -j5 review-enable`
 (DR23), `make review-crossings`, `make review-mismatch`, `make review-kvco9` (DR19),
 `make -j3 review-disable` (DR21), `make -j2 review-iref-sink J=1` (DR24), `make review-pn-vctrl`
 and `make review-pn-corners`. `benches/dev/buf_div.sp` is the development deck

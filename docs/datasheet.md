@@ -39,7 +39,7 @@ core's top edge.
  VDD ──┬────────────────────────────────┬───────────────────────────┐
        │ resvane_tail                   │ IBUF (100 uA bias leg)    │ resvane_buf (CML)
  IREF ─┤ lvt PMOS mirror 1:78, gate     ├──────────────────────────►│ AC-coupled NMOS pair,
- EN ───┤ filter 600k/15p, fast enable,  │                           │ poly loads, 1 mA tail
+ EN ───┤ filter 646k/15p, fast enable,  │                           │ poly loads, 1 mA tail
        │ filter re-tied while disabled  │                           │
        └──────────────┬─────────────────┘                           │
                       │ CT (centre tap)                             ├──► OUTP/OUTN ──► CML ÷2
@@ -288,7 +288,7 @@ points of each corner (extracted, top bench of the CI run of commit c2e4846; the
 | ff | 15.5 | 15.2 | 15.8 | 16.0 |
 
 The tail comes up through a fast enable path (the reference's own current charges the tail gate),
-then its gate is handed to the 600 kohm / 15 pF noise filter; under mismatch (10 fixed-seed
+then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF, 15 pF); under mismatch (10 fixed-seed
 samples at tt) the slowest start-up was 24.2 ns, and at 1.0 V, ss, 0 C 27.1 ns (the specification's stretch row).
 
 **Enable conditions** (design review DR23, `docs/enable.md`, band 3, VCTRL 0.2 V). The reference

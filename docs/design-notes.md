@@ -59,13 +59,13 @@ that carries the bench's 100 uA. pfet_01v8 was ruled out by a DC sweep: 3.6 uA/u
 The mirror multiplies the reference's noise current by 72^2 in power. At 1 MHz that current moves
 the centre tap (24 ohm in oscillation) and the tap moves the frequency through the varactors and the
 pair (pnoise bench at tt: df/dV_CT = -0.87 GHz/V, against df/dVCTRL = +0.19 GHz/V). Unfiltered, this
-FM term alone was -104 dBc/Hz (first circuit); filtered it is -118.7 dBc/Hz. The gate is therefore filtered: RF = 600 kohm (res_high_po) into
-CF = 15 pF (pfet_01v8_lvt gate capacitance, 2400 um2), a ~16 kHz pole.
+FM term alone was -104 dBc/Hz (first circuit); filtered it is -118.7 dBc/Hz. The gate is therefore filtered: RF (res_high_po, drawn as 51 segments of 0.35 x 11.76 um, 646 kohm at tt
+in ngspice) into CF = 15 pF (pfet_01v8_lvt gate capacitance, 2400 um2), a ~16 kHz pole.
 
 Such a filter would take microseconds to charge after enable. It never has to: while EN is low only
 the tail gate TG is pulled to VDD; the diode keeps conducting (so the IREF node stays defined, DR8)
 and CF stays at the bias. At enable TG is tied straight to the diode (fast path S1) for ~25 ns, then
-an nfet switch S2 ties it to CF. A delayed enable (160 kohm into an nfet gate, ~0.25 pF, with a fast
+an nfet switch S2 ties it to CF. A delayed enable (RD, 14 segments, 173 kohm, into an nfet gate, ~0.25 pF, with a fast
 discharge when EN falls) sequences the two. S2 carries no current, but its channel noise sits on the
 gate unfiltered, so it is 120 um wide.
 

@@ -54,9 +54,21 @@ leads), `make review-startup` (the `signoff sim` runs under build/review/startup
   (more excess gain there), which this stage did not add beyond the 1:78 tail. It stands in
   `signoff/pending` (startup_seed_ss_hot) with its figure.
 
+With the supply network drawn and its leads in the macro's top (`make review-startup` again,
+extracted; this stage's runs under build/review/startup/):
+
+| Corner | t90, no kick | t90, the kick | t90, ten times the kick | i90 (the kick) | 10x kick gains |
+|---|---|---|---|---|---|
+| tt | 25.01 ns | 24.99 ns | 25.03 ns | 27.53 ns | -0.05 ns |
+| ss_hot | 37.57 ns | 35.40 ns | 33.59 ns | 32.91 ns | **1.81 ns** |
+| ff | 15.78 ns | 15.78 ns | 15.78 ns | 18.10 ns | 0.00 ns |
+
+The leads cost 0.3 ns at ss_hot and nothing measurable elsewhere. The finding at ss_hot stands as
+before: ten times the kick gains 1.81 ns, and with no kick t90 is 37.6 ns, 12.4 ns under the limit.
+
 ## Enable conditions (DR23)
 
-The tail's gate is filtered (600 kohm into ~15 pF, tau ~9 us). The circuit now re-ties the filter
+The tail's gate is filtered (646 kohm into ~15 pF, tau ~10 us). The circuit now re-ties the filter
 node F to the reference diode through a transmission gate while EN is low (S3 in
 `circuit/resvane_tail.spice`), so a reference that rose while the macro was disabled charges the
 filter within a few hundred ns, not ~40 us. The sink's 100 uA still has to move ~15 pF by up to
@@ -82,7 +94,7 @@ ss and ss_lowrc it is the 400 ns-lead run, equal to it within the figures' last 
 - **Least time from reference to enable: 300 ns.** With the reference on for 300 ns before EN
   rises, every corner starts within 50 ns to within 0.3 % of its normal amplitude. At 200 ns it
   still starts within 50 ns, but F has not settled: the amplitude is up to 3.7 % low (ss_hot) and
-  the tail's current ~3 % low, recovering only through the 600 kohm (tau ~9 us).
+  the tail's current ~3 % low, recovering only through the 646 kohm (tau ~10 us).
 
 The least lead re-run on the **extracted** core (`make -j5 review-enable-lead`, the reference rising
 300 ns before EN), against the normal start of the sign-off run's startup row (band 3, VCTRL 0.2 V):

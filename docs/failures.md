@@ -257,3 +257,27 @@ unless a line says otherwise. Newest last.
   and the loss strips twice as long (smaller, sharper swing): 1.37 % at ss, caught by the model row
   (CI run of commit c2e4846). All figures from `signoff sim` of the model bench at ss on patched
   copies.
+
+## Supply network (design review DR25, DR26)
+
+Extracted runs of this stage (`signoff sim signoff/resvane.toml BENCH --corner C`, the supply leads
+in the macro's top).
+
+- **Stacked via2 and via3 on one rectangle.** Symptom: KLayout's m3.4 and Magic's met3.4 (metal-3
+  enclosure of via2) on the pair's VSS pads, where via2 and via3 areas were painted on exactly the
+  same rectangle. Cause: Magic's cut generation for the two coincident contact areas. Fix: the via3
+  area is inset 0.2 um from the via2 area; both arrays stay stacked over the band (152 and 120 cuts).
+- **Excess gain 1.799 at ss_hot, under its 1.8 budget.** Symptom: with the first network (via2 and
+  via3 side by side on the pads, 68 and 60 cuts, and a 19.6 um metal-5 strap) the gain bench read
+  1.799 with the leads and 1.812 without. Cause: the VSS lead (0.63 ohm at ss_hot) and the strap's
+  edge 0.2 um beside the TP/TN metal-4 runs over the tail, which added ~8 fF to each tank node and
+  lowered the frequency. Fix: stacked pad vias, the strap narrowed to 15 um away from the TP/TN
+  runs (19.6 um only over the pair's pads), metal 5 laid over the VDD straps: 1.803 with the leads.
+- **TP/TN asymmetry 1.02 %.** Symptom: the merged extraction gave TP 342.4 fF and TN 345.9 fF.
+  Cause: the VSS metal-4 pads over the pair covered the lower row, whose far band and gate stubs are
+  TN, and not the upper row's, which are TP. Fix: the pads cover both rows: 344.6 and 346.9 fF,
+  0.68 %.
+- **Schematic resistors shorter than drawn (DR29).** Symptom: the tail's RF and RD read 598 and 160
+  kohm in the schematic (one res_high_po each) against 646 and 173 kohm drawn (51 and 14 segments of
+  res_high_po_0p35), at tt in ngspice. Cause: each drawn segment adds its end resistance, and the
+  two models' sheet resistances differ. Fix: the schematic carries the drawn segments.

@@ -7,7 +7,9 @@ wires them together. `make extract` has signoff extract the core (capacitance on
 parallel fingers (`layout/merge_parallel.py`, below). `signoff run signoff/resvane_core.toml`
 (kind analog) checks DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen
 against `circuit/resvane_core.spice` and the block netlists) and the excess-gain row on the
-extracted core with the lumped coil; it ends SIGNOFF PASS.
+extracted core with the lumped coil; it ends SIGNOFF PASS. VDD and VSS are drawn as a power network
+for their current (below), and its resistance, which capacitance-only extraction cannot see, sits in
+the macro's top as the supply leads.
 
 ![The drawn core](layout.png)
 
@@ -22,14 +24,15 @@ One vertical symmetry axis at x = 0; y from the core's bottom edge (um).
 |---|---|---|
 | 153 | TP (left) and TN (right) on metal 5 for the coil, 16 um wide; CT on metal 4 on the axis | top edge |
 | 93 - 153 | the tank side, 132 x 60: the pair on the axis (top), the bank switches and bit inverters below it, bias resistors beside them, the fixed MIMs and the bank MIMs, the varactors outermost; the TP/TN bars (metal 5 over metal 4) along the top | resvane_tank |
-| 86.7 - 93 | channel: the tank's VDD (metal 2, right), VSS (metal 3, left), B0/B1 (metal 3, then metal 4 down over the tail) | top |
+| 86.7 - 93 | channel: the tank's VDD (the bit inverters; metal 3 to the left VDD strap), B0/B1 (metal 3, then metal 4 down over the tail) | top |
 | 33 - 86.7 | the tail, 108.6 x 53.7: the tail row (72 fingers in two strips, diode and buffer leg on the axis), the gate filter's 48 MOS capacitors in one n-well, the filter and delay resistors, switches and logic | resvane_tail |
 | 28.7 - 33 | channel: IBUF, IREF (metal 3, left to the edge), TP/TN metal-4 jogs onto the buffer's coupling MIMs | top |
 | 10 - 28.7 | the buffer, 49.9 x 18.7: the input pair and mirror in one p-tap ring, loads and bias resistors below, coupling MIMs beside | resvane_buf |
-| 0 - 10 | channel: metal-2 buses VSS, VDD and EN; the pins drop to the bottom edge | top |
+| 0 - 10 | channel: the VDD pin (a metal-4 bus along the edge), the VSS pin (the metal-5 strap on the axis) and the via stack that brings the buffer's and the tail's VSS up to it, the buffer's VDD risers, the EN bus (metal 2); the other pins drop to the edge on metal 3 | top |
 
-Ports on metal in the top cell at the core's edges, in `resvane_core`'s port order: VDD, VSS, EN,
-IREF, VCTRL, B0, B1 at the bottom; TP, TN, CT at the top; OUTP, OUTN at the bottom. One VSS, which
+Ports on metal in the top cell at the core's edges, in `resvane_core`'s port order: VDD (metal 4,
+108.6 um along the edge), VSS (metal 5, 15 um on the axis), EN, IREF, VCTRL, B0, B1 at the bottom;
+TP, TN, CT at the top; OUTP, OUTN at the bottom. One VSS, which
 taps the substrate through the blocks' p-tap rings; the varactors' n-well and its n-tap ring on
 VCTRL, the tail's and the logic's n-wells on VDD.
 
@@ -46,7 +49,10 @@ signoff/resvane_core.toml`, against the 0.03 mm^2 budget (without the inductor).
 - **Tank symmetry:** every tank-side shape on the left has its mirror image on the right (met4,
   met5, MIMs, wells and everything below metal 2 beyond |x| = 14 um are exact mirror images; the
   bank's inner-node wiring is shifted 0.55 um). Extracted: TP 126.5 fF and TN 127.3 fF to VSS in the
-  tank block (`signoff extract`, the block alone).
+  tank block (`signoff extract`, the block alone). In the whole core with its supply network (the
+  merged extraction of `make extract`), TP carries 344.6 fF and TN 346.9 fF in all (0.68 %; 337.5
+  and 339.7 fF, 0.64 %, before the network was drawn). The rest of the difference is the tail's
+  nets and the band bits, which run down the right side.
 - **Tail:** 72 fingers of 6.6 um in two mirrored strips of 36 (a shorted dummy at each strip end),
   the reference diode XMD on the axis with the buffer leg beside it and a dummy opposite: tail and
   diode on one centroid. The diode and the buffer leg are 6.1 um fingers (1:78, below).
@@ -155,6 +161,132 @@ working copy, against the sign-off run):
 
 Not modelled: the pair's drain bands also put ~0.6 ohm in series with the pair's own conductance
 (about 2 % of its g_m); the varactor's well resistance.
+
+## The supply network (design review DR25)
+
+VDD and VSS are drawn as a power network in `layout/resvane_core.tcl`:
+
+- **VSS.** The pair's return runs straight down the axis on a metal-5 strap, 15 um wide (19.6 um
+  over the pair), from the pair to the VSS pin at the bottom edge. Each pair row's metal-2 source
+  band drops through stacked via2 and via3 arrays at |x| = 4.6 to 9.6 um onto two metal-4 pads,
+  which reach the strap through via4. The buffer's VSS and the tail's (its logic only) join the
+  strap through a via stack on the axis below the buffer.
+- **VDD.** The VDD pin is a metal-4 bus along the bottom edge. Two straps, metal 4 under metal 5
+  joined by via4 along their length, run up both sides of the tail (|x| = 34 to 54.3 um) and feed
+  the tail's bus from both ends through metal-3 pads and via2 arrays. The buffer's rail is fed at
+  both ends from the bus, and the tank's VDD (the bit inverters) reaches the left strap through the
+  channel above the tail.
+- **Limits.** The kit's DC current-density rules are the DCCURRENTDENSITY AVERAGE entries of its
+  technology LEF for the high-density standard cells, one in each LAYER section, for a junction at
+  90 C: 2.8 mA/um for metal 1 and metal 2, 6.8 mA/um for metal 3 and metal 4, 10.17 mA/um for
+  metal 5, and per cut 0.29 mA for via1, 0.48 mA for via2 and via3 and 2.49 mA for via4. Every
+  segment below carries at most half of its limit.
+- **Current.** The highest supply current found by the top bench is at ff (1.32 V, 70 C, low R and
+  C), band 3, VCTRL 0.2 V: 8.64 mA at the VDD pin (tail 7.56 mA, buffer 0.98 mA, reference
+  0.10 mA) and 8.54 mA at the VSS pin. At the fast, cold crossing (1.32 V, 0 C, low R and C) the
+  current is lower, 8.30 mA at most, because the tail's lvt devices leave the mirror ratio a little
+  short there (`make review-supply`, extracted, with the supply leads).
+- **Cuts.** The cut counts are read from the GDS by `make supply-cuts` (`layout/count_cuts.py`).
+
+DC segments at that current (a side means one of two equal halves):
+
+| Segment | Layer | Width or cuts | Current (mA) | Limit (mA) | Margin |
+|---|---|---|---|---|---|
+| VDD pin bus, fed at its centre (worst case) | metal 4 | 4.0 um | 4.32 | 27.2 | 6.3x |
+| VDD strap up a side of the tail | metal 4 under metal 5 | 20.3 um | 4.32 | 345 | 80x |
+| strap to the pad over the tail's bus, a side | via3 | 343 | 4.32 | 165 | 38x |
+| pad over the tail's bus, inwards, a side | metal 3 | 3.4 um | 4.32 | 23.1 | 5.4x |
+| pad to the tail's bus, a side | via2 | 512 | 4.32 | 246 | 57x |
+| tail's bus at the edge of its devices, a side (its metal-1 half not counted) | metal 2 | 3.8 um | 3.78 | 10.6 | 2.8x |
+| tail's bus, metal 2 to metal 1 | via1 | 1662 | 7.56 | 482 | 64x |
+| a tail source strip (one of 38) | metal 1 | 0.23 um | 0.21 | 0.64 | 3.1x |
+| buffer riser from the bus, a side | via3 | 54 | 0.49 | 25.9 | 53x |
+| buffer riser, a side | metal 3 | 4.2 um | 0.49 | 28.6 | 58x |
+| buffer riser onto its rail, a side | via2 | 10 | 0.49 | 4.8 | 9.8x |
+| buffer's rail to its load, a side | metal 2 | 0.8 um | 0.49 | 2.24 | 4.6x |
+| rail to the load's VDD head, a side | via1 | 6 | 0.49 | 1.74 | 3.6x |
+| pair sources to their bands | via1 | 138 | 7.56 | 40.0 | 5.3x |
+| pair source band, at a pad's inner edge (half the stripes between the pads) | metal 2 | 1.4 um | 0.85 | 3.9 | 4.6x |
+| bands to the metal-3 pads | via2 | 152 | 7.56 | 73.0 | 9.7x |
+| metal-3 to metal-4 pads | via3 | 120 | 7.56 | 57.6 | 7.6x |
+| metal-4 pads to the strap | via4 | 42 | 7.56 | 105 | 14x |
+| VSS strap on the axis to the pin | metal 5 | 15 um | 8.54 | 153 | 18x |
+| buffer's ring bar to metal 2 | via1 | 56 | 0.98 | 16.2 | 17x |
+| buffer's metal-2 bar at its centre (the metal-1 bar under it not counted) | metal 2 | 0.34 um | 0.41 | 0.95 | 2.3x |
+| buffer's bar to its VSS drop | via2 | 7 | 0.98 | 3.4 | 3.4x |
+| buffer's VSS drop to the axis stack | via3 | 70 | 0.98 | 33.6 | 34x |
+| axis stack onto the strap | via4 | 4 | 0.98 | 10.0 | 10x |
+
+The tail's VSS carries the enable logic's switching current only, and the tank's VDD the bit
+inverters' leakage; their thin runs are left out of the table.
+
+The tank's AC-carrying runs, by estimate, at ff: the whole tank current is the coil's, V/(wL), with
+the largest swing of the top bench at ff (3124 mVpp at 2.329 GHz, band 0, VCTRL 1.12 V) and 2.565 nH
+with the coil's leads, 29.4 mA RMS (33.1 mA at the fast, cold crossing). Each branch takes its
+share in proportion to the capacitance of the coil's lead estimate (DR22, below). The limits are
+the same LEF's ACCURRENTDENSITY RMS entries: 6.1 mA/um for metal 1 and 2, 14.9 mA/um for metal 3
+and 4, 22.34 mA/um for metal 5.
+
+| Run | Layer | Width | RMS current at ff (mA) | Limit (mA) | Margin |
+|---|---|---|---|---|---|
+| TP/TN bars, where the coil lands | metal 5 over metal 4 | 8.5 um | 29.4 | 317 | 11x |
+| a fixed MIM's far plate strap | metal 4 | 2.6 um | 11.2 | 38.7 | 3.5x |
+| a fixed MIM's cross wire to the other side | metal 2 and metal 3 | 3.0 um | 11.2 | 63.0 | 5.6x |
+| TP/TN strap from the pair's rows to the bar (the MIM's cross wire, the pair's drain and the buffer, in quadrature) | metal 4 | 2.6 um | 12.4 | 38.7 | 3.1x |
+| a pair drain band, at the strap (one of two per device; the drain current is 0 to 7.5 mA, 5.3 mA RMS a device) | metal 2 | 1.4 um | 2.7 | 8.5 | 3.2x |
+| bank planes (band 3, 2550 mVpp at 2.034 GHz) | metal 4 | plane | 5.2 | - | - |
+| centre tap CT (DC tail current) | metal 4 | 8 um | 7.56 DC | 54.4 | 7.2x |
+
+## The supply leads (design review DR26, DR32)
+
+Capacitance-only extraction leaves the core's VDD and VSS one node each, so the network's
+resistance sits in the macro's top (`circuit/resvane_vco.spice` and `xschem/resvane_vco.sch`) as
+the supply leads, between the pins and the core: a kit metal resistor
+(`sky130_fd_pr__res_generic_m2` to `m5`) for each run at its drawn width and length, and the kit's
+per-cut via resistor (`mrcvia`, `mrcvia2`, `mrcvia3`, `mrcvia4`) for each cut array, with `m =` its
+cut count. Both follow the resistor corner and temperature; the basis of each element is written
+beside it. Every bench that runs the macro runs it with the leads. The gain bench holds the sources
+of its pair copy at the core's VSS node, behind the VSS lead, so the copy is biased as the macro's
+pair is; the pnoise bench does the same for its pair and tail copies.
+
+The leads, from the kit's model parameters:
+
+| Corner | VDD lead (ohm) | VSS lead (ohm) | Both (ohm) |
+|---|---|---|---|
+| tt (27 C) | 0.167 | 0.338 | 0.505 |
+| ss (high R, 0 C) | 0.182 | 0.453 | 0.635 |
+| ss_hot (high R, 70 C) | 0.226 | 0.549 | 0.776 |
+| ss_lowrc (low R, 0 C) | 0.128 | 0.224 | 0.352 |
+| ff (low R, 70 C) | 0.160 | 0.279 | 0.439 |
+
+The metal-5 strap on the axis is most of the VSS lead. The vias are a fifth of the VSS lead at tt
+and a third at ss_hot, where the kit's via resistance per cut doubles.
+
+The top bench prints `supply_drop_mv`, the VDD drop plus the VSS rise between the pins and the
+core, averaged over the steady run. Its budget is 10 mV at ss_hot. At ss_hot it is at most
+SUPPLYDROP_SSHOT, and a stretch row of `signoff/resvane.toml` (`supply_drop`) prints it.
+
+Shift from the leads at the slow, hot corner and at the design centre. The runs are `signoff sim
+signoff/resvane.toml gain --corner ss_hot` and `top` at ss_hot (band 3, VCTRL 0.2 V) and at tt
+(the design centre), on the extracted core with the network drawn. "Without" is the same in a
+working copy with the core's supply ports tied to the pins. "First drawn core" is the CI run of
+commit c2e4846, before the network was drawn.
+
+| Figure | First drawn core | Without the leads | With the leads | Shift from the leads |
+|---|---|---|---|---|
+| excess gain, ss_hot | 1.816 | 1.814 | 1.803 | -0.6 % |
+| t90, ss_hot, band 3, 0.2 V | 35.06 ns | 35.15 ns | 35.40 ns | +0.25 ns |
+| tank swing, same point | 1134 mVpp | 1137 mVpp | 1125 mVpp | -1.0 % |
+| divider input, same point | 656 mVpp | 653 mVpp | 647 mVpp | -1.0 % |
+| tail current, same point | 5.53 mA | 5.54 mA | 5.50 mA | -0.7 % |
+| supply drop, same point | - | 0 | 4.77 mV | |
+| f, tt, design centre | 2.1524 GHz | 2.1504 GHz | 2.1504 GHz | -0.01 MHz |
+
+For comparison, the resistance that the first drawn core's supply wiring had by the design
+review's estimate (about 11 ohm in VDD and 13 ohm in VSS) took the excess gain at ss_hot to 1.52
+and the divider input to 476 mVpp. The budget's 1.8 is met with the leads by 0.003. The carrier did
+not need re-centring: the design centre reads 2.150 GHz at tt, and the worst cover margin is
+COVERWORST (CI run, below).
 
 ## The simulated netlist
 

@@ -68,9 +68,11 @@ IINJ 0 xdut.ct dc {inj}
 * Test current for the tank's .ac.
 IAC xdut.tn xdut.tp dc 0 ac 1
 * The pair alone, biased alike, for Y_pair and its noise: drains held at the macro's TP level.
-* The copies' supplies sit at the core's own nodes behind the macro's supply leads.
-ESRC psrc 0 xdut.vssc 0 1
-ETVDD tvdd 0 xdut.vddc 0 1
+* The copies' supplies sit at the core's own supply nodes behind the macro's supply leads: DC
+* sources that the control section sets to the operating point. They must not follow those nodes
+* in the transients, where a step under the pair copy's 1 H chokes stops the run.
+VSRC psrc 0 dc 0
+VTVDD tvdd 0 dc {vdd}
 * Their bias sources are set to the macro's operating point by the control section.
 VPB pbias 0 dc 0.6
 VSP pbias sp dc 0
@@ -220,10 +222,14 @@ print r_a_dvt r_b_dvt >> pn_paircm.txt
 op
 let vtp0 = v(xdut.tp)
 let vct0 = v(xdut.ct)
+let vss0 = v(xdut.vssc)
+let vdd0 = v(xdut.vddc)
 alter vpb dc = $&vtp0
 alter vctb dc = $&vct0
+alter vsrc dc = $&vss0
+alter vtvdd dc = $&vdd0
 op
-print v(xdut.tp) v(pp) v(xdut.ct) v(ct2) i(vqp) i(vqt)
+print v(xdut.tp) v(pp) v(xdut.ct) v(ct2) v(xdut.vssc) v(psrc) v(xdut.vddc) v(tvdd) i(vqp) i(vqt)
 * The held pair copy's transconductances, width and length (against which the extracted pair
 * devices are checked) at this operating point.
 let c_gm1 = @m.xpairn.xm1.msky130_fd_pr__nfet_01v8[gm]

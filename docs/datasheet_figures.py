@@ -4,7 +4,7 @@
 Reads the figures that each bench run printed (post.log of a deck bench, command.log of the model
 bench) from a build folder (default build/signoff/resvane) and prints, in markdown, the tables
 that docs/datasheet.md quotes: tuning ends and Kvco per band, the top bench's figures at the
-design centre (frequency, swing, power and current by part, IREF levels, disabled current, device
+design centre (frequency, swing, power and current by part, the supply leads' drop, IREF levels, disabled current, device
 voltages), start-up at the row's points, the model's error per band, and the figure of merit.
 Derived figures (Kvco per band, figure of merit) are computed here; every other number is
 printed as the bench printed it. A missing run or figure is an error (exit 1).
@@ -136,6 +136,7 @@ def tune_table(run):
 TOP = [("fosc_ghz", "f (GHz)", ".4f"), ("tank_mvpp", "tank (mVpp)", ".0f"),
        ("div_in_mvpp", "divider input (mVpp)", ".0f"), ("power_mw", "power (mW)", ".2f"),
        ("i_tail_ma", "tail (mA)", ".2f"), ("i_buf_ma", "buffer and bias leg (mA)", ".2f"),
+       ("supply_drop_mv", "supply drop, VDD and VSS leads (mV)", ".2f"),
        ("i_ref_ma", "IREF pin (mA)", ".3f"), ("iref_on_v", "IREF enabled (V)", ".3f"),
        ("iref_off_v", "IREF disabled (V)", ".3f"), ("idd_off_ua", "VDD disabled (uA)", ".1f"),
        ("t90_ns", "t90 (ns)", ".1f")]

@@ -21,8 +21,8 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 
 | Pin | Kind | Level | Notes |
 |---|---|---|---|
-| VDD | supply | 1.08 to 1.32 V | the macro's own pin: tail, reference diode, buffer, logic |
-| VSS | ground | 0 V | one substrate tap |
+| VDD | supply | 1.08 to 1.32 V | the macro's own pin: tail, reference diode, buffer, logic; a metal-4 bus, 108.6 um along the core's bottom edge |
+| VSS | ground | 0 V | one substrate tap; the metal-5 strap on the axis, 15 um wide at the bottom edge |
 | EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner; turn-off and disabled current below |
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.215 V (ss, 0 C) to 0.670 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
@@ -32,6 +32,14 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
 the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
 core's top edge.
+
+**Supply.** VDD and VSS are drawn as a power network: every segment and via array carries at most
+half of the kit's DC current-density limit at the highest supply current the top bench finds,
+8.64 mA at ff (the segment table is in `docs/layout.md`). The network's resistance is simulated in
+every bench as the macro's supply leads, kit metal and via resistors that follow the resistor corner
+and temperature: 0.17 ohm in VDD and 0.34 ohm in VSS at tt, 0.23 and 0.55 ohm at ss_hot, 0.16 and
+0.28 ohm at ff (from the kit's model parameters). The drop they cause at the design centre is in
+the table of every corner below.
 
 ## Block diagram
 

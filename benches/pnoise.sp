@@ -68,23 +68,20 @@ IINJ 0 xdut.ct dc {inj}
 * Test current for the tank's .ac.
 IAC xdut.tn xdut.tp dc 0 ac 1
 * The pair alone, biased alike, for Y_pair and its noise: drains held at the macro's TP level.
-* The copies' supplies sit at the core's own supply nodes behind the macro's supply leads: DC
-* sources that the control section sets to the operating point. They must not follow those nodes
-* in the transients, where a step under the pair copy's 1 H chokes stops the run.
-VSRC psrc 0 dc 0
-VTVDD tvdd 0 dc {vdd}
+* The copies sit on the bench's ground and supply; their held nodes are set relative to the core's
+* own supply nodes behind the macro's supply leads, so that each copy sees its block's voltages.
 * Their bias sources are set to the macro's operating point by the control section.
 VPB pbias 0 dc 0.6
 VSP pbias sp dc 0
 VSN pbias sn dc 0
 LBP sp pp 1
 LBN sn pn 1
-XPAIR pp pn psrc resvane_pair
+XPAIR pp pn 0 resvane_pair
 IAP pn pp dc 0 ac 1
 * For the pair's noise, the same pair with its drains held directly (0 V sensing sources).
 VQP pbias qp2 dc 0
 VQN pbias qn2 dc 0
-XPAIRN qp2 qn2 psrc resvane_pair
+XPAIRN qp2 qn2 0 resvane_pair
 HPN npair 0 VQP 0.5
 HPN2 npair2 0 VQN 0.5
 EPN pairout 0 npair npair2 1
@@ -94,7 +91,7 @@ HCB paircm ncma VQN 1
 * The tail alone, biased alike, for its noise: its own sink, CT held at the macro's tap level.
 VDDR2 vddr2 0 {vdd}
 XSINK2 vddr2 0 iref2 iref_sink
-XTAILN tvdd psrc en iref2 ct2 ibuf2 resvane_tail
+XTAILN vddm 0 en iref2 ct2 ibuf2 resvane_tail
 VCTB ctbias 0 dc 0.6
 VQT ctbias ct2 dc 0
 * Its buffer leg into ~5.5 kohm, about the buffer's diode at 100 uA.
@@ -220,16 +217,13 @@ print r_a_dvt r_b_dvt >> pn_paircm.txt
 * 2. The fixtures' bias sources to the macro's operating point (after the last reset, which
 *    would undo them), then the tank: Z of the macro and of the pair alone.
 op
-let vtp0 = v(xdut.tp)
-let vct0 = v(xdut.ct)
-let vss0 = v(xdut.vssc)
-let vdd0 = v(xdut.vddc)
+* the pair's drains above its own VSS node, the tail's drain below its own VDD node
+let vtp0 = v(xdut.tp) - v(xdut.vssc)
+let vct0 = v(xdut.ct) + v(vddm) - v(xdut.vddc)
 alter vpb dc = $&vtp0
 alter vctb dc = $&vct0
-alter vsrc dc = $&vss0
-alter vtvdd dc = $&vdd0
 op
-print v(xdut.tp) v(pp) v(xdut.ct) v(ct2) v(xdut.vssc) v(psrc) v(xdut.vddc) v(tvdd) i(vqp) i(vqt)
+print v(xdut.tp) v(pp) v(xdut.ct) v(ct2) v(xdut.vssc) v(xdut.vddc) i(vqp) i(vqt)
 * The held pair copy's transconductances, width and length (against which the extracted pair
 * devices are checked) at this operating point.
 let c_gm1 = @m.xpairn.xm1.msky130_fd_pr__nfet_01v8[gm]

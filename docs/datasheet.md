@@ -8,8 +8,9 @@ pfet_01v8 varactor pair and a two-bit switched MIM bank tune it, and a resistive
 buffer drives the PLL's divide-by-two.
 
 **Where the figures come from.** Every figure below says whether it comes from the **extracted**
-core (the drawn core, capacitance only, with the lumped coil and its leads), the **schematic**, or
-the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit c2e4846 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
+core (the drawn core, capacitance only, with the lumped coil and its leads, and the supply leads in
+the macro's top), the **schematic**, or
+the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 5ba8e60 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
 from `.noise` densities at the operating point and nudged transients (ngspice has no periodic noise
 analysis); it is labelled so wherever it appears. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C
 high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). All
@@ -24,10 +25,10 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 | VDD | supply | 1.08 to 1.32 V | the macro's own pin: tail, reference diode, buffer, logic; a metal-4 bus, 108.6 um along the core's bottom edge |
 | VSS | ground | 0 V | one substrate tap; the metal-5 strap on the axis, 15 um wide at the bottom edge |
 | EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner; turn-off and disabled current below |
-| IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.215 V (ss, 0 C) to 0.670 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
+| IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
 | B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band) |
-| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 689 (ss) to 824 (tt) mVpp differential at the divider's input at the design centre (extracted; top bench and the model bench's fit, CI run of commit c2e4846) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
+| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 683 (ss) to 818 (tt) mVpp differential at the divider's input at the design centre (extracted; top bench and the model bench's fit, CI run of commit 5ba8e60) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
 
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
 the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
@@ -73,7 +74,7 @@ ss_hot in the lowest band and the tank still covers the carrier (`design/plane.t
 
 ## Results
 
-Worst over the corners each row names, from the CI run of commit c2e4846 (`spec/table.md` of
+Worst over the corners each row names, from the CI run of commit 5ba8e60 (`spec/table.md` of
 `signoff run signoff/resvane.toml`). **Extracted**: the drawn core extracted, with the lumped coil
 (signoff's table says "met on the schematic" for these rows because the coil, which the
 specification keeps outside the core, has no layout). **Model**: the Verilog-A model against those
@@ -81,62 +82,64 @@ transistor runs.
 
 | Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.152 GHz | tt | extracted | top |
-| main: divider input swing while dividing | >= 400 mVpp | 689 mVpp | ss | extracted | top |
-| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.1 ns | ss_hot, code 3, 0.2 V | extracted | top |
-| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 24.2 ns | tt | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.1 ns | ss, 1.0 V | extracted | top |
-| excess_gain_tt | >= 2 | 3.53 | tt | extracted | gain |
-| excess_gain | >= 1.5 | 1.82 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.3 MHz | ss_hot | extracted | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1547 mVpp | ss | extracted | tune |
-| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
-| pn_stretch (estimate) | -115 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | extracted | top |
-| model: frequency against the transistors, between fit points | within 1 % | 0.021 % | ss | model | model |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.150 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 683 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.4 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 30.6 ns | tt, sample 1 | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.2 ns | ss, 1.0 V | extracted | top |
+| excess_gain_tt | >= 2 | 3.52 | tt | extracted | gain |
+| excess_gain | >= 1.5 | 1.80 | ss_hot | extracted | gain |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.7 MHz | ss_lowrc | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 265 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1539 mVpp | ss | extracted | tune |
+| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
+| power: the macro's own pin | <= 11 mW | 9.08 mW | tt | extracted | top |
+| model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.82 | ss_hot | extracted | gain |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top | extracted | gain |
 
 At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
-commit c2e4846, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
+commit 5ba8e60, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
 draws 11.3 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
 lead, the reference's at the IREF pin; the rest of the VDD pin's current is the buffer and its bias
 leg (with the logic's leakage).
 
 | Figure | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
 |---|---|---|---|---|---|
-| f (GHz) | 2.1524 | 2.0845 | 2.1006 | 2.1845 | 2.2054 |
-| tank (mVpp) | 2373 | 1906 | 1590 | 2712 | 2825 |
-| divider input (mVpp) | 824 | 689 | 705 | 713 | 816 |
-| power (mW) | 9.09 | 6.84 | 7.12 | 6.73 | 11.29 |
-| tail (mA) | 6.67 | 5.62 | 5.84 | 5.51 | 7.47 |
-| buffer and bias leg (mA) | 0.81 | 0.62 | 0.66 | 0.63 | 0.98 |
+| f (GHz) | 2.1504 | 2.0820 | 2.0974 | 2.1828 | 2.2036 |
+| tank (mVpp) | 2370 | 1904 | 1583 | 2706 | 2815 |
+| divider input (mVpp) | 818 | 683 | 696 | 707 | 813 |
+| power (mW) | 9.08 | 6.81 | 7.08 | 6.72 | 11.28 |
+| tail (mA) | 6.66 | 5.60 | 5.81 | 5.50 | 7.46 |
+| buffer and bias leg (mA) | 0.81 | 0.62 | 0.65 | 0.63 | 0.98 |
+| supply drop, VDD and VSS leads (mV) | 3.75 | 3.96 | 5.02 | 2.08 | 3.56 |
 | IREF pin (mA) | 0.097 | 0.092 | 0.094 | 0.092 | 0.099 |
-| IREF enabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
+| IREF enabled (V) | 0.434 | 0.214 | 0.274 | 0.214 | 0.668 |
 | IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
 | VDD disabled (uA) | 97.5 | 92.4 | 94.6 | 92.4 | 129.6 |
-| t90 (ns) | 23.7 | 23.5 | 27.6 | 20.5 | 15.1 |
+| t90 (ns) | 23.7 | 23.6 | 27.8 | 20.5 | 15.0 |
 
 
 ## Curves
 
 ![Tuning curves](tuning.png)
 
-Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit c2e4846, drawn by
+Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 5ba8e60, drawn by
 `make plots`). Each code is monotone in VCTRL at every corner, and at every corner one code spans
 2.11-2.17 GHz.
 
 ![Start-up](startup.png)
 
-Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit c2e4846): at the design centre at tt,
+Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 5ba8e60): at the design centre at tt,
 and at the slowest start-up point (ss_hot, code 3, VCTRL 0.2 V). The lower panels show the tail's
 current (1 ns mean) ramping up through the fast enable path.
 
 ![Budgets](budget.png)
 
 Phase-noise estimate by term and power by part at tt (`docs/budget.png`, extracted, pnoise and top
-benches of the CI run of commit c2e4846). The phase-noise terms are an estimate.
+benches of the CI run of commit 5ba8e60). The phase-noise terms are an estimate.
 
 ![Layout](layout.png)
 
@@ -145,58 +148,58 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm
 
 ## Tuning: bands and Kvco per band
 
-Extracted, tune bench of the CI run of commit c2e4846 (printed by `docs/datasheet_figures.py`): the frequency at both
+Extracted, tune bench of the CI run of commit 5ba8e60 (printed by `docs/datasheet_figures.py`): the frequency at both
 ends of the control window and the largest slope between neighbouring points of the five, per code.
 The Kvco row of the specification is at most 370 MHz/V.
 
 | Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |
 |---|---|---|---|---|---|
-| tt | 0 | 2.1335 | 2.2745 | 189 | no |
-| tt | 1 | 2.0774 | 2.2112 | 183 | yes |
-| tt | 2 | 2.0258 | 2.1530 | 177 | no |
-| tt | 3 | 1.9768 | 2.0974 | 172 | no |
-| ss | 0 | 2.0805 | 2.2186 | 218 | yes |
-| ss | 1 | 2.0159 | 2.1500 | 215 | no |
-| ss | 2 | 1.9545 | 2.0853 | 215 | no |
-| ss | 3 | 1.8954 | 2.0225 | 215 | no |
-| ss_hot | 0 | 2.0897 | 2.2350 | 257 | yes |
-| ss_hot | 1 | 2.0147 | 2.1573 | 261 | no |
-| ss_hot | 2 | 1.9434 | 2.0831 | 264 | no |
-| ss_hot | 3 | 1.8787 | 2.0120 | 259 | no |
-| ss_lowrc | 0 | 2.1736 | 2.2950 | 186 | no |
-| ss_lowrc | 1 | 2.1237 | 2.2411 | 180 | no |
-| ss_lowrc | 2 | 2.0782 | 2.1924 | 176 | yes |
-| ss_lowrc | 3 | 2.0342 | 2.1445 | 170 | no |
-| ff | 0 | 2.1765 | 2.3267 | 175 | no |
-| ff | 1 | 2.1245 | 2.2665 | 168 | no |
-| ff | 2 | 2.0771 | 2.2115 | 163 | yes |
-| ff | 3 | 2.0319 | 2.1587 | 157 | no |
+| tt | 0 | 2.1315 | 2.2722 | 189 | no |
+| tt | 1 | 2.0754 | 2.2090 | 183 | yes |
+| tt | 2 | 2.0240 | 2.1510 | 177 | no |
+| tt | 3 | 1.9751 | 2.0955 | 171 | no |
+| ss | 0 | 2.0779 | 2.2160 | 218 | yes |
+| ss | 1 | 2.0134 | 2.1475 | 215 | no |
+| ss | 2 | 1.9520 | 2.0829 | 215 | no |
+| ss | 3 | 1.8930 | 2.0203 | 215 | no |
+| ss_hot | 0 | 2.0864 | 2.2320 | 258 | yes |
+| ss_hot | 1 | 2.0114 | 2.1545 | 262 | no |
+| ss_hot | 2 | 1.9405 | 2.0806 | 265 | no |
+| ss_hot | 3 | 1.8761 | 2.0097 | 259 | no |
+| ss_lowrc | 0 | 2.1718 | 2.2932 | 186 | no |
+| ss_lowrc | 1 | 2.1219 | 2.2393 | 181 | no |
+| ss_lowrc | 2 | 2.0765 | 2.1907 | 176 | yes |
+| ss_lowrc | 3 | 2.0326 | 2.1428 | 170 | no |
+| ff | 0 | 2.1746 | 2.3242 | 175 | no |
+| ff | 1 | 2.1227 | 2.2642 | 168 | no |
+| ff | 2 | 2.0754 | 2.2094 | 162 | yes |
+| ff | 3 | 2.0304 | 2.1567 | 156 | no |
 
 ## Pushing
 
-From the pnoise bench at tt (extracted, the CI run of commit c2e4846), code 1, VCTRL = VDD/2:
+From the pnoise bench at tt (extracted, the CI run of commit 5ba8e60), code 1, VCTRL = VDD/2:
 
-- tail-current pushing -21.1 MHz/mA: the shift for a current injected at the centre tap at
+- tail-current pushing -21.0 MHz/mA: the shift for a current injected at the centre tap at
   constant mirror bias (+-0.2 mA);
-- supply pushing -94.6 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
+- supply pushing -94.4 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
   source.
 
 ## Phase noise and figure of merit (estimates)
 
-At the design centre at tt (code 1, VCTRL = VDD/2; extracted, pnoise bench of the CI run of commit c2e4846) the
-phase-noise **estimate** at 1 MHz is -116.54 dBc/Hz (limit -110, stretch -115), with these terms:
+At the design centre at tt (code 1, VCTRL = VDD/2; extracted, pnoise bench of the CI run of commit 5ba8e60) the
+phase-noise **estimate** at 1 MHz is -116.68 dBc/Hz (limit -110, stretch -115), with these terms:
 
 | Term | dBc/Hz at 1 MHz (estimate) |
 |---|---|
 | tank loss (4kT/R_p) | -131.9 |
 | pair, white, at f0 | -123.1 |
 | tail at 2 f0 | -133.1 |
-| centre-tap FM (the tail's 1 MHz noise) | -119.2 |
-| VCTRL-pin FM (with the bench's 1 kohm) | -125.5 |
-| pair common-mode FM (design review DR16) | -129.3 |
-| **sum** | **-116.54** |
+| centre-tap FM (the tail's 1 MHz noise) | -119.4 |
+| VCTRL-pin FM (with the bench's 1 kohm) | -125.6 |
+| pair common-mode FM (design review DR16) | -129.4 |
+| **sum** | **-116.68** |
 
-The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 173.6 dB from
+The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 173.7 dB from
 the estimate, f0 of the pnoise bench and the top bench's power at tt: **an estimate**, like the
 phase noise it rests on.
 
@@ -238,19 +241,19 @@ devices.
 
 Largest over each corner's five top-bench points (the design centre and the start-up row's four),
 V, with the point that gives it (code B, vc: VCTRL = 0.2 V + vc (VDD - 0.4 V); extracted, top bench
-of the CI run of commit c2e4846):
+of the CI run of commit 5ba8e60):
 
 | Block | tt | ss | ss_hot | ss_lowrc | ff |
 |---|---|---|---|---|---|
-| pair | 1.34 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.47 (code 0, vc 1) | 1.60 (code 0, vc 1) |
-| tail | 1.21 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.33 (code 0, vc 1) |
-| var | 1.34 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.47 (code 0, vc 1) | 1.60 (code 0, vc 1) |
-| bank | 1.76 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.01 (code 0, vc 1) |
-| buf | 1.75 (code 0, vc 1) | 1.48 (code 0, vc 1) | 1.41 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.00 (code 0, vc 1) |
-| all | 1.76 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.01 (code 0, vc 1) |
+| pair | 1.33 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.59 (code 0, vc 1) |
+| tail | 1.20 (code 0, vc 1) | 1.08 (code 0, vc 1) | 1.08 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.33 (code 0, vc 1) |
+| var | 1.33 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.59 (code 0, vc 1) |
+| bank | 1.75 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.68 (code 0, vc 1) | 2.00 (code 0, vc 1) |
+| buf | 1.74 (code 0, vc 1) | 1.48 (code 0, vc 1) | 1.41 (code 0, vc 1) | 1.69 (code 0, vc 1) | 1.99 (code 0, vc 1) |
+| all | 1.75 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.00 (code 0, vc 1) |
 
 At tt and at the slow corners every device stays within 1.8 V. **At ff (1.32 V, 70 C) two places
-exceed it by up to 0.21 V (2.01 V):** the bank switches' gate-drain while a switch is off (its gate at
+exceed it by up to 0.20 V (2.00 V):** the bank switches' gate-drain while a switch is off (its gate at
 VSS, its inner node biased at VDD and swinging with the tank through the bank's MIM), and the
 buffer input pair's gate-bulk (its gates biased at VDD and AC-coupled to the tank). These are peaks
 of each cycle in steady oscillation at the highest supply, not DC levels. No circuit change was made
@@ -261,43 +264,47 @@ each terminal pair (V):
 | Block | largest of | tt | ss | ss_hot | ss_lowrc | ff |
 |---|---|---|---|---|---|---|
 | pair | \|VGS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
-| pair | \|VGD\| | 1.19 | 0.95 | 0.80 | 1.36 | 1.41 |
+| pair | \|VGD\| | 1.19 | 0.95 | 0.79 | 1.35 | 1.41 |
 | pair | \|VGB\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
 | pair | \|VDS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
 | tail | \|VGS\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
-| tail | \|VGD\| | 1.21 | 1.09 | 1.09 | 1.09 | 1.33 |
+| tail | \|VGD\| | 1.20 | 1.08 | 1.08 | 1.09 | 1.32 |
 | tail | \|VGB\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
-| tail | \|VDS\| | 1.21 | 1.09 | 1.09 | 1.09 | 1.33 |
+| tail | \|VDS\| | 1.20 | 1.08 | 1.08 | 1.09 | 1.32 |
 | var | \|VGS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
 | var | \|VGD\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
 | var | \|VGB\| | 0.61 | 0.50 | 0.45 | 0.78 | 0.72 |
 | var | \|VDS\| | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| bank | \|VGS\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.91 |
+| bank | \|VGS\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.90 |
 | bank | \|VGD\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.91 |
-| bank | \|VGB\| | 1.25 | 1.14 | 1.14 | 1.12 | 1.37 |
-| bank | \|VDS\| | 1.22 | 1.12 | 1.11 | 1.10 | 1.34 |
+| bank | \|VGB\| | 1.25 | 1.14 | 1.13 | 1.11 | 1.37 |
+| bank | \|VDS\| | 1.22 | 1.12 | 1.11 | 1.10 | 1.33 |
 | buf | \|VGS\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
 | buf | \|VGD\| | 1.21 | 1.09 | 1.09 | 1.10 | 1.33 |
-| buf | \|VGB\| | 1.67 | 1.41 | 1.36 | 1.64 | 1.91 |
+| buf | \|VGB\| | 1.66 | 1.41 | 1.35 | 1.63 | 1.90 |
 | buf | \|VDS\| | 1.21 | 1.09 | 1.09 | 1.10 | 1.33 |
 
 
 ## Enable, disable and the reference
 
 **Start-up.** From EN rising to 90 % of the settled tank amplitude, at the start-up row's four
-points of each corner (extracted, top bench of the CI run of commit c2e4846; the limit is 50 ns):
+points of each corner (extracted, top bench of the CI run of commit 5ba8e60; the limit is 50 ns):
 
 | Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V |
 |---|---|---|---|---|
-| tt | 23.8 | 23.6 | 24.9 | 24.8 |
-| ss | 22.9 | 21.1 | 29.5 | 29.0 |
-| ss_hot | 27.5 | 25.2 | 35.1 | 31.7 |
-| ss_lowrc | 20.4 | 19.7 | 22.3 | 21.5 |
+| tt | 23.9 | 23.6 | 25.0 | 24.8 |
+| ss | 23.0 | 21.2 | 29.6 | 28.9 |
+| ss_hot | 27.6 | 25.3 | 35.4 | 31.9 |
+| ss_lowrc | 20.4 | 19.6 | 22.3 | 21.5 |
 | ff | 15.5 | 15.2 | 15.8 | 16.0 |
 
 The tail comes up through a fast enable path (the reference's own current charges the tail gate),
 then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF, 15 pF); under mismatch (10 fixed-seed
-samples at tt) the slowest start-up was 24.2 ns, and at 1.0 V, ss, 0 C 27.1 ns (the specification's stretch row).
+samples at tt) the slowest start-up was 30.6 ns (sample 1, whose tail comes up slower: i90 31.3 ns;
+the other nine 22.3 to 24.5 ns), and at 1.0 V, ss, 0 C 27.2 ns (the specification's stretch row).
+The samples are drawn over the extracted netlist, so a new layout draws a new set: the first drawn
+core's run gave 24.2 ns at most, and the same draws as this run without the supply leads give
+30.6 ns for sample 1 (`signoff sim` in a working copy with the core's supply ports on the pins).
 
 **Enable conditions** (design review DR23, `docs/enable.md`, band 3, VCTRL 0.2 V). The reference
 must lead EN by **at least 300 ns** (from the start of its 10 ns rise to the enable edge): shown at
@@ -327,36 +334,37 @@ reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 
 the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
-disabled, within 1 mV of the same level (extracted, top bench of the CI run of commit c2e4846, `iref_on_v` and
+disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 5ba8e60, `iref_on_v` and
 `iref_off_v`):
 
 | | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
 |---|---|---|---|---|---|
-| IREF enabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
+| IREF enabled (V) | 0.434 | 0.214 | 0.274 | 0.214 | 0.668 |
 | IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
 | reference current with the bench sink (uA) | 97.2 | 92.4 | 94.4 | 92.4 | 99.4 |
 
 The PLL's reference sink must therefore hold 100 uA down to **0.20 V** at the slow, cold corner. The
 bench's simple mirror sink does not (92.4 uA at ss); a wide-swing cascoded NMOS sink
 (`benches/lib/iref_sink_cascode.spice`, bench load) holds 98 % of its current from 0.20-0.24 V up
-and, at the pin, 97.9 uA at ss, at its knee. `make -j2 review-iref-sink J=1` (extracted, the design
-centre, run with the benches and circuits of commit c2e4846) compares the two sinks:
+and, at the pin, 97.8 uA at ss, at its knee. `make -j3 review-iref-sink J=2` (extracted, the design
+centre, with the supply leads, run with the benches and circuits of commit 5ba8e60) compares the two
+sinks:
 
 | Corner | sink | IREF pin (V) | reference (uA) | tail (mA) | f (GHz) | tank (mVpp) | power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | bench mirror | 0.436 | 97.2 | 6.667 | 2.1524 | 2373 | 9.09 |
-| tt | cascoded | 0.430 | 99.9 | 6.824 | 2.1486 | 2404 | 9.31 |
-| ss | bench mirror | 0.215 | 92.4 | 5.615 | 2.0845 | 1906 | 6.84 |
-| ss | cascoded | 0.204 | 97.9 | 5.915 | 2.0813 | 1971 | 7.20 |
-| ss_hot | bench mirror | 0.275 | 94.4 | 5.836 | 2.1006 | 1590 | 7.12 |
-| ss_hot | cascoded | 0.264 | 98.9 | 6.088 | 2.0996 | 1649 | 7.42 |
-| ss_lowrc | bench mirror | 0.215 | 92.4 | 5.508 | 2.1845 | 2712 | 6.73 |
-| ss_lowrc | cascoded | 0.203 | 98.2 | 5.782 | 2.1767 | 2785 | 7.06 |
-| ff | bench mirror | 0.670 | 99.4 | 7.472 | 2.2054 | 2825 | 11.29 |
-| ff | cascoded | 0.668 | 100.0 | 7.504 | 2.2045 | 2832 | 11.34 |
+| tt | bench mirror | 0.434 | 97.2 | 6.656 | 2.1504 | 2370 | 9.08 |
+| tt | cascoded | 0.429 | 99.9 | 6.813 | 2.1466 | 2401 | 9.29 |
+| ss | bench mirror | 0.214 | 92.4 | 5.600 | 2.0820 | 1904 | 6.81 |
+| ss | cascoded | 0.203 | 97.8 | 5.898 | 2.0788 | 1968 | 7.17 |
+| ss_hot | bench mirror | 0.274 | 94.3 | 5.809 | 2.0974 | 1583 | 7.08 |
+| ss_hot | cascoded | 0.263 | 98.8 | 6.060 | 2.0965 | 1642 | 7.38 |
+| ss_lowrc | bench mirror | 0.214 | 92.4 | 5.501 | 2.1828 | 2706 | 6.72 |
+| ss_lowrc | cascoded | 0.202 | 98.2 | 5.774 | 2.1750 | 2778 | 7.05 |
+| ff | bench mirror | 0.668 | 99.4 | 7.463 | 2.2036 | 2815 | 11.28 |
+| ff | cascoded | 0.667 | 100.0 | 7.494 | 2.2027 | 2822 | 11.32 |
 
 With a full 100 uA the tail carries about 5 % more current at the slow corners, with a little more
-swing and a slightly faster start; at ff the macro's power is then 11.34 mW (11.29 mW with the bench
+swing and a slightly faster start; at ff the macro's power is then 11.32 mW (11.28 mW with the bench
 sink). The remedy the design review names, halving the reference diode's current density with the
 1:78 ratio kept, raised the pin by 0.13 V but doubled the tail gate's capacitance that the
 reference slews at enable and took t90 at ss_hot from 30.4 to 58.5 ns (schematic; `docs/failures.md`),
@@ -390,11 +398,11 @@ The specification's model row (within 1 %) judges ss; the other corners are prin
 
 | Corner | code 0 (%) | code 1 (%) | code 2 (%) | code 3 (%) | largest, check points (%) | largest, fit points (%) |
 |---|---|---|---|---|---|---|
-| tt | 0.003 | 0.006 | 0.010 | 0.013 | 0.013 | 0.010 |
-| ss | 0.014 | 0.020 | 0.021 | 0.018 | 0.021 | 0.019 |
-| ss_hot | 0.039 | 0.061 | 0.085 | 0.103 | 0.103 | 0.060 |
-| ss_lowrc | 0.002 | 0.001 | 0.001 | 0.001 | 0.002 | 0.001 |
-| ff | 0.004 | 0.003 | 0.002 | 0.004 | 0.004 | 0.002 |
+| tt | 0.002 | 0.006 | 0.010 | 0.012 | 0.012 | 0.009 |
+| ss | 0.013 | 0.018 | 0.020 | 0.017 | 0.020 | 0.017 |
+| ss_hot | 0.039 | 0.061 | 0.084 | 0.103 | 0.103 | 0.059 |
+| ss_lowrc | 0.002 | 0.005 | 0.000 | 0.002 | 0.005 | 0.003 |
+| ff | 0.004 | 0.003 | 0.001 | 0.005 | 0.005 | 0.002 |
 
 **Using it.** Compile it (`make`, or `openvaf model/resvane_vco.va -o resvane_vco.osdi`), load it
 in ngspice with `pre_osdi resvane_vco.osdi` in the `.control` block, and instantiate the macro with
@@ -405,7 +413,7 @@ a model card:
 N1 vdd vss en iref vctrl b0 b1 outp outn resvane_vco_fit
 ```
 
-`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit c2e4846 (generated by `make
+`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 5ba8e60 (generated by `make
 model-cards` from that run's model bench; each file says so). Without a card, `.model NAME
 resvane_vco` gives the defaults, which are tt's fit. The tuning coefficients and the output and
 reference levels come from the fit; the enable times, the supply currents and the supply pushing

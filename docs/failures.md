@@ -281,3 +281,11 @@ in the macro's top).
   kohm in the schematic (one res_high_po each) against 646 and 173 kohm drawn (51 and 14 segments of
   res_high_po_0p35), at tt in ngspice. Cause: each drawn segment adds its end resistance, and the
   two models' sheet resistances differ. Fix: the schematic carries the drawn segments.
+- **pnoise bench stopped at ss_hot.** Symptom: "Timestep too small" at 4e-14 s in the first
+  transient at ss_hot (tt ran), once the pair and tail copies were moved onto sources that stood
+  for the core's own supply nodes (first a VCVS of those nodes, then DC sources set at the
+  operating point). Cause: not found; the same deck with the copies on the bench's ground and
+  supply ran at both corners. Fix: the copies stay on the bench's ground and supply, and their
+  held drain levels are set relative to the core's supply nodes (the pair's drains v(TP) - v(VSSC)
+  above ground, the tail's drain v(CT) + v(VDD) - v(VDDC)).
+

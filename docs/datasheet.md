@@ -204,32 +204,32 @@ the estimate, f0 of the pnoise bench and the top bench's power at tt: **an estim
 phase noise it rests on.
 
 **Across the control voltage.** The estimate at the five control voltages of code 1, the code that
-covers the carrier at tt (extracted, `make review-pn-vctrl`, run with the benches and circuits of commit c2e4846); the slope is the
+covers the carrier at tt (extracted, `make review-pn-vctrl`, with the supply leads, run with the benches and circuits of commit ebd5612); the slope is the
 pnoise bench's own df/dVCTRL (+-10 mV nudge) at each point:
 
 | vc | VCTRL (V) | f0 (GHz) | df/dVCTRL (MHz/V) | estimate (dBc/Hz) | centre tap | VCTRL pin | pair common mode |
 |---|---|---|---|---|---|---|---|
-| 0.0 | 0.2 | 2.0774 | 159 | -118.39 | -122.5 | -126.8 | -129.1 |
-| 0.25 | 0.4 | 2.1114 | 179 | -117.43 | -120.7 | -125.8 | -129.4 |
-| 0.5 | 0.6 | 2.1480 | 184 | -116.54 | -119.2 | -125.5 | -129.3 |
-| 0.75 | 0.8 | 2.1833 | 163 | -116.17 | -118.5 | -126.6 | -128.2 |
-| 1.0 | 1.0 | 2.2113 | 112 | -116.74 | -119.3 | -129.8 | -126.5 |
+| 0.0 | 0.2 | 2.0755 | 159 | -118.51 | -122.7 | -126.8 | -129.3 |
+| 0.25 | 0.4 | 2.1095 | 179 | -117.57 | -120.9 | -125.8 | -129.6 |
+| 0.5 | 0.6 | 2.1460 | 183 | -116.67 | -119.4 | -125.6 | -129.4 |
+| 0.75 | 0.8 | 2.1812 | 163 | -116.31 | -118.7 | -126.6 | -128.3 |
+| 1.0 | 1.0 | 2.2091 | 112 | -116.86 | -119.5 | -129.9 | -126.5 |
 
-The steepest point (VCTRL = 0.6 V, 184 MHz/V) gives -116.5 dBc/Hz and the flattest (1.0 V,
-112 MHz/V) -116.7 dBc/Hz; the highest estimate in the code, -116.2 dBc/Hz, is at 0.8 V, where the
+The steepest point (VCTRL = 0.6 V, 183 MHz/V) gives -116.7 dBc/Hz and the flattest (1.0 V,
+112 MHz/V) -116.9 dBc/Hz; the highest estimate in the code, -116.3 dBc/Hz, is at 0.8 V, where the
 centre-tap term is largest.
 
-**At the other corners** (extracted, `make review-pn-corners`, run with the benches and circuits of commit c2e4846): the
+**At the other corners** (extracted, `make review-pn-corners`, with the supply leads, run with the benches and circuits of commit ebd5612): the
 specification's row is judged at tt only.
 
 | Corner | f0 (GHz) | estimate | tank | pair | tail 2f0 | centre tap | VCTRL pin | pair CM | supply pushing (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 2.0831 | -119.3 | -129.6 | -122.6 | -132.2 | -130.4 | -124.5 | -138.3 | -58.5 |
-| ss_hot | 2.1003 | -116.4 | -125.9 | -119.8 | -129.6 | -142.4 | -122.3 | -125.5 | 2.3 |
-| ss_lowrc | 2.1809 | -118.2 | -134.5 | -124.9 | -134.5 | -121.5 | -126.2 | -127.9 | -179.2 |
-| ff | 2.2009 | -109.9 | -133.7 | -123.3 | -133.5 | -110.4 | -125.9 | -126.3 | -87.4 |
+| ss | 2.0807 | -119.3 | -129.6 | -122.7 | -132.2 | -131.0 | -124.5 | -137.5 | -56.8 |
+| ss_hot | 2.0972 | -116.3 | -125.9 | -119.7 | -129.6 | -144.2 | -122.2 | -125.2 | 4.4 |
+| ss_lowrc | 2.1792 | -118.4 | -134.5 | -124.9 | -134.5 | -121.8 | -126.2 | -128.0 | -179.4 |
+| ff | 2.1992 | -110.0 | -133.7 | -123.3 | -133.5 | -110.4 | -125.9 | -126.3 | -88.0 |
 
-At ff the estimate is -109.9 dBc/Hz, just past -110: the centre-tap term grows there (-110.4 dBc/Hz; the tail's 1 MHz noise through the pushing at the highest current). The row binds at tt only; a PLL running at ff, 1.32 V, 70 C should budget about -110 dBc/Hz.
+At ff the estimate is -110.0 dBc/Hz (-109.95), just past -110: the centre-tap term grows there (-110.4 dBc/Hz; the tail's 1 MHz noise through the pushing at the highest current). The row binds at tt only; a PLL running at ff, 1.32 V, 70 C should budget about -110 dBc/Hz.
 
 
 ## Device voltages against the 1.8 V devices' rating (design review DR17)
@@ -435,8 +435,11 @@ crossover and 60 degrees of phase margin from the model's Kvco at the lock point
 - **Phase noise** is a Leeson-type estimate from `.noise` densities at the operating point and
   from nudged transients; ngspice has no periodic noise analysis, and the flicker noise that the
   pair's switching up-converts is not in it. The figure of merit rests on it.
-- **Extraction** is capacitance only (no wiring resistance); the coil is a lumped model with
-  estimated leads, not extracted or field-simulated (the specification keeps it outside the core).
+- **Extraction** is capacitance only. The tank wiring's resistance and inductance are estimated
+  from the drawn runs as the coil's leads, and the supply network's resistance as the supply leads
+  in the macro's top (kit metal and via resistors); the signal wiring's resistance is not simulated.
+  The coil is a lumped model, not extracted or field-simulated (the specification keeps it outside
+  the core).
 - **Mismatch** was run for start-up at tt in CI (10 fixed-seed samples) and, outside CI, for excess
   gain at ss_hot and tuning at ss_lowrc (10 samples each, `docs/corners.md`); the other figures
   are nominal.

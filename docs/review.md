@@ -37,4 +37,4 @@ those rows now show them extracted.
 | DR26 | The supply wiring's resistance (about 11 ohm in VDD, 13 ohm in VSS) is simulated nowhere; with it, excess gain at ss_hot falls to 1.52 and the divider input to 476 mVpp | The network's resistance sits in the macro's top as supply leads: kit metal resistors at the drawn widths and lengths, the kit's per-cut via resistors with m = the cut count (`circuit/resvane_vco.spice`, `xschem/resvane_vco.sch`), 0.51 ohm in all at tt, 0.78 at ss_hot. Every bench runs them; the gain and pnoise benches bias their copies at the core's own supply nodes. The top bench prints `supply_drop_mv`. Shift at ss_hot: excess gain 1.814 -> 1.803, t90 35.15 -> 35.40 ns, divider input 653 -> 647 mVpp, tail 5.54 -> 5.50 mA; f at tt -0.01 MHz; no re-centring needed | run: `signoff run signoff/resvane.toml` (every row with the leads; the `supply_drop` stretch row at ss_hot); tests: `test_post_top.py::test_supply_drop_known`, `::test_supply_drop_terms_are_not_swapped` and their neighbours, `test_netlist.py` (the leads in the xschem top) | handled |
 | DR29 | The tail's filter and delay resistors are drawn 16 % longer than the schematic states; LVS does not compare resistor bodies | The schematic carries the drawn segments: RF as 51 and RD as 14 res_high_po_0p35 segments in series (`circuit/resvane_tail.spice`, typed out by `circuit/res_chain.py`), 646 and 173 kohm at tt in ngspice; the datasheet states those values | tests: `test_netlist.py::test_typed_out_chains_match_their_generator`; run: `signoff run signoff/resvane_core.toml` (LVS) | handled |
 | DR30 | `.ci/run` stops at set-up where `python3` is the distribution's own and pip refuses to install | Where pip refuses, `.ci/run` makes a virtual environment in `build/venv` (with the distribution's venv package from apt if missing), installs numpy and pytest there and runs everything after it with that Python | run: `.ci/run` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (README, CI time) | handled |
-| DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is SUPPLYDROP_SSHOT and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |
+| DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is 5.02 mV at the design centre and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |

@@ -119,7 +119,7 @@ From the CI run named in the README, with the supply network drawn and its leads
 | excess gain, ss_hot, with the supply leads | >= 1.8 | 1.803 (mismatch, first drawn core without the network: 1.770 .. 1.843) | met at nominal |
 | excess gain, tt | >= 2.5 | 3.52 | met |
 | tank swing, ss | >= 800 mVpp | 1539 mVpp | met |
-| phase-noise estimate, tt | <= -116 dBc/Hz | PN_TT dBc/Hz | met |
+| phase-noise estimate, tt | <= -116 dBc/Hz | -116.67 dBc/Hz | met |
 | Kvco | <= 330 MHz/V | 264.7 MHz/V (five points, ss_hot; nine points on the first drawn core: 264.8) | met |
 | cover margin, every corner | >= +15 MHz | +20.7 MHz (ss_lowrc) | met; crossings (first drawn core) down to +9.1 MHz |
 | centre code at VDD/2, tt | 2.14 GHz +- 15 MHz | 2.150 GHz (top bench) | met |

@@ -57,9 +57,10 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 
 The same table as the datasheet's ([`docs/datasheet.md`](docs/datasheet.md), which also gives every
 corner's figures at the design centre). Worst over the corners each row names, from the CI run of
-`.ci/run` on a clean clone of commit c2e4846 (`spec/table.md` of `signoff run
+`.ci/run` on a clean clone of commit CI3HASH (`spec/table.md` of `signoff run
 signoff/resvane.toml`; both configurations ended SIGNOFF PASS). **Extracted**: the drawn core
-extracted (capacitance only, parallel fingers merged) with the lumped coil and its leads; signoff
+extracted (capacitance only, parallel fingers merged) with the lumped coil and its leads, and the
+supply leads of the drawn supply network in the macro's top; signoff
 labels these rows "met on the schematic" because the coil, which the specification keeps outside
 the drawn core, has no layout. **Model**: the Verilog-A model against those transistor runs.
 Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C high), ss_hot (1.08 V, 70 C, high), ss_lowrc
@@ -69,26 +70,30 @@ of the commit that landed it.
 
 | Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.152 GHz | tt | extracted | top |
-| main: divider input swing while dividing | >= 400 mVpp | 689 mVpp | ss | extracted | top |
-| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.1 ns | ss_hot, code 3, 0.2 V | extracted | top |
-| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 24.2 ns | tt | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.1 ns | ss, 1.0 V | extracted | top |
-| excess_gain_tt | >= 2 | 3.53 | tt | extracted | gain |
-| excess_gain | >= 1.5 | 1.82 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.3 MHz | ss_hot | extracted | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1547 mVpp | ss | extracted | tune |
-| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
-| pn_stretch (estimate) | -115 dBc/Hz | -116.5 dBc/Hz | tt | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | extracted | top |
-| model: frequency against the transistors, between fit points | within 1 % | 0.021 % | ss | model | model |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.150 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 683 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.4 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 30.6 ns | tt, sample 1 | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.2 ns | ss, 1.0 V | extracted | top |
+| excess_gain_tt | >= 2 | 3.52 | tt | extracted | gain |
+| excess_gain | >= 1.5 | 1.80 | ss_hot | extracted | gain |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.7 MHz | ss_lowrc | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 265 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1539 mVpp | ss | extracted | tune |
+| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
+| power: the macro's own pin | <= 11 mW | 9.08 mW | tt | extracted | top |
+| model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.82 | ss_hot | extracted | gain |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top | extracted | gain |
 
 Terms of the phase-noise estimate at tt, extracted (dBc/Hz): tank -131.9, pair -123.1, tail (at
-2 f0) -133.1, centre-tap FM -119.2, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -125.5,
-the pair's common-mode FM -129.3. The design point (2.55 nH, 185 um) and its plane are in
+2 f0) -133.1, centre-tap FM -119.4, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -125.6,
+the pair's common-mode FM -129.4. startup_mc's worst sample (30.6 ns) is a new draw: the samples
+are drawn over the extracted netlist, which the supply network changed, and the same draws without
+the supply leads give the same 30.6 ns; the first drawn core's samples gave 24.2 ns at most. The
+supply network, its current-density table and the leads' shift are in `docs/layout.md`. The design point (2.55 nH, 185 um) and its plane are in
 `design/plane.txt` and `design/plane.png` (made by `make plane`). What moved between the schematic
 and the drawn core, and the re-centring, are in `docs/layout.md`; start-up and enable conditions
 (DR15, DR23) in `docs/enable.md`; the crossings, mismatch, the measured spread and Kvco on nine
@@ -98,7 +103,7 @@ points (DR19) in `docs/corners.md`.
 
 Tuning curves (`docs/tuning.png`, extracted, the tune bench of the same CI run, drawn by
 `make plots`): each code is monotone over VCTRL at every corner, and at every corner one code spans
-2.11-2.17 GHz with at least 20 MHz to spare.
+2.11-2.17 GHz with at least 20.7 MHz to spare.
 
 ## Sign-off
 
@@ -106,13 +111,14 @@ The project needs `signoff`, its tested sign-off command (on the machine's PATH;
 Only a last line `SIGNOFF PASS` is signed off. While anything stands in `signoff/pending`, a run that
 fails only there ends `SIGNOFF OPEN`; any other failure ends `SIGNOFF FAIL` and fails CI.
 
-- `signoff/resvane.toml` (kind models): every row, on the extracted core with the lumped coil, and
+- `signoff/resvane.toml` (kind models): every row, on the extracted core with the lumped coil and
+  the supply leads (a stretch row, `supply_drop`, prints the leads' drop at ss_hot), and
   the model row, on the Verilog-A model against transistor runs at the same corner (the `model`
   command bench); includes the byte copy of the locked limits `signoff/resvane.limits.toml`. It ends
   **SIGNOFF PASS**. Its planted faults: `tests/faults/coil_strip_width.patch` (the coil's loss
   strips half as wide), caught by the excess-gain row; `tests/faults/model_bits_on_vctrl.patch`
   (the core's band-bit places carrying VCTRL in the macro's top, with the coil's loss strips drawn
-  twice as long), caught by the model row at 1.37 %. No single slip in the parts simulated as
+  twice as long), caught by the model row at 1.44 %. No single slip in the parts simulated as
   written (the macro's top and the coil) was found that moves the model's figure past 1 %: the
   tries are in `docs/failures.md`.
 - `signoff/resvane_core.toml` (kind analog): DRC, LVS and extraction of the drawn core and the
@@ -133,6 +139,10 @@ if it is missing) and puts that environment first on PATH for the rest of the ru
     signoff sim signoff/resvane.toml top --corner tt     # run: one bench at one corner
     make check                                           # test: build, tests, both signoff runs, pending
 
+These were run on a clean clone of commit 2949232 with PATH=/usr/local/bin:/usr/bin:/bin and an
+empty HOME, as `bash .ci/run`: pip refused the distribution's `python3`, `.ci/run` made
+`build/venv`, and `make check` passed with both configurations ending SIGNOFF PASS (CI time, below).
+
 `make` netlists the xschem top and compiles the Verilog-A model (`build/model/resvane_vco.osdi`);
 `make layout` draws the core into `build/layout/` (Magic, ~2 s); `make extract` extracts it and
 merges its parallel fingers into `build/extracted/`; `make plane` regenerates the design plane
@@ -151,22 +161,26 @@ of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 
 CI (`.ci/run`) runs `make check`: the build (the xschem netlist and the Verilog-A model), the
 tests, the core's layout and extraction, then `signoff run` on `signoff/resvane_core.toml` and on
-`signoff/resvane.toml`, whole, and prints `signoff/pending`. Measured in the CI run of `.ci/run` on
-a clean clone of c2e4846, 8 cores, one ngspice thread a run, nothing else running: **576 s** in all
-(9 min 36 s), of which the macro's spec check took 385 s and its two planted faults 99 s (the model
-fault reruns the model bench at ss), the core's configuration about 30 s (DRC 9 s, LVS 4 s,
-extraction 4 s, its gain bench 7 s, its fault 6 s), and the tests 69 s. The CI run on a clean clone of 3e5cf02
-(documents, the datasheet's table script and the model cards changed since) gave the same table in
-569 s. Seconds per run are from
-each run folder's deck and log times (for the model bench, its command's: transistor runs, fit,
-OpenVAF and model runs, at most two ngspice runs at once). Every bench simulates the extracted core
-with its fingers merged (`layout/merge_parallel.py`); without the merge one top run took 300 s.
+`signoff/resvane.toml`, whole, and prints `signoff/pending`. Measured in the run of `.ci/run` on a
+clean clone of commit 2949232, 8 cores, one ngspice thread a run, nothing else running, with
+PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and a copy of the shared folder beside the clone:
+**759 s** in all (12 min 39 s). There `python3` is the distribution's, pip refused, and `.ci/run`
+made `build/venv` (numpy and pytest from PyPI) and ran the rest with it; the tests took 76 s (246
+passed), the core's configuration about 40 s (DRC 10 s, LVS 7 s, extraction 6 s, its gain bench
+10 s, its fault 8 s), the macro's spec check 513 s and its two planted faults 136 s (the model
+fault reruns the model bench at ss). Its table equals that of the same kind of run on commit 5ba8e60
+(747 s) but for the phase-noise estimate, whose bench changed between the two. Seconds per run are from each run folder's deck and log times (for the model bench, its
+command's: transistor runs, fit, OpenVAF and model runs, at most two ngspice runs at once). Every
+bench simulates the extracted core with its fingers merged (`layout/merge_parallel.py`); without
+the merge one top run took 300 s. The supply leads made every run slower than on the first drawn
+core (top 38.8 s, tune 108 s, model 113 s a run there): the core's VDD and VSS, each carrying
+hundreds of extracted capacitors, are now nodes of the matrix rather than the bench's sources.
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 38.8 / 41.9 | 1390 |
-| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 1.9 / 2.0 | 10 |
-| tune | 5 (one per corner) | 20 points x 20 ns | 107.9 / 117.4 | 552 |
-| pnoise | 1 (tt) | 9 x 20 ns, one `.ac`, three `.noise` | 76.2 | 76 |
-| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 112.7 / 136.7 | 605 |
-| gain, `resvane_core.toml` | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.1 / 2.3 | 11 |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 47.9 / 57.8 | 1755 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.7 / 3.7 | 14 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 155.8 / 162.8 | 784 |
+| pnoise | 1 (tt) | 9 x 20 ns, one `.ac`, three `.noise` | 95.7 | 96 |
+| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 154.7 / 166.2 | 778 |
+| gain, `resvane_core.toml` | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.8 / 3.1 | 14 |

@@ -10,7 +10,7 @@ buffer drives the PLL's divide-by-two.
 **Where the figures come from.** Every figure below says whether it comes from the **extracted**
 core (the drawn core, capacitance only, with the lumped coil and its leads, and the supply leads in
 the macro's top), the **schematic**, or
-the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 5ba8e60 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
+the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 2949232 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
 from `.noise` densities at the operating point and nudged transients (ngspice has no periodic noise
 analysis); it is labelled so wherever it appears. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C
 high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). All
@@ -28,7 +28,7 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
 | B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band) |
-| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 683 (ss) to 818 (tt) mVpp differential at the divider's input at the design centre (extracted; top bench and the model bench's fit, CI run of commit 5ba8e60) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
+| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 683 (ss) to 818 (tt) mVpp differential at the divider's input at the design centre (extracted; top bench and the model bench's fit, CI run of commit 2949232) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
 
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
 the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
@@ -74,7 +74,7 @@ ss_hot in the lowest band and the tank still covers the carrier (`design/plane.t
 
 ## Results
 
-Worst over the corners each row names, from the CI run of commit 5ba8e60 (`spec/table.md` of
+Worst over the corners each row names, from the CI run of commit 2949232 (`spec/table.md` of
 `signoff run signoff/resvane.toml`). **Extracted**: the drawn core extracted, with the lumped coil
 (signoff's table says "met on the schematic" for these rows because the coil, which the
 specification keeps outside the core, has no layout). **Model**: the Verilog-A model against those
@@ -101,7 +101,7 @@ transistor runs.
 | supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top | extracted | gain |
 
 At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
-commit 5ba8e60, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
+commit 2949232, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
 draws 11.3 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
 lead, the reference's at the IREF pin; the rest of the VDD pin's current is the buffer and its bias
 leg (with the logic's leakage).
@@ -126,20 +126,20 @@ leg (with the logic's leakage).
 
 ![Tuning curves](tuning.png)
 
-Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 5ba8e60, drawn by
+Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 2949232, drawn by
 `make plots`). Each code is monotone in VCTRL at every corner, and at every corner one code spans
 2.11-2.17 GHz.
 
 ![Start-up](startup.png)
 
-Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 5ba8e60): at the design centre at tt,
+Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 2949232): at the design centre at tt,
 and at the slowest start-up point (ss_hot, code 3, VCTRL 0.2 V). The lower panels show the tail's
 current (1 ns mean) ramping up through the fast enable path.
 
 ![Budgets](budget.png)
 
 Phase-noise estimate by term and power by part at tt (`docs/budget.png`, extracted, pnoise and top
-benches of the CI run of commit 5ba8e60). The phase-noise terms are an estimate.
+benches of the CI run of commit 2949232). The phase-noise terms are an estimate.
 
 ![Layout](layout.png)
 
@@ -148,7 +148,7 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm
 
 ## Tuning: bands and Kvco per band
 
-Extracted, tune bench of the CI run of commit 5ba8e60 (printed by `docs/datasheet_figures.py`): the frequency at both
+Extracted, tune bench of the CI run of commit 2949232 (printed by `docs/datasheet_figures.py`): the frequency at both
 ends of the control window and the largest slope between neighbouring points of the five, per code.
 The Kvco row of the specification is at most 370 MHz/V.
 
@@ -177,17 +177,17 @@ The Kvco row of the specification is at most 370 MHz/V.
 
 ## Pushing
 
-From the pnoise bench at tt (extracted, the CI run of commit 5ba8e60), code 1, VCTRL = VDD/2:
+From the pnoise bench at tt (extracted, the CI run of commit 2949232), code 1, VCTRL = VDD/2:
 
 - tail-current pushing -21.0 MHz/mA: the shift for a current injected at the centre tap at
   constant mirror bias (+-0.2 mA);
-- supply pushing -94.4 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
+- supply pushing -94.5 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
   source.
 
 ## Phase noise and figure of merit (estimates)
 
-At the design centre at tt (code 1, VCTRL = VDD/2; extracted, pnoise bench of the CI run of commit 5ba8e60) the
-phase-noise **estimate** at 1 MHz is -116.68 dBc/Hz (limit -110, stretch -115), with these terms:
+At the design centre at tt (code 1, VCTRL = VDD/2; extracted, pnoise bench of the CI run of commit 2949232) the
+phase-noise **estimate** at 1 MHz is -116.67 dBc/Hz (limit -110, stretch -115), with these terms:
 
 | Term | dBc/Hz at 1 MHz (estimate) |
 |---|---|
@@ -197,7 +197,7 @@ phase-noise **estimate** at 1 MHz is -116.68 dBc/Hz (limit -110, stretch -115), 
 | centre-tap FM (the tail's 1 MHz noise) | -119.4 |
 | VCTRL-pin FM (with the bench's 1 kohm) | -125.6 |
 | pair common-mode FM (design review DR16) | -129.4 |
-| **sum** | **-116.68** |
+| **sum** | **-116.67** |
 
 The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 173.7 dB from
 the estimate, f0 of the pnoise bench and the top bench's power at tt: **an estimate**, like the
@@ -241,7 +241,7 @@ devices.
 
 Largest over each corner's five top-bench points (the design centre and the start-up row's four),
 V, with the point that gives it (code B, vc: VCTRL = 0.2 V + vc (VDD - 0.4 V); extracted, top bench
-of the CI run of commit 5ba8e60):
+of the CI run of commit 2949232):
 
 | Block | tt | ss | ss_hot | ss_lowrc | ff |
 |---|---|---|---|---|---|
@@ -288,7 +288,7 @@ each terminal pair (V):
 ## Enable, disable and the reference
 
 **Start-up.** From EN rising to 90 % of the settled tank amplitude, at the start-up row's four
-points of each corner (extracted, top bench of the CI run of commit 5ba8e60; the limit is 50 ns):
+points of each corner (extracted, top bench of the CI run of commit 2949232; the limit is 50 ns):
 
 | Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V |
 |---|---|---|---|---|
@@ -334,7 +334,7 @@ reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 
 the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
-disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 5ba8e60, `iref_on_v` and
+disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 2949232, `iref_on_v` and
 `iref_off_v`):
 
 | | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
@@ -347,7 +347,7 @@ The PLL's reference sink must therefore hold 100 uA down to **0.20 V** at the sl
 bench's simple mirror sink does not (92.4 uA at ss); a wide-swing cascoded NMOS sink
 (`benches/lib/iref_sink_cascode.spice`, bench load) holds 98 % of its current from 0.20-0.24 V up
 and, at the pin, 97.8 uA at ss, at its knee. `make -j3 review-iref-sink J=2` (extracted, the design
-centre, with the supply leads, run with the benches and circuits of commit 5ba8e60) compares the two
+centre, with the supply leads, run with the benches and circuits of commit 2949232) compares the two
 sinks:
 
 | Corner | sink | IREF pin (V) | reference (uA) | tail (mA) | f (GHz) | tank (mVpp) | power (mW) |
@@ -413,7 +413,7 @@ a model card:
 N1 vdd vss en iref vctrl b0 b1 outp outn resvane_vco_fit
 ```
 
-`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 5ba8e60 (generated by `make
+`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 2949232 (generated by `make
 model-cards` from that run's model bench; each file says so). Without a card, `.model NAME
 resvane_vco` gives the defaults, which are tt's fit. The tuning coefficients and the output and
 reference levels come from the fit; the enable times, the supply currents and the supply pushing

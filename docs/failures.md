@@ -255,8 +255,8 @@ unless a line says otherwise. Newest last.
   swing pumps their inner nodes, and the smooth varactor curves stay within what a cubic over five
   points follows (about 0.6 % at most). Fix: the planted fault takes two slips, both bits on VCTRL
   and the loss strips twice as long (smaller, sharper swing): 1.37 % at ss, caught by the model row
-  (CI run of commit c2e4846). All figures from `signoff sim` of the model bench at ss on patched
-  copies.
+  (CI run of commit c2e4846; 1.44 % with the supply network and its leads). All figures from
+  `signoff sim` of the model bench at ss on patched copies.
 
 ## Supply network (design review DR25, DR26)
 

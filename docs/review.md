@@ -18,7 +18,7 @@ those rows now show them extracted.
 | DR7 | The resistor/capacitor corners were paired to offset the transistor corners | Five corners: tt, ss (0 C, high), ss_hot (70 C, high), ss_lowrc (0 C, low), ff (70 C, low), from the lock | run: `signoff run signoff/resvane.toml` (every row at every corner it names) | handled |
 | DR8 | With EN low the IREF node runs away; an ideal sink hides compliance | While disabled the reference diode keeps conducting (only the tail gate is pulled up), so IREF stays at the diode's V_GS; the bench's sink is a transistor mirror on its own supply (`benches/lib/iref_sink.spice`) | run: top (each run starts from the operating point with EN low; `iref_off_v` is printed) | handled |
 | DR9 | Start-up run only at VDD/2, though its worst case is ss hot, band 3, a VCTRL end | The startup row runs bands 0 and 3 at both VCTRL ends at every corner (`at` in the lock), the top bench takes `{band}` and `{vc}` | run: top in `signoff run` (row startup, 20 runs) | handled; run on the extracted core in CI |
-| DR10 | Band plan, Kvco and centring: spread, centre within ±15 MHz, Kvco's true peak | The centre code (1) at VDD/2 reads 2.152 GHz at tt on the extracted core (main_tt; 2.148 on the tune bench), within ±15 MHz; the plane's spread is now the one the tune bench measures at the five corners and the crossings (`design/spread.py`, design/plane.txt); Kvco's peak is read on nine control voltages per band at every corner after extraction (DR19) | run: top at tt (main_tt); `make review-kvco9`; `python3 design/spread.py` on the tune runs (docs/corners.md); tests: `test_spread.py` | handled on the extracted core |
+| DR10 | Band plan, Kvco and centring: spread, centre within ±15 MHz, Kvco's true peak | The centre code (1) at VDD/2 reads 2.150 GHz at tt on the extracted core with the supply leads (main_tt; 2.152 GHz before the supply network was drawn), within ±15 MHz; the plane's spread is now the one the tune bench measures at the five corners and the crossings (`design/spread.py`, design/plane.txt); Kvco's peak is read on nine control voltages per band at every corner after extraction (DR19) | run: top at tt (main_tt); `make review-kvco9`; `python3 design/spread.py` on the tune runs (docs/corners.md); tests: `test_spread.py` | handled on the extracted core |
 | DR11 | The plane's gain lines at the limits with Q = 8 alone read ~0.6x the row | The plane's lines are at the budgets (2.5 tt, 1.8 ss_hot), with R_p ∝ ω², g_var and g_bank from `.ac`, in the lowest band at ss_hot, and its excess gain is calibrated on the gain bench at the circuit's point | run: `make plane` (design/plane.txt: cal = 0.86 tt, 0.68 ss_hot); gain at tt and ss_hot | handled |
 | DR12 | The kick at the enable edge decays before the tail is up; numerical truncation decides start-up | The kick fires 10 ns after the enable edge; t90 is timed from the edge. The divider's reference rises only 20 ns after the edge, so its numerical self-start cannot seed the tank before the kick (docs/failures.md) | run: top (every start-up row) | handled |
 | DR13 | CI time: millions of time points | Tune and model points start from `.ic` near amplitude and run 20 ns, measured over their last 16 cycles; only the needed nodes are saved; the extracted core's parallel fingers are merged (`layout/merge_parallel.py`), which took a top run from 300 s to 48 s; the model bench runs two ngspice runs at once and takes 113 s a corner (137 s at most); the README keeps the measured table of runs and times | run: `.ci/run` on a clean clone of c2e4846, 576 s in all (README, CI time); tests: `test_merge_parallel.py` | handled |
@@ -26,7 +26,7 @@ those rows now show them extracted.
 | DR15 | What sets t90 is not recorded; the row may rest on rounding | The table of t90 with no kick, the kick and ten times the kick, with the tail's 90 % current time (`i90_ns`, read in the coil's centre-tap lead), at tt, ss_hot and ff, band 3, VCTRL 0.2 V, on the schematic (ten times the kick gains at most 0.84 ns, ff) and on the extracted core: tt 0.05 ns, ff 0 ns (the layout's own asymmetry seeds it), ss_hot 1.75 ns, over the ~1 ns asked; with no kick at all ss_hot starts in 37.4 ns. Firing the kick earlier or later did not help (docs/enable.md) | run: `make review-startup` (docs/enable.md); tests: `test_post_top.py::test_i90_known_ramp`, `::test_t90_and_i90_from_the_last_enable_edge` | open at ss_hot extracted: `signoff/pending` (startup_seed_ss_hot) |
 | DR16 | The estimate has no term for the pair's common-mode 1 MHz noise | The pnoise bench adds the term: k from a +-10 mV common-mode gate offset of the two pair devices (their delvto) in the oscillating macro at constant tail current, S from `.noise` of the held pair copy (i1 + i2 over (gm1 + gm2)^2); the run fails unless the offset landed on the pair devices (size, nets, equal offsets, restored). At tt, extracted: k = -95 MHz/V, S = 2.6e-17 V^2/Hz, term -129.3 dBc/Hz (review: about -130), estimate -116.5 dBc/Hz | run: pnoise at tt in CI (`pn_fm_paircm_dbc`); tests: `test_post_pnoise_ingredients.py::test_known_answers`, `::test_paircm_bookkeeping_fails`, `::test_paircm_garbled_fails`, `test_post_pnoise.py::test_bad_pair_common_mode_term_fails` | handled |
 | DR17 | Device stress not shown | The top bench prints the largest \|V_GS\|, \|V_GD\|, \|V_GB\| and \|V_DS\| of each block's MOS devices over the steady window (devices and terminals read from `circuit/`, voltages from the extracted core's nets), at every corner and point; the datasheet compares them with the 1.8 V rating. At ff they reach 2.0 V (the bank switches' gate-drain while off, the buffer pair's gate-bulk): over the rating, not mended (`signoff/pending`, device_voltage_ff) | run: top at every corner in CI (`vmax_*_v`, docs/datasheet.md); tests: `test_post_top.py::test_device_voltages_known`, `::test_device_voltages_name_the_worst_device`, `::test_deck_writes_and_saves_every_device_net`, `::test_device_voltage_input_faults_fail` | figures shown; the exceedance at ff open |
-| DR18 | Coverage thin at the slow cold corners; extraction moves every band down | Re-centred on the extracted core with the fixed MIMs: worst cover margin +20.3 MHz (ss_hot); tt +32.6, ss +29.5, ss_lowrc +22.4, ff +32.9 MHz | run: tune at the five corners (row cover, `signoff run`); docs/layout.md | handled |
+| DR18 | Coverage thin at the slow cold corners; extraction moves every band down | Re-centred on the extracted core with the fixed MIMs: worst cover margin +20.3 MHz (ss_hot); tt +32.6, ss +29.5, ss_lowrc +22.4, ff +32.9 MHz. With the supply network and its leads: +20.7 MHz (ss_lowrc); tt +34.6, ss +32.1, ss_hot +23.6, ff +34.6 MHz, no re-centring | run: tune at the five corners (row cover, `signoff run`); docs/layout.md | handled |
 | DR19 | Kvco read on five points per band; nothing shows the peak after extraction | Nine control voltages per band at every corner, once after extraction and outside CI (`npts = 9` of the tune bench); the largest neighbour slope is recorded beside the five-point `kvco_mhz_v` in docs/corners.md; CI keeps five points | run: `make review-kvco9`; tests: `test_post_tune.py::test_nine_points_find_the_peak_between_five`, `::test_nine_point_input_faults` | handled |
 | DR20 | `make plane` and `make plots` import matplotlib, which nothing names | The README's set-up names matplotlib for `make plane` and `make plots` (and KLayout's Python for `make layout-png`) | README, Set-up | handled |
 | DR21 | Turn-off slow, disabled current not reported | The top bench prints the settled disabled current before the enable edge (`idd_off_ua`, every corner in CI) and, with EN falling again, the turn-off time (`toff_ns`) and the current 400 ns after (`idd_dis_ua`); no circuit change, as the review asks. t_off 4.9 ns (ff) to 20.5 ns (ss_lowrc); disabled current 92-130 uA, almost all the reference's own | run: `make -j3 review-disable` (docs/datasheet.md); tests: `test_post_top.py::test_turn_off_known`, `::test_turn_off_slower_fall_reads_longer`, `::test_idd_off_not_settled_is_not_printed`, `::test_turn_off_short_low_gives_no_disabled_current` | handled |

@@ -1,8 +1,8 @@
 * Resvane gain bench: excess gain at the enabled symmetric operating point, small signal
 * For each band code (0-3) and VCTRL in {0.2, VDD/2, VDD - 0.2}: the differential impedance of the
 * whole macro across its tank (Z_m) and of a second pair alone, biased alike (its drains held at the
-* macro's tank DC level through ideal chokes and its sources at the core's VSS node behind the
-* supply lead, so it carries the same current), over 1-5 GHz.
+* macro's tank DC level above the core's own VSS node through ideal chokes, so it carries the same
+* current), over 1-5 GHz.
 * post/gain.py takes Y = 1/Z, finds the resonance (Im Y_m = 0) and there
 * excess gain = -Re(Y_pair) / (Re(Y_m) - Re(Y_pair)).
 .include ../circuit/resvane_core.spice
@@ -32,13 +32,12 @@ IDREF vddd drefin 100u
 XDIV vddd 0 outp outn drefin qp qn cml_div2
 * The test current: 1 A (ac) into TP, out of TN.
 IAC xdut.tn xdut.tp dc 0 ac 1
-* The pair alone, biased alike: its drains held at the macro's TP level through 1 H chokes, its
-* sources at the core's VSS node, where the macro's VSS lead leaves the macro's pair sitting.
-EBIAS pbias 0 xdut.tp 0 1
+* The pair alone, biased alike: its drains held through 1 H chokes at the macro's TP level above
+* the core's own VSS node, which the macro's VSS lead lifts off ground.
+EBIAS pbias 0 xdut.tp xdut.vssc 1
 LBP pbias pp 1
 LBN pbias pn 1
-ESRC psrc 0 xdut.vssc 0 1
-XPAIR pp pn psrc resvane_pair
+XPAIR pp pn 0 resvane_pair
 IAP pn pp dc 0 ac 1
 .control
 let b = 0

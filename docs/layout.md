@@ -248,9 +248,9 @@ the supply leads, between the pins and the core: a kit metal resistor
 (`sky130_fd_pr__res_generic_m2` to `m5`) for each run at its drawn width and length, and the kit's
 per-cut via resistor (`mrcvia`, `mrcvia2`, `mrcvia3`, `mrcvia4`) for each cut array, with `m =` its
 cut count. Both follow the resistor corner and temperature; the basis of each element is written
-beside it. Every bench that runs the macro runs it with the leads. The gain bench holds the sources
-of its pair copy at the core's VSS node, behind the VSS lead, so the copy is biased as the macro's
-pair is; the pnoise bench does the same for its pair and tail copies.
+beside it. Every bench that runs the macro runs it with the leads. The gain and pnoise benches hold the
+drains of their pair and tail copies at the macro's levels measured from the core's own supply
+nodes, behind the leads, so each copy is biased as the macro's block is.
 
 The leads, from the kit's model parameters:
 

@@ -34,7 +34,7 @@ those rows now show them extracted.
 | DR23 | Enable works only with a charged gate filter | F is re-tied to the reference diode through a transmission gate while EN is low. Runs: the reference rising with EN (does not start within 50 ns: not supported), EN low for 1 us then high (starts within 50 ns at every corner), and the reference leading EN by 200, 300 and 400 ns: the least time from reference to enable is 300 ns (docs/enable.md) | run: `make -j5 review-enable` (docs/enable.md) | handled; the datasheet will quote it |
 | DR24 | The IREF pin's compliance is not stated | The top bench prints the enabled level (`iref_on_v`, every corner): 0.215 V at ss to 0.670 V at ff; the datasheet states the range; the sink's comment now gives its measured compliance; a wide-swing cascoded sink (`benches/lib/iref_sink_cascode.spice`, top bench `sink = 1`) holds 97.9 uA at ss, at its knee. Halving the diode's current density (ratio kept) raised the pin by 0.13 V but took t90 at ss_hot to 58.5 ns (schematic): not taken; open (`signoff/pending`, iref_compliance) | run: top at every corner in CI (`iref_on_v`), `make -j2 review-iref-sink J=1`; the density attempt in docs/failures.md; test: `test_post_top.py::test_settled_start_gives_every_figure` (iref_on_v) | range stated; the remedy open |
 | DR25 | The supply network is drawn as signal wiring: the whole tail current leaves through a 0.8 um metal-3 pin and two via2 cuts, about 7x the kit's DC current-density limit; the buses, strap vias and the tail's one wired VDD pin are over too | VDD and VSS drawn as a power network (`layout/resvane_core.tcl`): the pair's return straight down the axis on a metal-5 strap to a VSS pin at the edge, a metal-4 VDD bus along the edge with two metal-4/metal-5 straps feeding the tail's bus from both sides, wide via arrays; the buffer's supply vias widened (`layout/buf.tcl`). Every segment carries at most half of the limit of the kit's technology LEF at the highest current the top bench finds (8.64 mA at ff; 8.30 mA at the fast, cold crossing); the segment table, with the tank's AC-carrying runs, is in docs/layout.md. DRC, LVS and the merged extraction stay clean; TP and TN extract 344.6 and 346.9 fF (0.68 %) | run: `signoff run signoff/resvane_core.toml` (DRC, LVS, extraction), `make review-supply` (top at ff and at the fast, cold crossing), `make supply-cuts`; tests: `test_count_cuts.py` | handled |
-| DR26 | The supply wiring's resistance (about 11 ohm in VDD, 13 ohm in VSS) is simulated nowhere; with it, excess gain at ss_hot falls to 1.52 and the divider input to 476 mVpp | The network's resistance sits in the macro's top as supply leads: kit metal resistors at the drawn widths and lengths, the kit's per-cut via resistors with m = the cut count (`circuit/resvane_vco.spice`, `xschem/resvane_vco.sch`), 0.51 ohm in all at tt, 0.78 at ss_hot. Every bench runs them; the gain and pnoise benches bias their copies at the core's own supply nodes. The top bench prints `supply_drop_mv`. Shift at ss_hot: excess gain 1.814 -> 1.803, t90 35.15 -> 35.40 ns, divider input 653 -> 647 mVpp, tail 5.54 -> 5.50 mA; f at tt -0.01 MHz; no re-centring needed | run: `signoff run signoff/resvane.toml` (every row with the leads; the `supply_drop` stretch row at ss_hot); tests: `test_post_top.py::test_supply_drop_known`, `::test_supply_drop_terms_are_not_swapped` and their neighbours, `test_netlist.py` (the leads in the xschem top) | handled |
+| DR26 | The supply wiring's resistance (about 11 ohm in VDD, 13 ohm in VSS) is simulated nowhere; with it, excess gain at ss_hot falls to 1.52 and the divider input to 476 mVpp | The network's resistance sits in the macro's top as supply leads: kit metal resistors at the drawn widths and lengths, the kit's per-cut via resistors with m = the cut count (`circuit/resvane_vco.spice`, `xschem/resvane_vco.sch`), 0.51 ohm in all at tt, 0.78 at ss_hot. Every bench runs them; the gain and pnoise benches bias their copies at levels measured from the core's own supply nodes. The top bench prints `supply_drop_mv`. Shift at ss_hot: excess gain 1.814 -> 1.803, t90 35.15 -> 35.40 ns, divider input 653 -> 647 mVpp, tail 5.54 -> 5.50 mA; f at tt -0.01 MHz; no re-centring needed | run: `signoff run signoff/resvane.toml` (every row with the leads; the `supply_drop` stretch row at ss_hot); tests: `test_post_top.py::test_supply_drop_known`, `::test_supply_drop_terms_are_not_swapped` and their neighbours, `test_netlist.py` (the leads in the xschem top) | handled |
 | DR29 | The tail's filter and delay resistors are drawn 16 % longer than the schematic states; LVS does not compare resistor bodies | The schematic carries the drawn segments: RF as 51 and RD as 14 res_high_po_0p35 segments in series (`circuit/resvane_tail.spice`, typed out by `circuit/res_chain.py`), 646 and 173 kohm at tt in ngspice; the datasheet states those values | tests: `test_netlist.py::test_typed_out_chains_match_their_generator`; run: `signoff run signoff/resvane_core.toml` (LVS) | handled |
 | DR30 | `.ci/run` stops at set-up where `python3` is the distribution's own and pip refuses to install | Where pip refuses, `.ci/run` makes a virtual environment in `build/venv` (with the distribution's venv package from apt if missing), installs numpy and pytest there and runs everything after it with that Python | run: `.ci/run` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (README, CI time) | handled |
 | DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is 5.02 mV at the design centre and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |

@@ -169,7 +169,10 @@ made `build/venv` (numpy and pytest from PyPI) and ran the rest with it; the tes
 passed), the core's configuration about 40 s (DRC 10 s, LVS 7 s, extraction 6 s, its gain bench
 10 s, its fault 8 s), the macro's spec check 513 s and its two planted faults 136 s (the model
 fault reruns the model bench at ss). Its table equals that of the same kind of run on commit 5ba8e60
-(747 s) but for the phase-noise estimate, whose bench changed between the two. Seconds per run are from each run folder's deck and log times (for the model bench, its
+(747 s) but for the phase-noise estimate, whose bench changed between the two. The run of
+`.ci/run` on a clean clone of commit 23b7417 (the gain bench's pair copy biased the way the pnoise
+bench's are, same excess gain) in the machine's own environment, where pip installs into its
+`python3`, with an empty HOME, gave the same table in 733 s. Seconds per run are from each run folder's deck and log times (for the model bench, its
 command's: transistor runs, fit, OpenVAF and model runs, at most two ngspice runs at once). Every
 bench simulates the extracted core with its fingers merged (`layout/merge_parallel.py`); without
 the merge one top run took 300 s. The supply leads made every run slower than on the first drawn

@@ -98,7 +98,8 @@ proc ::core::build {} {
     # ---- VSS: the pair's return straight down the axis on a metal-5 strap. Each pair row's
     # metal-2 source band (|x| < 10, yc-2.42 .. yc-1.02) drops through via2 and via3 pads at
     # |x| 4.6 .. 9.6 onto a metal-4 pad spanning both rows, and via4 onto the strap, which runs to
-    # the bottom edge as the VSS pin. The buffer's VSS and the tail's (logic only, through a metal-2
+    # the bottom edge as the VSS pin. The strap is 15 um wide, 19.6 um only over the pads: wider, its
+    # edges would sit beside the TP/TN metal-4 runs over the tail and load the tank. The buffer's VSS and the tail's (logic only, through a metal-2
     # run from its left pin) join the strap through a via stack on the axis below the buffer.
     foreach s {-1 1} {
         foreach yc [list [expr {$YK+46.8}] [expr {$YK+39.5}]] {
@@ -120,9 +121,9 @@ proc ::core::build {} {
     P metal2 -54.0 5.5 1.5 6.5
     V via2 -1.4 5.6 1.4 6.4
 
-    # ---- VDD: a metal-4 bus along the bottom edge (the VDD pin) and two metal-4 straps up the
-    # sides of the tail (|x| 34 .. 54.3) onto its metal-2 bus from both sides, through metal-3 pads
-    # (|x| 27.2 .. 54.3, the tail's VDD pins at the outer ends) and via2 arrays. The buffer's rail
+    # ---- VDD: a metal-4 bus along the bottom edge (the VDD pin) and two straps, metal 4 under
+    # metal 5, up the sides of the tail (|x| 34 .. 54.3) onto its metal-2 bus from both sides,
+    # through metal-3 pads (|x| 27.3 .. 54.3, the tail's VDD pins at the outer ends) and via2 arrays. The buffer's rail
     # is fed at both ends from the bus through metal-3 risers; the tank's VDD (the bit inverters)
     # reaches the left strap on metal 3 through the channel above the tail.
     P metal4 -54.3 0 54.3 4.0
@@ -171,7 +172,7 @@ proc ::core::build {} {
 
     # ---- ports, in resvane_core's order
     pin VDD   metal4 1 -54.3   0 54.3   1.0
-    pin VSS   metal5 2  -9.8   0  9.8   1.6
+    pin VSS   metal5 2  -7.5   0  7.5   1.6
     pin EN    metal3 3  44.0   0 44.5   1.0
     pin IREF  metal3 4 -56.0   0 -55.4  1.0
     pin VCTRL metal3 5 -66.0   0 -64.8  1.0

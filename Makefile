@@ -12,7 +12,8 @@
 #   make supply-cuts count the supply network's via cuts in the drawn core (layout/count_cuts.py)
 #   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
-# review-supply (the supply network's current, DR25),
+# review-supply (the supply network's current, DR25), review-stress (device voltages at the
+# crossings, DR27),
 # review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19), review-disable
 # (DR21), review-iref-sink (DR24), review-pn-vctrl and review-pn-corners (the estimate across VCTRL
 # and at the other corners).
@@ -131,6 +132,20 @@ review-crossings: all extract
 	  signoff sim review/crossings.toml gain tune top --corner $$c --samples 0 -j $(J) \
 	    --out build/review/crossings/$$c || $(REVIEW_NOTE); done
 
+# Device voltages at the crossings (review/crossings.toml): top at the start-up row's four points
+# and at the design centre of each crossing; make -j4 review-stress runs four crossings at once.
+# docs/datasheet_figures.py --only stress_device --review build/review/stress/*/* reads them.
+CROSSING_VDD = x_ss_1v32:1.32 x_ff_1v08:1.08 x_ss_lowrc_hot:1.08 x_ff_highrc:1.32 x_tt_0c:1.2 \
+  x_tt_70c:1.2 x_ff_1v32_cold:1.32 x_ss_1v32_lowrc:1.32
+crossings = $(foreach cv,$(CROSSING_VDD),$(firstword $(subst :, ,$(cv))))
+crossing_vdd = $(patsubst $(1):%,%,$(filter $(1):%,$(CROSSING_VDD)))
+review-stress: $(addprefix review-stress-,$(crossings))
+review-stress-%: all extract
+	signoff sim review/crossings.toml top --corner $* --samples 0 --at vdd=$(call crossing_vdd,$*) \
+	  --at band=0,3 --at vc=0,1 -j 2 --out build/review/stress/$*/start || $(REVIEW_NOTE)
+	signoff sim review/crossings.toml top --corner $* --samples 0 --at vdd=$(call crossing_vdd,$*) \
+	  --at band=1 --at vc=0.5 -j 1 --out build/review/stress/$*/centre || $(REVIEW_NOTE)
+
 # The supply network's highest current (docs/layout.md): top at the fast corner and at the fast,
 # cold crossing (review/crossings.toml), both band ends at both VCTRL ends.
 review-supply: all extract
@@ -197,4 +212,4 @@ review-pn-vctrl: all extract
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners model-loop model-cards
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners model-loop model-cards

@@ -198,6 +198,88 @@ def stress_worst_table(run):
     return "\n".join(rows)
 
 
+NOTE = re.compile(r"^#\s*([A-Za-z_]\w*):\s*(.+?)\s*$")
+POINT = re.compile(r"_band_(\d+(?:\.\d*)?)_vc_(\d+(?:\.\d*)?)")
+
+
+def read_notes(path):
+    """{name: text} of the '# name: text' lines of a post.log (post/top.py names the device and
+    terminals behind each vmax figure there)."""
+    p = Path(path)
+    if not p.is_file():
+        raise FigureError(f"{p} is missing")
+    out = {}
+    for line in p.read_text(errors="replace").splitlines():
+        m = NOTE.match(line)
+        if m:
+            out[m[1]] = m[2]
+    return out
+
+
+def point_corner(point, names):
+    """The corner of a top run's folder name: the longest corner name that the folder is, or
+    starts with followed by '_band_' (signoff run: ff_band_0_vc_1; signoff sim:
+    x_ff_1v32_cold_band_0.0_vc_1.0_vdd_1.32). None when no corner fits."""
+    best = None
+    for n in names:
+        if point == n or point.startswith(n + "_band_"):
+            if best is None or len(n) > len(best):
+                best = n
+    return best
+
+
+def point_label(point):
+    m = POINT.search(point)
+    if not m:
+        return "centre"
+    return f"code {float(m[1]):g}, vc {float(m[2]):g}"
+
+
+def stress_device_rows(runs, names):
+    """The largest device voltage of each corner over every top run found under the runs'
+    spec/top folders: [(corner, value, device note, point label)], in the order of `names`. Each
+    corner needs at least one run, and each run its vmax_v with the note naming the device."""
+    found = {n: [] for n in names}
+    for run in runs:
+        top = Path(run) / "spec" / "top"
+        if not top.is_dir():
+            raise FigureError(f"{top}: no top runs")
+        for folder in sorted(top.iterdir()):
+            corner = point_corner(folder.name, names)
+            if corner is None or not (folder / "post.log").is_file():
+                continue
+            figs = read_log(folder / "post.log")
+            value = need(figs, "vmax_v", f"top at {folder.name}")
+            note = read_notes(folder / "post.log").get("vmax_v")
+            if note is None:
+                raise FigureError(f"{folder}: no note names the device behind vmax_v")
+            found[corner].append((folder.name, value, note))
+    rows = []
+    for n in names:
+        if not found[n]:
+            raise FigureError(f"no top run at {n}")
+        value, point = worst_point([(p, v) for p, v, _ in found[n]])
+        note = next(t for p, v, t in found[n] if p == point)
+        rows.append((n, value, note, point_label(point)))
+    return rows
+
+
+def crossing_names():
+    conf = tomllib.loads((ROOT / "review" / "crossings.toml").read_text())
+    return [c["name"] for c in conf.get("corner", [])]
+
+
+def stress_device_table(run, review=()):
+    names = [n for n, _ in corners()]
+    rows = stress_device_rows([run], names)
+    if review:
+        rows += stress_device_rows(review, crossing_names())
+    out = ["| Corner | Largest (V) | Device and terminals | Point |", "|---|---|---|---|"]
+    for n, v, note, where in rows:
+        out.append(f"| {n} | {v:.2f} | {note} | {where} |")
+    return "\n".join(out)
+
+
 def startup_table(run):
     cs = corners()
     pts = STARTUP_POINTS
@@ -240,12 +322,15 @@ def fom_line(run):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "resvane"))
-    ap.add_argument("--only", choices=["tune", "top", "stress", "stress_worst", "startup", "model",
-                                       "fom"],
+    ap.add_argument("--only", choices=["tune", "top", "stress", "stress_worst", "stress_device",
+                                       "startup", "model", "fom"],
                     help="print one table")
+    ap.add_argument("--review", action="append", default=[],
+                    help="a signoff sim folder of top runs at the crossings (make review-stress)")
     args = ap.parse_args()
     parts = {"tune": tune_table, "top": top_table, "stress": stress_table,
              "stress_worst": stress_worst_table,
+             "stress_device": lambda run: stress_device_table(run, args.review),
              "startup": startup_table, "model": model_table, "fom": fom_line}
     try:
         for key, fn in parts.items():

@@ -106,3 +106,47 @@ def test_bench_figures_add_the_decks_own_prints(tmp_path):
     (d / "run.log").write_text("fosc_ghz = 2.2\n")
     with pytest.raises(df.FigureError):
         df.bench_figures(tmp_path, "top", "tt")
+
+
+def write_top(folder, vmax, note):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"fosc_ghz = 2.15\nvmax_v = {vmax}\n# vmax_v: {note}\n")
+
+
+def test_point_corner_takes_the_longest_name():
+    names = ["x_ss_1v32", "x_ss_1v32_lowrc", "ff"]
+    assert df.point_corner("x_ss_1v32_lowrc_band_0.0_vc_1.0_vdd_1.32", names) == "x_ss_1v32_lowrc"
+    assert df.point_corner("x_ss_1v32_band_3.0_vc_0.0_vdd_1.32", names) == "x_ss_1v32"
+    assert df.point_corner("ff", names) == "ff"
+    assert df.point_corner("ff_band_0_vc_1", names) == "ff"
+    assert df.point_corner("ffx", names) is None
+    assert df.point_label("ff_band_3_vc_0") == "code 3, vc 0"
+    assert df.point_label("x_tt_0c_band_1.0_vc_0.5_vdd_1.2") == "code 1, vc 0.5"
+    assert df.point_label("tt") == "centre"
+
+
+def test_stress_device_rows_pick_the_worst_run_both_orders(tmp_path):
+    for order in ((1.71, 1.79), (1.79, 1.71)):
+        run = tmp_path / f"run_{order[0]}"
+        write_top(run / "spec" / "top" / "ff", order[0], "|VGB| of XM1 in buf")
+        write_top(run / "spec" / "top" / "ff_band_0_vc_1", order[1], "|VGD| of XS0 in bank")
+        (n, v, note, where), = df.stress_device_rows([run], ["ff"])
+        assert n == "ff" and v == max(order)
+        if order[1] > order[0]:
+            assert (note, where) == ("|VGD| of XS0 in bank", "code 0, vc 1")
+        else:
+            assert (note, where) == ("|VGB| of XM1 in buf", "centre")
+
+
+def test_stress_device_rows_missing_corner_or_note_fails(tmp_path):
+    run = tmp_path / "run"
+    write_top(run / "spec" / "top" / "tt", 1.5, "|VGS| of XM2 in pair")
+    with pytest.raises(df.FigureError):
+        df.stress_device_rows([run], ["tt", "ff"])
+    d = run / "spec" / "top" / "ss"
+    d.mkdir(parents=True)
+    (d / "post.log").write_text("vmax_v = 1.4\n")
+    with pytest.raises(df.FigureError):
+        df.stress_device_rows([run], ["ss"])
+    with pytest.raises(df.FigureError):
+        df.stress_device_rows([tmp_path / "none"], ["tt"])

@@ -280,6 +280,34 @@ def stress_device_table(run, review=()):
     return "\n".join(out)
 
 
+PN_TARGETS_MHZ = (2110, 2140, 2170)
+
+
+def pn_points_table(run):
+    """The phase-noise estimate at each corner's three carrier points (the pnoise command bench):
+    code, VCTRL, frequency and estimate at each, and the worst, which the bench prints as
+    pn1m_est_dbc. A worst that is not the highest of the three is an error."""
+    head = ["| Corner | code | " + " | ".join(f"{t} MHz: VCTRL (V), f (GHz), estimate (dBc/Hz)"
+                                             for t in PN_TARGETS_MHZ) + " | worst (dBc/Hz) |",
+            "|---|---|" + "---|" * (len(PN_TARGETS_MHZ) + 1)]
+    rows = []
+    for n, _ in corners():
+        figs = bench_figures(run, "pnoise", n)
+        where = f"pnoise at {n}"
+        cells, ests = [], []
+        for t in PN_TARGETS_MHZ:
+            est = need(figs, f"pn_f{t}_dbc", where)
+            ests.append(est)
+            cells.append(f"{need(figs, f'pn_f{t}_vctrl_v', where):.3f}, "
+                         f"{need(figs, f'pn_f{t}_f_ghz', where):.4f}, {est:.2f}")
+        worst = need(figs, "pn1m_est_dbc", where)
+        if not math.isclose(worst, max(ests), abs_tol=0.005):
+            raise FigureError(f"{where}: pn1m_est_dbc {worst} is not the worst point ({max(ests)})")
+        rows.append(f"| {n} | {need(figs, 'pn_code', where):.0f} | " + " | ".join(cells)
+                    + f" | {worst:.2f} |")
+    return "\n".join(head + rows)
+
+
 def startup_table(run):
     cs = corners()
     pts = STARTUP_POINTS
@@ -323,7 +351,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "resvane"))
     ap.add_argument("--only", choices=["tune", "top", "stress", "stress_worst", "stress_device",
-                                       "startup", "model", "fom"],
+                                       "startup", "model", "fom", "pn_points"],
                     help="print one table")
     ap.add_argument("--review", action="append", default=[],
                     help="a signoff sim folder of top runs at the crossings (make review-stress)")
@@ -331,7 +359,8 @@ def main():
     parts = {"tune": tune_table, "top": top_table, "stress": stress_table,
              "stress_worst": stress_worst_table,
              "stress_device": lambda run: stress_device_table(run, args.review),
-             "startup": startup_table, "model": model_table, "fom": fom_line}
+             "startup": startup_table, "model": model_table, "fom": fom_line,
+             "pn_points": pn_points_table}
     try:
         for key, fn in parts.items():
             if args.only in (None, key):

@@ -150,3 +150,38 @@ def test_stress_device_rows_missing_corner_or_note_fails(tmp_path):
         df.stress_device_rows([run], ["ss"])
     with pytest.raises(df.FigureError):
         df.stress_device_rows([tmp_path / "none"], ["tt"])
+
+
+def write_pnoise(run, corner, ests, worst=None, code=1):
+    d = Path(run) / "spec" / "pnoise" / corner
+    d.mkdir(parents=True)
+    lines = [f"pn1m_est_dbc = {max(ests) if worst is None else worst}", f"pn_code = {code}"]
+    for t, e in zip(df.PN_TARGETS_MHZ, ests):
+        lines += [f"pn_f{t}_dbc = {e}", f"pn_f{t}_vctrl_v = 0.6", f"pn_f{t}_f_ghz = {t / 1000}"]
+    (d / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_pn_points_table_gives_each_point_and_the_worst(tmp_path, monkeypatch):
+    monkeypatch.setattr(df, "corners", lambda: [("tt", 1.2), ("ff", 1.32)])
+    write_pnoise(tmp_path, "tt", [-116.0, -115.0, -114.5])
+    write_pnoise(tmp_path, "ff", [-111.0, -113.0, -114.0], code=0)
+    table = df.pn_points_table(tmp_path).splitlines()
+    assert table[2].startswith("| tt | 1 |") and table[2].endswith("| -114.50 |")
+    assert table[3].startswith("| ff | 0 |") and table[3].endswith("| -111.00 |")
+    assert "0.600, 2.1100, -111.00" in table[3]
+
+
+def test_pn_points_table_worst_must_be_the_highest(tmp_path, monkeypatch):
+    monkeypatch.setattr(df, "corners", lambda: [("tt", 1.2)])
+    write_pnoise(tmp_path, "tt", [-116.0, -115.0, -114.5], worst=-116.0)
+    with pytest.raises(df.FigureError):
+        df.pn_points_table(tmp_path)
+
+
+def test_pn_points_table_missing_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(df, "corners", lambda: [("tt", 1.2)])
+    d = tmp_path / "spec" / "pnoise" / "tt"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("pn1m_est_dbc = -115\npn_code = 1\npn_f2110_dbc = -115\n")
+    with pytest.raises(df.FigureError):
+        df.pn_points_table(tmp_path)

@@ -60,10 +60,11 @@ XRLN VDD OUTN sky130_fd_pr__res_generic_po w=2 l=18
 * ^ matched to XRLP
 
 * --- input coupling and bias ---
-XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* ^ 206 fF: 3.4x the gate node cap, ~75 % of the tank swing reaches the gate; top plate on the tank
-* side, so the bottom plate's capacitance to substrate loads the gate node, not the tank
-XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+* ^ 38-54 fF over the cap corners against ~55 fF on the gate node: 42-49 % of the tank swing
+* reaches the gate, so the gate's peak stays within 1.8 V of VSS at ff, 1.32 V, 0 C; top plate on
+* the tank side, so the bottom plate's capacitance to substrate loads the gate node, not the tank
+XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 * ^ matched to XCCP
 XRBP VDD GP VSS sky130_fd_pr__res_high_po_0p35 l=20
 * ^ ~21 kohm: gate DC = VDD; high-pass corner ~30 MHz, far below 2 GHz

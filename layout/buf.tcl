@@ -11,8 +11,8 @@
 #   y  3.0 -  5.0  load resistors XRLN | XRLP, horizontal (OUTN/OUTP ends inner, VDD ends outer)
 #   y  5.6 - 18.4  p-tap ring (VSS) around the mirror (bottom) and the input pair (top);
 #                  the clamp XMSW sits beside the pair, inside the ring
-#   y  8.3 - 18.7  coupling MIMs XCCP | XCCN outside the ring, top plates (met4) = TP | TN
-#   y  5.5 -  7.7  under the left MIM: enable inverter XMPI (n-well, n-tap ring) and XMNI
+#   y 13.7 - 18.7  coupling MIMs XCCP | XCCN outside the ring, top plates (met4) = TP | TN
+#   y  5.5 -  7.7  left of the ring: enable inverter XMPI (n-well, n-tap ring) and XMNI
 # Mirror: 24 fingers of 4 um / 0.5 um, D T T T T T T T T T T d d T T T T T T T T T T D
 #   (D dummy, T tail, d diode): the diode at the centre, the tail's two halves either side.
 # Pair: 18 fingers of 5 um / 0.15 um, D AA BB BB AA AA BB BB AA D (A = XM1, B = XM2),
@@ -98,9 +98,13 @@ namespace eval ::bufl {
 ::bufl::dev buf_rb sky130_fd_pr__res_high_po_0p35 {l 20 guard 0}
 # coupling MIM: the generator's bottom-plate riser to met4 is removed (the plate is
 # reached on met3), so met4 carries the top plate only
+set ::bufl::cc_side 4.6
 ::bufl::fresh buf_cc
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 10 l 10}]
-box values 5.4um -5.2um 5.93um 5.2um
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $::bufl::cc_side l $::bufl::cc_side]]
+set cc_half [expr {$::bufl::cc_side / 2.0}]
+box values [expr {$cc_half + 0.4}]um [expr {-$cc_half - 0.2}]um [expr {$cc_half + 0.93}]um \
+    [expr {$cc_half + 0.2}]um
 erase via3
 erase m4
 paint m3
@@ -121,8 +125,9 @@ namespace eval ::bufl {
     set yL 4.0                  ;# load resistor row
     set xcB -12.68              ;# left bias resistor centre (its ends at xcB +- 12.08)
     set xcL -12.0               ;# left load resistor centre (its ends at xcL +- 11.15)
-    set xC -16.93               ;# left MIM centre
-    set yC [expr {$yT - 5.2}]   ;# MIM centre (bottom plate top at yT)
+    set hC [expr {$cc_side / 2.0}]
+    set xC [expr {-11.0 - $hC - 0.93}] ;# left MIM centre (bottom plate's inner edge at x = -11)
+    set yC [expr {$yT - $hC - 0.2}]    ;# MIM centre (bottom plate top at yT)
     set yS 6.6                  ;# inverter row
     set xI -19.0                ;# XMPI
     set xN -15.3                ;# XMNI
@@ -288,12 +293,14 @@ namespace eval ::bufl {
     RS m1 $bout1 [expr {$yB - 0.3}] [expr {$bout1 + 0.83}] [expr {$yB + 0.4}]
     V1S [expr {$bout1 + 0.4}] [expr {$yB + 0.05}] 0.5 0.5
     V2S [expr {$bout1 + 0.4}] [expr {$yB + 0.05}] 0.5 0.5
-    RS m3 -24.7 [expr {$yB - 0.3}] -23.9 [expr {$yC - 4.3}]
-    RS m3 -24.7 [expr {$yC - 5.2}] [expr {$xC - 5.9}] [expr {$yC - 4.3}]
+    RS m3 -24.7 [expr {$yB - 0.3}] -23.9 [expr {$yC - $hC + 0.7}]
+    RS m3 -24.7 [expr {$yC - $hC - 0.2}] [expr {$xC - $hC - 0.9}] [expr {$yC - $hC + 0.7}]
     V1 -11.5 [expr {$yP + 2.93}] 0.5 0.3
     V2 -11.5 [expr {$yP + 2.93}] 0.5 0.32
     V1 11.5 [expr {$yP - 2.93}] 0.5 0.3
     V2 11.5 [expr {$yP - 2.93}] 0.5 0.32
+    # GN's via sits below its plate: a met3 run up to it, mirrored on GP to keep the gates matched
+    RS m3 11.2 [expr {$yP - 3.1}] 11.8 [expr {$yC - $hC + 0.1}]
 
     # VSS: ring met1 bar down to the bottom edge
     V1 0 [expr {$R0 + 0.28}] 18.0 0.26
@@ -301,8 +308,8 @@ namespace eval ::bufl {
     R m3 -1.7 0 1.7 [expr {$R0 + 0.5}]
 
     # TP / TN: MIM top plates (met4) extended to the top edge
-    set tpx1 [expr {$xC - 5.535}]; set tpx2 [expr {$xC + 4.075}]
-    RS m4 $tpx1 [expr {$yC + 4.5}] $tpx2 $yT
+    set tpx1 [expr {$xC - $hC - 0.535}]; set tpx2 [expr {$xC + $hC - 0.925}]
+    RS m4 $tpx1 [expr {$yC + $hC - 0.5}] $tpx2 $yT
 
     # ---- pins (port order of the schematic: VDD VSS EN TP TN IBUF OUTP OUTN)
     pin VDD  metal3 1 -6.0 0 -5.0 1.2

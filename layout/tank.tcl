@@ -120,6 +120,9 @@ tank_device tank_capb sky130_fd_pr__cap_mim_m3_1 {w 12.4 l 12.4}
 tank_device tank_capf sky130_fd_pr__cap_mim_m3_1 [list w $tank_cf_side l $tank_cf_side]
 # Bias resistor, 0.35 um x 19.1 um high-resistance poly.
 tank_device tank_res sky130_fd_pr__res_high_po_0p35 {w 0.35 l 19.1}
+# Off-level dividers: the upper segment alone, the two lower segments in one cell.
+tank_device tank_rdiva sky130_fd_pr__res_high_po_0p35 {w 0.35 l 14.7 guard 0}
+tank_device tank_rdivb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 19 nx 2 guard 0}
 # Bit inverters.
 tank_device tank_invn sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1}
 tank_device tank_invp sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1}
@@ -326,9 +329,9 @@ proc tank_build {} {
     tank_via via2 [expr {$tank_xr1-0.14}] 22.5 [expr {$tank_xr1+0.14}] 23.7
     tank_paint metal3 [expr {$tank_xr1-0.17}] 17.46 [expr {$tank_xr1+0.17}] 23.74
     tank_paint via2 [expr {$tank_xr1-0.14}] 17.5 [expr {$tank_xr1+0.14}] 19.0
-    # bottom ends on the B0N / B1N lines (met2)
-    tank_paint metal2 [expr {-$tank_xr0-0.19}] 2.55 [expr {$tank_xr0+0.19}] 2.85
-    tank_paint metal2 [expr {-$tank_xr1-0.19}] 1.85 [expr {$tank_xr1+0.19}] 2.15
+    # bottom ends on the MID0 / MID1 lines (met2), which run out to the dividers
+    tank_paint metal2 -28.95 2.55 [expr {$tank_xr0+0.19}] 2.85
+    tank_paint metal2 [expr {-$tank_xr1-0.19}] 1.85 28.95 2.15
     tank_mpaint metal1 [expr {-$tank_xr0-0.16}] 2.4 [expr {-$tank_xr0+0.16}] 3.0
     tank_mpaint via1 [expr {-$tank_xr0-0.13}] 2.57 [expr {-$tank_xr0+0.13}] 2.83
     tank_mpaint metal1 [expr {-$tank_xr1-0.16}] 1.7 [expr {-$tank_xr1+0.16}] 2.3
@@ -360,13 +363,34 @@ proc tank_build {} {
     foreach x {-3.9 3.9} {
         tank_paint metal1 [expr {$x-0.145}] [expr {$yp-0.995}] [expr {$x+0.145}] [expr {$yp-0.705}]
     }
-    # outputs: drains together, down to the B0N / B1N lines
+    # outputs: drains together, down under the resistor heads and out to the dividers (met1)
     tank_paint metal1 -3.795 [expr {$yn-0.2}] -1.305 $yn
-    tank_paint metal1 -2.71 2.5 -2.39 $yn
-    tank_paint via1 -2.68 2.57 -2.42 2.83
+    tank_paint metal1 -2.71 0.85 -2.39 $yn
     tank_paint metal1 1.305 [expr {$yn-0.2}] 3.795 $yn
-    tank_paint metal1 2.39 1.8 2.71 $yn
-    tank_paint via1 2.42 1.87 2.68 2.13
+    tank_paint metal1 2.39 0.85 2.71 $yn
+    tank_mpaint metal1 -11.95 0.85 -2.39 1.05
+
+    # ---- off-level dividers, bit 0 left and bit 1 right: B0N/B1N - upper segment - MID0/MID1 -
+    # two lower segments - VSS, horizontal rows under the bank MIMs ----
+    set ya 3.6
+    tank_place tank_rdiva XD0A -20.93 $ya 90
+    tank_place tank_rdivb XD0B -23.08 [expr {$ya+1.245}] 90
+    tank_place tank_rdiva XD1A 20.93 $ya 90
+    tank_place tank_rdivb XD1B 23.08 [expr {$ya+1.245}] 90
+    # upper segment's inner head down to the inverter's output
+    tank_mpaint metal1 -11.95 0.85 -11.65 [expr {$ya+0.125}]
+    # lower segments joined at their inner heads
+    tank_mpaint metal1 -12.8 [expr {$ya+0.705}] -11.6 [expr {$ya+1.785}]
+    # tap: upper segment's outer head to the first lower segment's, and down to the MID line
+    tank_mpaint metal1 -34.63 [expr {$ya-0.125}] -28.225 [expr {$ya+0.955}]
+    tank_paint metal1 -28.9 2.5 -28.5 $ya
+    tank_paint via1 -28.83 2.57 -28.57 2.83
+    tank_paint metal1 28.5 1.8 28.9 $ya
+    tank_paint via1 28.57 1.87 28.83 2.13
+    # second lower segment's outer head to the VSS line
+    tank_mpaint metal1 -35.4 [expr {$ya+1.535}] -32.525 [expr {$ya+1.785}]
+    tank_mpaint metal1 -35.4 0.55 -35.1 [expr {$ya+1.785}]
+    tank_mpaint via1 -35.38 0.6 -35.12 0.86
     # nfet sources and both nfet rings (li), ring to the VSS spine
     tank_paint li -1.07 [expr {$yn-0.1}] 1.07 [expr {$yn+0.1}]
     tank_via mcon -1.9 [expr {$yn+0.95}] -0.5 [expr {$yn+1.12}]

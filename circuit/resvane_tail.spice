@@ -9,8 +9,9 @@
 * through the varactors and the pair, the frequency (the centre-tap FM term of the phase-noise
 * estimate). The filter F is RF (646 kohm) with CF (~15 pF): a ~16 kHz pole, first order ~36 dB at
 * 1 MHz. What remains is RF's own noise at the gate, 4kT/(R w^2 C^2), S2's channel noise and the tail
-* device's: 6.9e-21 A^2/Hz at 1 MHz at the tail's output in all (tt, .noise of the tail alone), 1.5e-21
-* with RF and S2 made noiseless; the first tail (1:60, no filter) gave 5.6e-19.
+* device's. At the tail's output at 1 MHz (benches/tail_noise.sp, the tail alone, schematic) that is
+* 4.9e-21 A^2/Hz at tt and 7.1e-21 at ff: RF 2.1e-21 and 2.4e-21, the tail device 1.7e-21 and
+* 1.8e-21, S2 0.7e-21 and 2.4e-21. The first tail (1:60, no filter) gave 5.6e-19.
 * Why it does not slow the enable: CF is never discharged. While EN is low the diode keeps
 * conducting (the IREF node stays defined) and F sits at the bias; only the tail gate TG is pulled
 * to VDD. When EN rises, TG is first tied straight to the diode (fast path S1; the sink's 100 uA
@@ -96,12 +97,14 @@ XMP TG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 * a 10 um nfet (V_GS ~ 0.75 V over IREF) and a low-threshold pfet (|V_GS| = V(TG) > |V_T| ~ 0.4 V).
 XS1N IREF A TG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=16.16 ps=16.16
 XS1P IREF AN TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* S2, the filtered path F-TG, an nfet switch on while ENF (V_GS = VDD - V(F): 0.84 V at ss, 0.62 V
+* S2, the filtered path F-TG, an nfet switch on while ENF (V_GS = VDD - V(F): 0.87 V at ss, 0.65 V
 * at ff). It carries no DC current, but its channel's thermal noise lands on the tail gate unfiltered
-* (4kT R_on): a 4 um switch (~10 kohm) dominated the tail's 1 MHz noise; 120 um at L = 0.25 um. A
-* low-threshold pfet beside it leaked ~1 uA at ff, 70 C from the pulled-up TG into F while disabled,
-* 0.3 V across RF (docs/failures.md); with the nfet alone F sits within 8 mV of the diode there.
-XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
+* (4kT R_on): 120 um at L = 0.25 um. A low-threshold nfet, because at ff the bias F sits at 0.67 V
+* and the standard device's threshold with its body effect left it barely on: 88 % of the tail's
+* 1 MHz noise, 3.9e-20 A^2/Hz in all, against 7.1e-21 with this one (docs/failures.md). A pfet
+* beside it leaked ~1 uA at ff, 70 C from the pulled-up TG into F while disabled. When off, the gate
+* sits 0.67 V or more below both sides, so the low threshold adds no leakage.
+XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
 * S3 re-ties F to the diode while EN is low: a reference that rose while the macro was disabled then
 * charges CF through S3 (~1 kohm) rather than through RF (646 kohm, tau ~10 us), so F is at the bias
 * when S2 later ties the tail gate to it. The sink's 100 uA alone has to move CF by up to ~0.8 V, so

@@ -110,6 +110,7 @@ proc ::rtail::devices {} {
     set pl sky130_fd_pr__pfet_01v8_lvt
     set ps sky130_fd_pr__pfet_01v8
     set ns sky130_fd_pr__nfet_01v8
+    set nl sky130_fd_pr__nfet_01v8_lvt
     set rh sky130_fd_pr__res_high_po_0p35
     # tail strips: 38 fingers of 6.6 um (36 active, a dummy at each end), gates contacted below
     dev tail_pt  $pl {w 6.6 l 0.35 nf 38 guard 0 topc 0 botc 1}
@@ -127,7 +128,7 @@ proc ::rtail::devices {} {
     dev tail_rd  $rh {w 0.35 l 11.43 nx 14 guard 1}
     # switches, delay and logic
     dev tail_s1n $ns {w 5 l 0.15 nf 1 guard 0 topc 1 botc 0}
-    dev tail_s2n $ns {w 10 l 0.25 nf 12 guard 0}
+    dev tail_s2n $nl {w 10 l 0.25 nf 12 guard 0}
     dev tail_s3n $ns {w 5 l 0.15 nf 8 guard 0}
     dev tail_s3p $pl {w 4 l 0.35 nf 10 guard 0 topc 0 botc 1}
     dev tail_cd  $ns {w 6 l 5 nf 1 guard 0 topc 1 botc 0}

@@ -26,17 +26,12 @@ REQUIRED = ("f0_hz", "vpp_diff", "rp_ohm", "q_tank", "s_pair", "s_tail")
 FM = re.compile(r"^fm_(\w+)_([ks])$")
 
 
-def main():
-    ap = rm.arg_parser(__doc__.splitlines()[0])
-    ap.add_argument("--offset-hz", type=float, default=1e6, help="offset frequency, Hz")
-    args = ap.parse_args()
-    folder = rm.run_dir(args)
-    temp_c = rm.temperature(args)
-    path = folder / "pnoise.txt"
-    val = rm.read_figures_text(path)
+def estimate(val, temp_c, offset_hz=1e6, where="pnoise.txt"):
+    """The estimate from the ingredients `val` ({name: value}, as pnoise.txt holds them). Returns
+    (figures, notes): {name: dBc/Hz} with pn1m_est_dbc first, then the terms, and the notes."""
     missing = [n for n in REQUIRED if n not in val]
     if missing:
-        raise rm.MeasError(f"{path}: missing {', '.join(missing)}")
+        raise rm.MeasError(f"{where}: missing {', '.join(missing)}")
     fm_parts = {}
     other = []
     for name, x in val.items():
@@ -45,7 +40,7 @@ def main():
         if name.startswith("fm_"):
             m = FM.match(name)
             if not m:
-                raise rm.MeasError(f"{path}: {name} is not of the form fm_<name>_k or fm_<name>_s")
+                raise rm.MeasError(f"{where}: {name} is not of the form fm_<name>_k or fm_<name>_s")
             fm_parts.setdefault(m.group(1), {})[m.group(2)] = x
         else:
             other.append(name)
@@ -53,35 +48,50 @@ def main():
     for node, part in fm_parts.items():
         if set(part) != {"k", "s"}:
             lack = "k" if "k" not in part else "s"
-            raise rm.MeasError(f"{path}: fm_{node}_{lack} missing (FM terms come in pairs)")
+            raise rm.MeasError(f"{where}: fm_{node}_{lack} missing (FM terms come in pairs)")
         fm[node] = (part["k"], part["s"])
     try:
         terms = rm.leeson_terms(val["f0_hz"], val["vpp_diff"], val["rp_ohm"], val["q_tank"],
-                                val["s_pair"], val["s_tail"], temp_c, args.offset_hz, fm)
+                                val["s_pair"], val["s_tail"], temp_c, offset_hz, fm)
     except rm.MeasError as err:
-        raise rm.MeasError(f"{path}: {err}") from None
+        raise rm.MeasError(f"{where}: {err}") from None
 
-    rm.note(f"estimate (Leeson form) from .noise densities at the operating point, not a "
-            f"periodic noise analysis; offset {args.offset_hz:g} Hz, T = {temp_c:g} C")
+    notes = [f"estimate (Leeson form) from .noise densities at the operating point, not a "
+             f"periodic noise analysis; offset {offset_hz:g} Hz, T = {temp_c:g} C"]
     if other:
-        rm.note(f"not used: {', '.join(other)}")
+        notes.append(f"not used: {', '.join(other)}")
     fm_total = sum(terms["fm"].values())
     total = terms["tank"] + terms["pair"] + terms["tail"] + fm_total
-    rm.emit("pn1m_est_dbc", rm.dbc(total))
+    figures = {"pn1m_est_dbc": rm.dbc(total)}
     for name in ("tank", "pair", "tail"):
         if terms[name] > 0:
-            rm.emit(f"pn_{name}_dbc", rm.dbc(terms[name]))
+            figures[f"pn_{name}_dbc"] = rm.dbc(terms[name])
         else:
-            rm.note(f"pn_{name}_dbc: zero density, no term")
+            notes.append(f"pn_{name}_dbc: zero density, no term")
     for node, x in terms["fm"].items():
         if x > 0:
-            rm.emit(f"pn_fm_{node}_dbc", rm.dbc(x))
+            figures[f"pn_fm_{node}_dbc"] = rm.dbc(x)
         else:
-            rm.note(f"pn_fm_{node}_dbc: zero term")
+            notes.append(f"pn_fm_{node}_dbc: zero term")
     if fm_total > 0:
-        rm.emit("pn_fm_dbc", rm.dbc(fm_total))
+        figures["pn_fm_dbc"] = rm.dbc(fm_total)
     else:
-        rm.note("pn_fm_dbc: no FM term given" if not fm else "pn_fm_dbc: FM terms are zero")
+        notes.append("pn_fm_dbc: no FM term given" if not fm else "pn_fm_dbc: FM terms are zero")
+    return figures, notes
+
+
+def main():
+    ap = rm.arg_parser(__doc__.splitlines()[0])
+    ap.add_argument("--offset-hz", type=float, default=1e6, help="offset frequency, Hz")
+    args = ap.parse_args()
+    folder = rm.run_dir(args)
+    temp_c = rm.temperature(args)
+    path = folder / "pnoise.txt"
+    figures, notes = estimate(rm.read_figures_text(path), temp_c, args.offset_hz, where=path)
+    for text in notes:
+        rm.note(text)
+    for name, v in figures.items():
+        rm.emit(name, v)
 
 
 if __name__ == "__main__":

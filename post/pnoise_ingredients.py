@@ -59,6 +59,7 @@ Pushing (datasheet figures, printed, not used by the estimate):
 """
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -156,38 +157,35 @@ def pair_cm(path):
     return dv["p"], dv["n"], v["c_gm1"] + v["c_gm2"]
 
 
-def main():
-    ap = rm.arg_parser(__doc__.splitlines()[0])
-    ap.add_argument("--cycles", type=int, default=12, help="whole cycles measured per transient")
-    ap.add_argument("--di", type=float, default=2e-4, help="current nudge into the centre tap, A")
-    ap.add_argument("--dv", type=float, default=0.01, help="VCTRL nudge, V")
-    ap.add_argument("--offset-hz", type=float, default=1e6, help="offset frequency, Hz")
-    args = ap.parse_args()
-    folder = rm.run_dir(args)
-    if args.cycles < 2 or not args.di > 0 or not args.dv > 0 or not args.offset_hz > 0:
+def ingredients(folder, cycles=12, di=2e-4, dv=0.01, offset_hz=1e6):
+    """The estimate's ingredients from the raw files in `folder`. Returns (values, extra): values
+    as pnoise.txt holds them, extra the further figures (pni_z_ct_ohm, pni_s_paircm_i,
+    pni_gm_paircm, push_i_mhz_ma, push_vdd_mhz_v)."""
+    folder = Path(folder)
+    if cycles < 2 or not di > 0 or not dv > 0 or not offset_hz > 0:
         raise rm.MeasError("--cycles must be 2 or more and --di, --dv, --offset-hz positive")
-    m = {name: steady(folder / f"{name}.dat", args.cycles) for name in TRANS}
-    m.update({name: steady(folder / f"{name}.dat", args.cycles, ["vdd"]) for name in SUPPLY_TRANS})
+    m = {name: steady(folder / f"{name}.dat", cycles) for name in TRANS}
+    m.update({name: steady(folder / f"{name}.dat", cycles, ["vdd"]) for name in SUPPLY_TRANS})
     f0, vpp, _ = m["pn_tran0"]
     (fp, _, vp), (fn, _, vn) = m["pn_tranp"], m["pn_trann"]
     if vp == vn:
         raise rm.MeasError("the centre-tap nudge did not move the tap's mean voltage")
     k_ct = (fp - fn) / (vp - vn)
-    z_ct = abs(vp - vn) / (2 * args.di)
-    k_vc = (m["pn_tranvp"][0] - m["pn_tranvn"][0]) / (2 * args.dv)
+    z_ct = abs(vp - vn) / (2 * di)
+    k_vc = (m["pn_tranvp"][0] - m["pn_tranvn"][0]) / (2 * dv)
     dv_p, dv_n, gm_cm = pair_cm(folder / "pn_paircm.txt")
     k_cm = (m["pn_trancp"][0] - m["pn_trancn"][0]) / (dv_p - dv_n)
     (fdp, _, _, vdp), (fdn, _, _, vdn) = m["pn_trandp"], m["pn_trandn"]
     if not abs(vdp - vdn) >= 1e-3:
         raise rm.MeasError(f"the supply runs differ by {vdp - vdn:.3g} V in VDD: no supply nudge")
-    push_i = (fp - fn) / (2 * args.di) * 1e-9      # Hz/A -> MHz/mA
+    push_i = (fp - fn) / (2 * di) * 1e-9      # Hz/A -> MHz/mA
     push_vdd = (fdp - fdn) / (vdp - vdn) * 1e-6   # Hz/V -> MHz/V
     rp, q = tank(folder / "pn_ac.dat")
     s_pair = density_at(folder / "pn_npair.dat", "s_pair", f0)
     s_tail = density_at(folder / "pn_ntail.dat", "s_tail", 2 * f0)
-    s_tail_off = density_at(folder / "pn_ntail.dat", "s_tail", args.offset_hz)
-    s_vc = density_at(folder / "pn_nvctrl.dat", "s_vctrl", args.offset_hz)
-    s_icm = density_at(folder / "pn_npaircm.dat", "s_paircm", args.offset_hz)
+    s_tail_off = density_at(folder / "pn_ntail.dat", "s_tail", offset_hz)
+    s_vc = density_at(folder / "pn_nvctrl.dat", "s_vctrl", offset_hz)
+    s_icm = density_at(folder / "pn_npaircm.dat", "s_paircm", offset_hz)
     values = {
         "f0_hz": f0, "vpp_diff": vpp, "rp_ohm": rp, "q_tank": q, "s_pair": s_pair, "s_tail": s_tail,
         "fm_ct_k": k_ct, "fm_ct_s": s_tail_off * z_ct ** 2, "fm_vctrl_k": k_vc, "fm_vctrl_s": s_vc,
@@ -196,16 +194,31 @@ def main():
     for name, v in values.items():
         if not math.isfinite(v):
             raise rm.MeasError(f"{name} came out {v}")
+    extra = {"pni_z_ct_ohm": z_ct, "pni_s_paircm_i": s_icm, "pni_gm_paircm": gm_cm,
+             "push_i_mhz_ma": push_i, "push_vdd_mhz_v": push_vdd}
+    return values, extra
+
+
+def write_ingredients(folder, values):
     lines = ["* Ingredients of the phase-noise estimate, written by post/pnoise_ingredients.py"]
     lines += [f"{name} = {v:.9g}" for name, v in values.items()]
-    (folder / "pnoise.txt").write_text("\n".join(lines) + "\n")
+    (Path(folder) / "pnoise.txt").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    ap = rm.arg_parser(__doc__.splitlines()[0])
+    ap.add_argument("--cycles", type=int, default=12, help="whole cycles measured per transient")
+    ap.add_argument("--di", type=float, default=2e-4, help="current nudge into the centre tap, A")
+    ap.add_argument("--dv", type=float, default=0.01, help="VCTRL nudge, V")
+    ap.add_argument("--offset-hz", type=float, default=1e6, help="offset frequency, Hz")
+    args = ap.parse_args()
+    folder = rm.run_dir(args)
+    values, extra = ingredients(folder, args.cycles, args.di, args.dv, args.offset_hz)
+    write_ingredients(folder, values)
     for name, v in values.items():
         rm.emit(f"pni_{name}", v)
-    rm.emit("pni_z_ct_ohm", z_ct)
-    rm.emit("pni_s_paircm_i", s_icm)
-    rm.emit("pni_gm_paircm", gm_cm)
-    rm.emit("push_i_mhz_ma", push_i)
-    rm.emit("push_vdd_mhz_v", push_vdd)
+    for name, v in extra.items():
+        rm.emit(name, v)
 
 
 if __name__ == "__main__":

@@ -1,52 +1,19 @@
-* Resvane pnoise bench: the ingredients of the phase-noise estimate at the centre point
-* Band code 1, VCTRL = VDD/2. ngspice has no periodic noise analysis and its devices are silent in
-* transient, so post/pnoise_ingredients.py reduces these runs to the inputs of a Leeson-type
-* estimate and post/pnoise.py forms it:
-*  - f0 and the differential tank swing, from .tran (started near amplitude by .ic);
-*  - the tank's loss resistance and loaded Q, from .ac at the operating point: Y_tank = Y_macro - Y_pair
-*    (the pair alone, biased alike, as in the gain bench);
-*  - current-noise densities from .noise at the operating point: the pair's differential noise current
-*    (i1 - i2)/2 at f0, and the tail's output noise current at 2 f0 and at 1 MHz, each from a copy of
-*    the block biased alike with its drain(s) held by 0 V sensing sources;
-*  - the FM terms: df/dV of the centre tap (measured by nudging the tail current by +-0.2 mA and
-*    reading the shift of f and of the mean tap voltage) with the tap's noise voltage (the tail's
-*    1 MHz noise current times the tap's impedance from the same nudge), and df/dV of VCTRL (+-10 mV)
-*    with the noise voltage at the VCTRL pin from .noise (this includes the loop filter's 1 kohm);
-*  - the pair's common-mode FM term (design review DR16): df/dV of a common-mode gate offset of the
-*    two pair devices at constant tail current, from two transients with both gates offset by +-10 mV
-*    (below), with the pair's common-mode noise referred to its gates at 1 MHz: the density of
-*    i1 + i2 from .noise of the held pair copy over (gm1 + gm2)^2 from its operating point;
-*  - for the datasheet, the pushing: df/dI of the current injected at the centre tap (the +-0.2 mA
-*    runs, at constant mirror bias) and df/dVDD of the macro's supply pin (+-20 mV, two more
-*    transients; the divider, the reference sink and every other pin keep their own sources).
-*
-* The common-mode gate offset. The extracted core admits no source in series with a gate, so the
-* offset is applied through the BSIM4 instance parameter delvto of the two pair devices, X0 and X14
-* of the extracted core (nfet_01v8, 36 x 5.14 um / 0.15 um, drain TP gate TN and drain TN gate TP):
-* each device's delvto is read as netlisted, then set to that value - dV for a gate offset of +dV
-* (as a +dV source in series with each gate, positive towards the device, would raise its V_GS)
-* and + dV for -dV, and restored by a reset afterwards. BSIM4 adds delvto to vth0 and to the flat
-* band, so the device's current and its charges follow nearly as for a gate shift, though not
-* exactly: a scratch run at tt of one such device at V_GS = V_DS = 0.7 ... 1.0 V gave 2.6-3.4 % less
-* drain-current change for delvto - 10 mV than for +10 mV in series with the gate, with C_gg within
-* 0.01 %; so k reads about 3 % low. The 20 ns runs read it about 2 % high at tt: VCTRL (1 kohm into
-* the varactors' n-well) and the buffer's AC-coupled inputs settle over ~5 ns after the tank's
-* common mode moves, and a 40 ns scratch pair of runs gave -93.3 MHz/V against -95.4 MHz/V.
-* post/pnoise_ingredients.py checks what the deck writes (pn_paircm.txt) before it uses the runs,
-* and the run fails unless: each device's width x m and length equal the schematic pair's, its drain
-* and gate sit on the tank nodes at the end of each nudged run (drain on TP and gate on TN for X0,
-* the reverse for X14), both devices were moved by the same offset (read back after the alter), and
-* both were restored by the reset. A name that does not exist leaves these lines out, which fails
-* the run too.
-.include ../circuit/resvane_core.spice
-.include ../circuit/resvane_vco.spice
-.include ../circuit/resvane_ind.spice
-.include ../circuit/resvane_pair.spice
-.include ../circuit/resvane_tail.spice
-.include lib/iref_sink.spice
-.include lib/cml_div2.spice
-.param band=1 vc=0.5 inj=0 dvc=0
-* The macro's supply pin (nudged by alter for the supply pushing); the divider and the sink have their own.
+* Resvane pnoise bench, one point: the ingredients of the phase-noise estimate at a band code and VCTRL
+* Rendered by benches/pnoise/pnoise_bench.py into a folder of its own, one per carrier point, and
+* reduced there by post/pnoise_ingredients.py and post/pnoise.py.
+* The pair's common-mode gate offset goes in through delvto of the two pair devices of the
+* extracted core (X0 and X14, drain TP gate TN and the reverse), because the extracted core admits
+* no source in series with a gate. Delvto reads about 3 % low against a true gate source at tt, and
+* the 20 ns runs about 2 % high while VCTRL and the buffer's inputs settle. A name that no longer
+* exists leaves its lines out of pn_paircm.txt, and post/pnoise_ingredients.py then fails the run,
+* as it does when either device is not a pair device on the tank nodes or was not restored.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuit/resvane_vco.spice
+@FIXTURES@
+.include @ROOT@/benches/lib/iref_sink.spice
+.include @ROOT@/benches/lib/cml_div2.spice
+.param band=@BAND@ vctrl=@VCTRL@ inj=0 dvc=0 choke=1e-12
 VDD vddm 0 {vdd}
 VDDR vddr 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -56,52 +23,53 @@ VB0 b0r 0 {vdd*((band==1)||(band==3))}
 RB0 b0r b0 1k
 VB1 b1r 0 {vdd*(band>=2)}
 RB1 b1r b1 1k
-VVC vcr 0 dc {0.2+vc*(vdd-0.4)+dvc} ac 0
+VVC vcr 0 dc {vctrl+dvc} ac 0
 RVC vcr vctrl 1k
 CVC vctrl 0 2p
 XSINK vddr 0 iref iref_sink
 XDUT vddm 0 en iref vctrl b0 b1 outp outn resvane_vco
 IDREF vddd drefin 100u
 XDIV vddd 0 outp outn drefin qp qn cml_div2
-* Tail-current nudge for df/dV of the centre tap (0 except in the two nudged runs).
+* tail-current nudge for df/dV of the centre tap
 IINJ 0 xdut.ct dc {inj}
-* Test current for the tank's .ac.
+* test current for the tank's .ac
 IAC xdut.tn xdut.tp dc 0 ac 1
-* The pair alone, biased alike, for Y_pair and its noise: drains held at the macro's TP level.
-* The copies sit on the bench's ground and supply; their held nodes are set relative to the core's
-* own supply nodes behind the macro's supply leads, so that each copy sees its block's voltages.
-* Their bias sources are set to the macro's operating point by the control section.
+* pair copy for Y_pair, drains held at the macro's TP level
+* The copies sit on the bench's ground and supply, so their held nodes are set from the core's own
+* supply nodes behind the supply leads by the control section. The chokes are shorts during the
+* transients and 1 H for .ac: with 1 H and only device capacitance on its drains, the copy is a
+* latch that regenerates in picoseconds at the fast, cold corners and stops the transient at its
+* first step.
 VPB pbias 0 dc 0.6
 VSP pbias sp dc 0
 VSN pbias sn dc 0
-LBP sp pp 1
-LBN sn pn 1
+LBP sp pp {choke}
+LBN sn pn {choke}
 XPAIR pp pn 0 resvane_pair
 IAP pn pp dc 0 ac 1
-* For the pair's noise, the same pair with its drains held directly (0 V sensing sources).
+* pair copy for its noise, drains held by 0 V sensing sources
 VQP pbias qp2 dc 0
 VQN pbias qn2 dc 0
 XPAIRN qp2 qn2 0 resvane_pair
 HPN npair 0 VQP 0.5
 HPN2 npair2 0 VQN 0.5
 EPN pairout 0 npair npair2 1
-* Its common-mode noise current i1 + i2 (each held drain's own current, as above).
 HCA ncma 0 VQP 1
 HCB paircm ncma VQN 1
-* The tail alone, biased alike, for its noise: its own sink, CT held at the macro's tap level.
+* tail copy for its noise, CT held at the macro's tap level
 VDDR2 vddr2 0 {vdd}
 XSINK2 vddr2 0 iref2 iref_sink
 XTAILN vddm 0 en iref2 ct2 ibuf2 resvane_tail
 VCTB ctbias 0 dc 0.6
 VQT ctbias ct2 dc 0
-* Its buffer leg into ~5.5 kohm, about the buffer's diode at 100 uA.
+* buffer leg into about the buffer's diode at 100 uA
 RIB ibuf2 0 5.5k
 HTL tailout 0 VQT 1
 .ic v(xdut.tp)=0.85 v(xdut.tn)=0.35
 .control
 set wr_singlescale
 set wr_vecnames
-* 1. Steady oscillation at the centre point, then nudged runs.
+* steady oscillation, then the nudged runs
 tran 2p 20n 0 2p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
@@ -209,7 +177,8 @@ let n_tp = v(xdut.tp)[length(v(xdut.tp)) - 1]
 let n_tn = v(xdut.tn)[length(v(xdut.tn)) - 1]
 print n_a_dvt n_b_dvt n_a_vds n_a_vgs n_b_vds n_b_vgs n_tp n_tn >> pn_paircm.txt
 destroy all
-* Everything back as netlisted (delvto too) for what follows.
+* everything back as netlisted (delvto too), chokes to 1 H
+alterparam choke = 1
 reset
 let r_a_dvt = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto]
 let r_b_dvt = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto]

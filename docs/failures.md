@@ -289,3 +289,12 @@ in the macro's top).
   held drain levels are set relative to the core's supply nodes (the pair's drains v(TP) - v(VSSC)
   above ground, the tail's drain v(CT) + v(VDD) - v(VDDC)).
 
+- **pnoise bench stopped at the fast, cold crossing.** Symptom: every transient of the point deck
+  stopped with "Timestep too small" at 2e-14 s at x_ff_1v32_cold (1.32 V, 0 °C), while the search
+  runs, the same macro without the copies, ran. Gear integration with reltol=1e-4 changed nothing,
+  and the deck ran once the pair copy with its 1 H chokes was taken out. Cause: with 1 H chokes
+  and only device capacitance on its drains the pair copy is a cross-coupled latch that
+  regenerates in picoseconds where gm is highest; its transient is of no use to the estimate. Fix:
+  the chokes are 1 pH (shorts) during the transients and 1 H for `.ac` and `.noise`
+  (`alterparam choke` before the last reset). This is likely also the cause of the ss_hot stop
+  above.

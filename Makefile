@@ -15,8 +15,8 @@
 # review-supply (the supply network's current, DR25), review-stress (device voltages at the
 # crossings, DR27),
 # review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19), review-disable
-# (DR21), review-iref-sink (DR24), review-pn-vctrl and review-pn-corners (the estimate across VCTRL
-# and at the other corners).
+# (DR21), review-iref-sink (DR24), review-pn-vctrl, review-pn-corners and review-pn-crossings (the
+# estimate across VCTRL, and where the PLL locks at every corner and crossing).
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
 
@@ -191,11 +191,18 @@ review-disable-%: all extract
 	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=1 --at vc=0.5 --at toff=100e-9 \
 	  -j $(J) --out build/review/disable/$* || $(REVIEW_NOTE)
 
-# The phase-noise estimate at the design centre at the corners other than tt (the row is judged at
-# tt in sign-off).
-review-pn-corners: $(addprefix review-pn-corners-,$(filter-out tt,$(corners)))
+# The phase-noise estimate where the PLL locks (the worst of 2.11, 2.14 and 2.17 GHz in the
+# covering code) at every corner, one corner a call; the bench runs J ngspice runs at once.
+review-pn-corners: $(addprefix review-pn-corners-,$(corners))
 review-pn-corners-%: all extract
-	$(SIM) pnoise --corner $* --samples 0 -j $(J) --out build/review/pn_corners/$* || $(REVIEW_NOTE)
+	RESVANE_JOBS=$(J) $(SIM) pnoise --corner $* --samples 0 --out build/review/pn_corners/$* \
+	  || $(REVIEW_NOTE)
+
+# The same at the crossings (review/crossings.toml), x_ff_1v32_cold included.
+review-pn-crossings: $(addprefix review-pn-crossings-,$(crossings))
+review-pn-crossings-%: all extract
+	RESVANE_JOBS=$(J) signoff sim review/crossings.toml pnoise --corner $* --samples 0 \
+	  --out build/review/pn_crossings/$* || $(REVIEW_NOTE)
 
 # DR24: the IREF pin with the bench's simple mirror sink (sink = 0, as in sign-off) and with a
 # wide-swing cascoded sink (sink = 1, benches/lib/iref_sink_cascode.spice), at the design centre,
@@ -206,10 +213,11 @@ review-iref-sink-%: all extract
 	  -j $(J) --out build/review/iref_sink/$* || $(REVIEW_NOTE)
 
 # The phase-noise estimate across VCTRL in the code that covers the carrier at tt (code 1): the
-# steepest and the flattest control voltages are among the five tune points.
+# steepest and the flattest control voltages are among the five tune points. Given band and vc, the
+# bench skips its search and runs the point alone, one ngspice run per point.
 review-pn-vctrl: all extract
-	$(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
+	RESVANE_JOBS=1 $(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners model-loop model-cards
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings model-loop model-cards

@@ -89,3 +89,16 @@ of i1 + i2 over (gm1 + gm2)^2. It is an estimate from `.noise` densities at the 
 from nudged transients, not a periodic noise analysis; flicker upconversion through the pair's
 differential switching is not in it. The same bench prints the pushing for the datasheet: df/dI of a
 current injected at the centre tap and df/dVDD of the macro's supply pin.
+
+The estimate is taken where a PLL locks (design review DR36). At each corner the bench
+(`benches/pnoise/pnoise_bench.py`, a command bench) first runs the macro at both ends of the
+control range in every band code, completes the five-point curve of the codes whose ends span
+2.11 to 2.17 GHz, and takes the code with the largest cover margin, as the tune bench chooses it.
+In that code it finds the control voltage of 2.11, 2.14 and 2.17 GHz: a grid point within 1 MHz is
+used as it is, otherwise the first guess interpolates between the bracketing grid points and at
+most four secant runs refine it. The point deck (`benches/pnoise/point.sp`) then runs at each of
+the three control voltages, its own f0 must lie within 2 MHz of the target, and `pn1m_est_dbc` is
+the highest of the three estimates. The bench prints each point's figure (`pn_f2110_dbc` and so on,
+with its code, VCTRL, f0 and swing) and the worst point's terms under the names above. Given band
+and vc (`signoff sim ... --at band=1 --at vc=0.5`), it skips the search and runs that point alone,
+as `make review-pn-vctrl` does.

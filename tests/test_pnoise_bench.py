@@ -215,7 +215,7 @@ def test_measure_run_wrong_column_fails(tmp_path, write_wrdata, time_scale):
 # rendering
 
 FIELDS = {"HEADER": "/h.spice", "NETLIST": "/n.spice", "ROOT": "/r", "FIXTURES": "", "BAND": 1,
-          "VCTRL": 0.6, "NAME": "s_c1_v2"}
+          "VCTRL": 0.6, "NAME": "s_c1_v2", "PAIR_A": "x0", "PAIR_B": "x13"}
 
 
 @pytest.mark.parametrize("template", ["search.sp", "point.sp"])
@@ -225,13 +225,54 @@ def test_render_fills_every_field(tmp_path, template):
     assert not pb.FIELD.search(text)
     assert ".include /h.spice" in text
     assert "band=1 vctrl=0.6" in text
+    if template == "point.sp":
+        assert text.count("xcore.x0.msky130_fd_pr__nfet_01v8[delvto]") == 6
+        assert text.count("xcore.x13.msky130_fd_pr__nfet_01v8[delvto]") == 6
     assert (tmp_path / "run" / ".spiceinit").read_text().count("ngbehavior=hsa") == 1
 
 
 @pytest.mark.parametrize("template, drop", [("search.sp", "NAME"), ("point.sp", "VCTRL"),
-                                            ("point.sp", "FIXTURES")])
+                                            ("point.sp", "FIXTURES"), ("point.sp", "PAIR_B")])
 def test_render_unfilled_field_fails(tmp_path, template, drop):
     fields = {k: v for k, v in FIELDS.items() if k != drop}
     with pytest.raises(rm.MeasError, match=f"@{drop}@"):
         pb.render(pb.HERE / template, tmp_path / template, fields)
     assert not (tmp_path / template).exists()
+
+
+# the pair devices in the netlist
+
+CORE = """* extracted
+.subckt resvane_core VDD VSS EN IREF VCTRL B0 B1 TP TN CT OUTP OUTN
+X0 TP TN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.85 as=0.85 pd=5.47 ps=5.47 w=5.14 l=0.15 m=36 mult=36
+X1 OUTN xbuf_gp xbuf_cs VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8
+X6 VSS TP VSS VCTRL sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=60 mult=60
+X9 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X13 TN TP VSS VSS sky130_fd_pr__nfet_01v8
++ w=5.14 l=0.15 m=36 mult=36
+X174 TP TN sky130_fd_pr__cap_mim_m3_1 l=16.75 w=16.75
+.ends
+.subckt resvane_ind TP TN CT
+X2 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_pair_devices_found():
+    assert pb.pair_devices(CORE) == ("x0", "x13")
+
+
+def test_pair_devices_follow_the_ports_by_place():
+    swapped = CORE.replace("B0 B1 TP TN CT", "B0 B1 TN TP CT")
+    assert pb.pair_devices(swapped) == ("x13", "x0")
+
+
+@pytest.mark.parametrize("text", [
+    CORE.replace("X13 TN TP", "X13 TN CT"),                          # no drain-TN device
+    CORE.replace("X1 OUTN xbuf_gp", "X1 TP TN"),                     # two drain-TP devices
+    CORE.replace("resvane_core", "resvane_top"),                     # no core
+    CORE.replace("B0 B1 TP TN CT OUTP OUTN", "B0 B1 TP"),            # too few ports
+])
+def test_pair_devices_refuse_a_wrong_netlist(text):
+    with pytest.raises(rm.MeasError):
+        pb.pair_devices(text)

@@ -188,6 +188,47 @@ def netlist_cells(path):
     return names
 
 
+def pair_devices(text):
+    """(drain TP, drain TN): the names, lower case, of the core's two pair devices in a netlist's
+    resvane_core, the nfet_01v8 instances with drain on TP and gate on TN and the reverse (TP and
+    TN by their place among the ports). The point deck moves their delvto, so each must be exactly
+    one instance: a layout change renumbers them, and an unmerged extraction has a finger each."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, found = None, {"a": [], "b": []}
+    for line in lines:
+        parts = line.split()
+        if not parts:
+            continue
+        key = parts[0].lower()
+        if key == ".subckt" and len(parts) >= 2 and parts[1].lower() == "resvane_core":
+            if len(parts) < 11:
+                raise rm.MeasError(f"resvane_core has {len(parts) - 2} ports: no TP and TN")
+            ports = [x.lower() for x in parts[2:]]
+            tp, tn = ports[7], ports[8]
+        elif ports is not None and key == ".ends":
+            break
+        elif ports is not None and key.startswith("x"):
+            nodes = [x.lower() for x in parts[1:] if "=" not in x]
+            if len(nodes) == 5 and nodes[4] == "sky130_fd_pr__nfet_01v8":
+                if nodes[:2] == [tp, tn]:
+                    found["a"].append(key)
+                elif nodes[:2] == [tn, tp]:
+                    found["b"].append(key)
+    if ports is None:
+        raise rm.MeasError("the netlist defines no resvane_core")
+    for side, drain in (("a", "TP"), ("b", "TN")):
+        if len(found[side]) != 1:
+            raise rm.MeasError(f"resvane_core has {len(found[side])} nfet_01v8 instances with drain "
+                               f"on {drain} and gate on the other tank node "
+                               f"({', '.join(found[side]) or 'none'}); the pair must be one each")
+    return found["a"][0], found["b"][0]
+
+
 def jobs_from_env():
     text = os.environ.get("RESVANE_JOBS", "3").strip() or "3"
     try:
@@ -208,8 +249,10 @@ class Bench:
         header = _env_file("SIGNOFF_HEADER")
         netlist = _env_file("SIGNOFF_NETLIST")
         cells = netlist_cells(netlist)
+        pair_a, pair_b = pair_devices(netlist.read_text(errors="replace"))
         fixtures = "\n".join(f".include {ROOT}/circuit/{c}.spice" for c in FIXTURES if c not in cells)
-        self.fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIXTURES": fixtures}
+        self.fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIXTURES": fixtures,
+                       "PAIR_A": pair_a, "PAIR_B": pair_b}
         self.runs = 0
         self.run_seconds = 0.0
         self.count = threading.Lock()

@@ -298,3 +298,10 @@ in the macro's top).
   the chokes are 1 pH (shorts) during the transients and 1 H for `.ac` and `.noise`
   (`alterparam choke` before the last reset). This is likely also the cause of the ss_hot stop
   above.
+- **pnoise bench after a layout change.** Symptom: every point deck stopped with "no such device or
+  model name m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8", after a search of three minutes, once
+  the buffer's coupling capacitors and the bank's bias dividers were drawn. Cause: the deck named
+  the pair devices of the extracted core (X0 and X14), and the new layout renumbered them (X0 and
+  X13). Fix: the bench finds the two pair devices in the netlist before its first run (the
+  nfet_01v8 with drain on TP and gate on TN, and the reverse, exactly one of each) and writes
+  their names into the point deck.

@@ -101,4 +101,15 @@ the three control voltages, its own f0 must lie within 2 MHz of the target, and 
 the highest of the three estimates. The bench prints each point's figure (`pn_f2110_dbc` and so on,
 with its code, VCTRL, f0 and swing) and the worst point's terms under the names above. Given band
 and vc (`signoff sim ... --at band=1 --at vc=0.5`), it skips the search and runs that point alone,
-as `make review-pn-vctrl` does.
+as `make review-pn-vctrl` does. The common-mode offset is applied to the two pair devices that the
+bench finds in the netlist before its first run (the nfet_01v8 instances with drain on TP and gate
+on TN, and the reverse, one of each), so a layout that renumbers the extracted devices needs no
+change to the deck.
+
+A corner costs 17 ngspice runs: 14 search runs of 20 ns (eight at the ends of the four codes,
+three inside the covering code, and one run per target, where up to four are allowed) and the
+three point decks, each nine transients of 20 ns, one `.ac` and four `.noise`. The point decks
+take about four fifths of the time. With two runs at once (`make review-pn-corners-tt J=2`,
+extracted core, commit db5c69e) a corner took 196 to 235 s and 307 to 361 run-seconds at the five
+locked corners, the most at ff. CI runs the bench at the five corners with three runs at once
+(RESVANE_JOBS defaults to 3).

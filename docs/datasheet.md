@@ -219,17 +219,34 @@ The steepest point (VCTRL = 0.6 V, 183 MHz/V) gives -116.7 dBc/Hz and the flatte
 112 MHz/V) -116.9 dBc/Hz; the highest estimate in the code, -116.3 dBc/Hz, is at 0.8 V, where the
 centre-tap term is largest.
 
-**At the other corners** (extracted, `make review-pn-corners`, with the supply leads, run with the benches and circuits of commit ebd5612): the
-specification's row is judged at tt only.
+**Where a PLL locks, at every corner and crossing** (extracted core with the supply leads,
+`make review-pn-corners` and `make review-pn-crossings` with J=2, benches and circuits of commit
+db5c69e). At each corner the covering code is the tune bench's, and VCTRL is the control voltage
+that the search found for the carrier (each point's own run lands within 1.1 MHz of it). The
+estimates are in dBc/Hz at 1 MHz. The specification's row is judged at tt only, and the stretch
+row `pn_every_corner` prints the worst of the three points at every locked corner.
 
-| Corner | f0 (GHz) | estimate | tank | pair | tail 2f0 | centre tap | VCTRL pin | pair CM | supply pushing (MHz/V) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 2.0807 | -119.3 | -129.6 | -122.7 | -132.2 | -131.0 | -124.5 | -137.5 | -56.8 |
-| ss_hot | 2.0972 | -116.3 | -125.9 | -119.7 | -129.6 | -144.2 | -122.2 | -125.2 | 4.4 |
-| ss_lowrc | 2.1792 | -118.4 | -134.5 | -124.9 | -134.5 | -121.8 | -126.2 | -128.0 | -179.4 |
-| ff | 2.1992 | -110.0 | -133.7 | -123.3 | -133.5 | -110.4 | -125.9 | -126.3 | -88.0 |
+| Corner | code | 2110 MHz: VCTRL (V), estimate | 2140 MHz: VCTRL (V), estimate | 2170 MHz: VCTRL (V), estimate | worst (dBc/Hz) | centre tap at the worst |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.384, -118.34 | 0.549, -117.70 | 0.717, -117.28 | -117.28 | -120.7 |
+| ss | 0 | 0.359, -119.72 | 0.500, -119.23 | 0.639, -118.78 | -118.78 | -125.9 |
+| ss_hot | 0 | 0.284, -117.00 | 0.405, -116.90 | 0.521, -116.93 | -116.90 | -135.8 |
+| ss_lowrc | 2 | 0.391, -119.41 | 0.565, -118.77 | 0.737, -118.23 | -118.23 | -121.6 |
+| ff | 2 | 0.392, -116.86 | 0.578, -116.26 | 0.771, -116.00 | -116.00 | -118.2 |
+| x_ss_1v32 | 0 | 0.423, -118.73 | 0.580, -118.05 | 0.739, -117.44 | -117.44 | -121.1 |
+| x_ff_1v08 | 2 | 0.240, -118.33 | 0.406, -117.73 | 0.569, -117.33 | -117.33 | -121.4 |
+| x_ss_lowrc_hot | 3 | 0.450, -118.70 | 0.613, -118.36 | 0.797, -118.49 | -118.36 | -123.8 |
+| x_ff_highrc | 0 | 0.299, -117.15 | 0.441, -116.55 | 0.580, -116.26 | -116.26 | -120.9 |
+| x_tt_0c | 1 | 0.470, -118.29 | 0.645, -117.63 | 0.821, -117.23 | -117.23 | -120.0 |
+| x_tt_70c | 1 | 0.274, -118.13 | 0.430, -117.54 | 0.582, -117.15 | -117.15 | -121.8 |
+| x_ff_1v32_cold | 1 | 0.419, -117.09 | 0.628, -116.36 | 0.832, -115.92 | -115.92 | -117.6 |
+| x_ss_1v32_lowrc | 2 | 0.578, -117.59 | 0.776, -116.89 | 0.982, -116.58 | -116.58 | -118.3 |
 
-At ff the estimate is -110.0 dBc/Hz (-109.95), just past -110: the centre-tap term grows there (-110.4 dBc/Hz; the tail's 1 MHz noise through the pushing at the highest current). The row binds at tt only; a PLL running at ff, 1.32 V, 70 C should budget about -110 dBc/Hz.
+The worst point is the top of the carrier range, 2.17 GHz, at all but two corners (ss_hot and
+x_ss_lowrc_hot, where the three points lie within 0.4 dB), as the swing grows with VCTRL at
+every corner (at tt 2.37 Vpp at 2.11 GHz, 2.44 Vpp at 2.17 GHz). The worst corner is the fast,
+cold crossing (x_ff_1v32_cold, -115.9 dBc/Hz), where the tail's 1 MHz noise on the centre tap is
+the largest term. Every corner and crossing reads better than -112 dBc/Hz.
 
 
 ## Device voltages against the 1.8 V devices' rating (design review DR17)

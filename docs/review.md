@@ -38,3 +38,4 @@ those rows now show them extracted.
 | DR29 | The tail's filter and delay resistors are drawn 16 % longer than the schematic states; LVS does not compare resistor bodies | The schematic carries the drawn segments: RF as 51 and RD as 14 res_high_po_0p35 segments in series (`circuit/resvane_tail.spice`, typed out by `circuit/res_chain.py`), 646 and 173 kohm at tt in ngspice; the datasheet states those values | tests: `test_netlist.py::test_typed_out_chains_match_their_generator`; run: `signoff run signoff/resvane_core.toml` (LVS) | handled |
 | DR30 | `.ci/run` stops at set-up where `python3` is the distribution's own and pip refuses to install | Where pip refuses, `.ci/run` makes a virtual environment in `build/venv` (with the distribution's venv package from apt if missing), installs numpy and pytest there and runs everything after it with that Python | run: `.ci/run` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (README, CI time) | handled |
 | DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is 5.02 mV at the design centre and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |
+| DR36 | The phase-noise estimate at the corners was read at code 1 and VCTRL = VDD/2, not where a PLL locks there | The pnoise bench finds the covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz at each corner by transistor runs, takes the estimate at each and prints the worst with its point (`pn1m_est_dbc`, `pn_f2110_dbc` and the rest); a point it cannot measure fails the run. Extracted, commit db5c69e: worst -116.0 dBc/Hz over the five locked corners (ff, 2.17 GHz), -115.9 over the crossings (x_ff_1v32_cold, 2.17 GHz), every one better than -112 (datasheet) | run: `make review-pn-corners`, `make review-pn-crossings`, and pnoise at the five corners in CI (`pn_every_corner` stretch row); tests: `test_pnoise_bench.py` (search, worst point, run measurement, rendering, pair devices) | handled |

@@ -212,6 +212,37 @@ def test_measure_run_wrong_column_fails(tmp_path, write_wrdata, time_scale):
         pb.measure_run(path)
 
 
+# a point deck's transients
+
+def point_runs(folder, write_wrdata, time_scale, short=None):
+    names = pb.pnoise_ingredients.TRANS + pb.pnoise_ingredients.SUPPLY_TRANS
+    for n, name in enumerate(names):
+        end = 12e-9 if name == short else pb.T_STOP
+        t = time_scale(end, 10e-12, seed=20 + n)
+        write_wrdata(folder / f"{name}.dat", {"time": t, "tank": np.sin(2 * math.pi * 2.14e9 * t),
+                                              "ct": 0.6 + 0 * t})
+    return names
+
+
+def test_point_runs_to_the_end_pass(tmp_path, write_wrdata, time_scale):
+    point_runs(tmp_path, write_wrdata, time_scale)
+    pb.check_point_runs(tmp_path)
+
+
+@pytest.mark.parametrize("short", ["pn_tran0", "pn_tranvn", "pn_trandn"])
+def test_point_run_stopped_early_fails(tmp_path, write_wrdata, time_scale, short):
+    point_runs(tmp_path, write_wrdata, time_scale, short=short)
+    with pytest.raises(rm.MeasError, match=f"{short}.dat: the run stops at 12 ns"):
+        pb.check_point_runs(tmp_path)
+
+
+def test_point_run_missing_fails(tmp_path, write_wrdata, time_scale):
+    names = point_runs(tmp_path, write_wrdata, time_scale)
+    (tmp_path / f"{names[-1]}.dat").unlink()
+    with pytest.raises(rm.MeasError):
+        pb.check_point_runs(tmp_path)
+
+
 # rendering
 
 FIELDS = {"HEADER": "/h.spice", "NETLIST": "/n.spice", "ROOT": "/r", "FIXTURES": "", "BAND": 1,

@@ -134,15 +134,27 @@ def worst_point(estimates):
     return max(estimates, key=estimates.get)
 
 
-def measure_run(path):
-    """Frequency (Hz) of one search run over its last whole cycles, as the tune bench measures
-    it; a run that stopped early or whose oscillation dies away fails."""
+def check_end(path):
+    """A transient file that stops before T_STOP fails: ngspice can end a run early without an
+    error line, and its last cycles would still measure."""
     cols = rm.read_wrdata(path)
     (t,) = rm.need_columns(cols, ["time"], path)
     t = rm.check_time(t, path)
     if not t[-1] >= T_STOP * (1 - 1e-6):
         raise rm.MeasError(f"{path}: the run stops at {t[-1] * 1e9:.4g} ns, before "
                            f"{T_STOP * 1e9:g} ns")
+
+
+def check_point_runs(folder):
+    """Every transient of a point deck's folder ran to its end."""
+    for name in pnoise_ingredients.TRANS + pnoise_ingredients.SUPPLY_TRANS:
+        check_end(Path(folder) / f"{name}.dat")
+
+
+def measure_run(path):
+    """Frequency (Hz) of one search run over its last whole cycles, as the tune bench measures
+    it; a run that stopped early or whose oscillation dies away fails."""
+    check_end(path)
     f, _, why = tune.measure_point(path, CYCLES)
     if f is None:
         raise rm.MeasError(f"{path}: no frequency: {why}")
@@ -313,6 +325,7 @@ class Bench:
         ingredients: (values, extra) of pnoise_ingredients.ingredients."""
         sub = self.folder / name
         self.ngspice(self.render("point.sp", sub / "point.sp", BAND=code, VCTRL=repr(float(vctrl))))
+        check_point_runs(sub)
         values, extra = pnoise_ingredients.ingredients(sub, POINT_CYCLES)
         pnoise_ingredients.write_ingredients(sub, values)
         return values, extra

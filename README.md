@@ -153,8 +153,9 @@ example loop and draws `docs/model_loop.png`; `make layout-png` redraws `docs/la
 counts the supply network's via cuts in the drawn core. Review runs outside CI, recorded in
 `docs/`: `make review-startup` (DR15), `make review-supply` (DR25, the highest supply current), `make -j5 review-enable`
 (DR23), `make review-crossings`, `make review-mismatch`, `make review-kvco9` (DR19),
-`make -j3 review-disable` (DR21), `make -j2 review-iref-sink J=1` (DR24), `make review-pn-vctrl`
-and `make review-pn-corners`. `benches/dev/buf_div.sp` is the development deck
+`make -j3 review-disable` (DR21), `make -j2 review-iref-sink J=1` (DR24), `make review-pn-vctrl`,
+`make review-pn-corners` and `make review-pn-crossings` (one corner a call with J runs at once,
+for example `make review-pn-crossings-x_ff_1v32_cold J=2`). `benches/dev/buf_div.sp` is the development deck
 of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 
 ## CI time

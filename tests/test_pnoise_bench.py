@@ -215,7 +215,7 @@ def test_measure_run_wrong_column_fails(tmp_path, write_wrdata, time_scale):
 # rendering
 
 FIELDS = {"HEADER": "/h.spice", "NETLIST": "/n.spice", "ROOT": "/r", "FIXTURES": "", "BAND": 1,
-          "VCTRL": 0.6, "NAME": "s_c1_v2"}
+          "VCTRL": 0.6, "NAME": "s_c1_v2", "PAIR_A": "x0", "PAIR_B": "x13"}
 
 
 @pytest.mark.parametrize("template", ["search.sp", "point.sp"])
@@ -229,9 +229,55 @@ def test_render_fills_every_field(tmp_path, template):
 
 
 @pytest.mark.parametrize("template, drop", [("search.sp", "NAME"), ("point.sp", "VCTRL"),
-                                            ("point.sp", "FIXTURES")])
+                                            ("point.sp", "FIXTURES"), ("point.sp", "PAIR_B")])
 def test_render_unfilled_field_fails(tmp_path, template, drop):
     fields = {k: v for k, v in FIELDS.items() if k != drop}
     with pytest.raises(rm.MeasError, match=f"@{drop}@"):
         pb.render(pb.HERE / template, tmp_path / template, fields)
     assert not (tmp_path / template).exists()
+
+
+def test_render_point_names_the_pair(tmp_path):
+    text = pb.render(pb.HERE / "point.sp", tmp_path / "point.sp", FIELDS).read_text()
+    assert "alter @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto] = a_dvtp" in text
+    assert "alter @m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8[delvto] = b_dvtp" in text
+
+
+# the pair's devices in the extracted core
+
+CORE = """* extracted
+.subckt resvane_core VDD VSS TP TN CT
+X0 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=5.14 l=0.15 m=36 mult=36
+X9 xbank_a1n B1 xbank_a1p VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=26
+X13 TN TP VSS VSS sky130_fd_pr__nfet_01v8 w=5.14 l=0.15 m=36 mult=36
+X24 xtail_f xtail_enf xtail_tg VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 m=12
+.ends
+.subckt resvane_ind P N CT
+X1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_pair_devices_found(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    assert pb.pair_devices(path) == ("x0", "x13")
+
+
+def test_pair_devices_reverse(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace("X0 TP TN", "X0 TN TP").replace("X13 TN TP", "X13 TP TN"))
+    assert pb.pair_devices(path) == ("x13", "x0")
+
+
+@pytest.mark.parametrize("edit", [
+    ("X13 TN TP VSS", "X13 TN TN VSS"),                            # no TN device
+    ("X9 xbank_a1n B1 xbank_a1p VSS", "X9 TP TN VSS VSS"),         # two TP devices
+    ("sky130_fd_pr__nfet_01v8 w=5.14", "sky130_fd_pr__pfet_01v8 w=5.14"),  # another model
+    (".subckt resvane_core", ".subckt resvane_cor"),               # no core at all
+])
+def test_pair_devices_not_one_fails(tmp_path, edit):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace(*edit))
+    with pytest.raises(rm.MeasError):
+        pb.pair_devices(path)

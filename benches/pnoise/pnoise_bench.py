@@ -188,6 +188,37 @@ def netlist_cells(path):
     return names
 
 
+def pair_devices(path):
+    """(a, b): the instance names, lower case, of the pair's two devices in the netlisted core,
+    a with drain TP and gate TN, b the reverse, both sky130_fd_pr__nfet_01v8 with source VSS.
+    The extraction numbers its instances afresh with every layout, so the names are looked up
+    and never written into the deck. Anything but exactly one of each fails."""
+    found = {"a": [], "b": []}
+    inside = False
+    for line in path.read_text(errors="replace").splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        word = parts[0].lower()
+        if word == ".subckt":
+            inside = len(parts) > 1 and parts[1].lower() == "resvane_core"
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x") and len(parts) >= 6:
+            nets = [n.lower() for n in parts[1:5]]
+            if parts[5].lower() != "sky130_fd_pr__nfet_01v8" or nets[2] != "vss":
+                continue
+            if nets[:2] == ["tp", "tn"]:
+                found["a"].append(word)
+            elif nets[:2] == ["tn", "tp"]:
+                found["b"].append(word)
+    for side, names in found.items():
+        if len(names) != 1:
+            raise rm.MeasError(f"{path}: {len(names)} pair devices with drain "
+                               f"{'TP' if side == 'a' else 'TN'} in resvane_core, not one")
+    return found["a"][0], found["b"][0]
+
+
 def jobs_from_env():
     text = os.environ.get("RESVANE_JOBS", "3").strip() or "3"
     try:
@@ -209,7 +240,9 @@ class Bench:
         netlist = _env_file("SIGNOFF_NETLIST")
         cells = netlist_cells(netlist)
         fixtures = "\n".join(f".include {ROOT}/circuit/{c}.spice" for c in FIXTURES if c not in cells)
-        self.fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIXTURES": fixtures}
+        pair_a, pair_b = pair_devices(netlist)
+        self.fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIXTURES": fixtures,
+                       "PAIR_A": pair_a, "PAIR_B": pair_b}
         self.runs = 0
         self.run_seconds = 0.0
         self.count = threading.Lock()

@@ -229,7 +229,12 @@ specification's row is judged at tt only.
 | ss_lowrc | 2.1792 | -118.4 | -134.5 | -124.9 | -134.5 | -121.8 | -126.2 | -128.0 | -179.4 |
 | ff | 2.1992 | -110.0 | -133.7 | -123.3 | -133.5 | -110.4 | -125.9 | -126.3 | -88.0 |
 
-At ff the estimate is -110.0 dBc/Hz (-109.95), just past -110: the centre-tap term grows there (-110.4 dBc/Hz; the tail's 1 MHz noise through the pushing at the highest current). The row binds at tt only; a PLL running at ff, 1.32 V, 70 C should budget about -110 dBc/Hz.
+The ff row predates the low-threshold filter switch S2. With a standard S2, the switch was barely on
+at ff and the centre-tap term grew to -110.4 dBc/Hz. With the low-threshold S2 the estimate at ff
+is -116.0 dBc/Hz, the worst of the three carrier points (2.17 GHz, code 2, VCTRL 0.771 V), with the
+centre-tap term at -118.2 dBc/Hz. The same bench with a standard S2 reads -110.25 dBc/Hz there
+(centre tap -110.7). Both figures come from the extracted core with the supply leads
+(`signoff sim signoff/resvane.toml pnoise --corner ff`).
 
 
 ## Device voltages against the 1.8 V devices' rating (design review DR17)

@@ -67,7 +67,17 @@ the tail gate TG is pulled to VDD; the diode keeps conducting (so the IREF node 
 and CF stays at the bias. At enable TG is tied straight to the diode (fast path S1) for ~25 ns, then
 an nfet switch S2 ties it to CF. A delayed enable (RD, 14 segments, 173 kohm, into an nfet gate, ~0.25 pF, with a fast
 discharge when EN falls) sequences the two. S2 carries no current, but its channel noise sits on the
-gate unfiltered, so it is 120 um wide.
+gate unfiltered, so it is 120 um wide and a low-threshold nfet: at ff the filter node sits at 0.67 V,
+where a standard nfet with its body effect is barely on and made most of the tail's 1 MHz noise.
+
+The tail's 1 MHz output noise current by source comes from `benches/tail_noise.sp` (the tail alone
+on the bench's sink, CT held at 0.6 V; `signoff sim review/tail.toml tailnoise --schematic`):
+
+| Corner | Total (A^2/Hz) | RF | S2 | Tail device | Reference |
+|---|---|---|---|---|---|
+| tt | 4.88e-21 | 2.09e-21 | 0.74e-21 | 1.74e-21 | 0.29e-21 |
+| ff | 7.09e-21 | 2.39e-21 | 2.44e-21 | 1.83e-21 | 0.38e-21 |
+| ff, S2 a standard nfet | 3.88e-20 | 2.39e-21 | 3.41e-20 | 1.83e-21 | 0.39e-21 |
 
 ## Buffer and the divider load
 
@@ -101,4 +111,6 @@ the three control voltages, its own f0 must lie within 2 MHz of the target, and 
 the highest of the three estimates. The bench prints each point's figure (`pn_f2110_dbc` and so on,
 with its code, VCTRL, f0 and swing) and the worst point's terms under the names above. Given band
 and vc (`signoff sim ... --at band=1 --at vc=0.5`), it skips the search and runs that point alone,
-as `make review-pn-vctrl` does.
+as `make review-pn-vctrl` does. The pair's two devices, which take the common-mode offset, are
+found in the given netlist by their nets (drain TP and gate TN, and the reverse), because the
+extraction numbers its instances afresh with every layout.

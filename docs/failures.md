@@ -65,6 +65,13 @@ unless a line says otherwise. Newest last.
 - **Delay capacitor wired as a diode.** Symptom: the delayed enable never rose at ff (its node stuck at
   0.66 V). Cause: the delay's nfet capacitor had its drain on the delay node, a diode to VSS. Fix: drain
   and source on VSS.
+- **Filter switch barely on at ff (DR28).** Symptom: at ff the tail's 1 MHz noise current was
+  3.88e-20 A^2/Hz (tail noise bench, schematic, CT at 0.6 V), 3.41e-20 of it from S2, against
+  4.9e-21 at tt; the phase-noise estimate at ff was about -110 dBc/Hz, led by the centre-tap term.
+  Cause: at ff the filter node sits at 0.67 V, so S2's gate is only 0.65 V above its source, and the
+  standard nfet's threshold with its body effect left it barely on; its channel noise lands on the
+  tail gate unfiltered. Fix: S2 as nfet_01v8_lvt at the same 120 um and 0.25 um: 7.09e-21 A^2/Hz at
+  ff (S2 2.44e-21, RF 2.39e-21, the tail device 1.83e-21).
 - **Minimum switches in the fast path.** Symptom: 17 ns after enable the tail gate had only reached
   0.77 V (bias 0.45 V), the tail 1.2 mA. Cause: minimum transmission gates are off in mid-rail, where
   the tail gate moves. Fix: a 10 um nfet and a low-threshold pfet.
@@ -79,6 +86,12 @@ unless a line says otherwise. Newest last.
   bias is set after the last reset.
 - **pnoise bench, plot names.** Symptom: "no such plot named noise1". Cause: ngspice numbers ac and
   noise plots from one counter. Fix: `setplot previous` after each `noise`.
+- **pnoise bench, pair devices named by number.** Symptom: "no such device or model name
+  m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8" at every point once S2 was redrawn as a low-threshold
+  device. Cause: the point deck named the pair's two devices by the extraction's instance numbers
+  (X0 and X14), which shift with any change of the layout (the second became X13). Fix: the bench
+  looks both up by their nets in the netlist it is given (drain TP and gate TN, and the reverse)
+  and fails unless it finds exactly one of each.
 - **Two `signoff sim` runs of one bench at once** empty each other's run folder: run them one at a time.
 - **Parallel ngspice runs without `.spiceinit`** (development of the buffer): a run script that copied
   `.spiceinit` before every run let a second ngspice start on a half-written file, without

@@ -47,7 +47,9 @@ CVC vctrl 0 2p
 * sink is the last instance of the deck (below), so that the mismatch draws of the others stay.
 VIREF iref irefs 0
 RSEL0 irefs isink0 {sink == 1 ? 1e12 : 1m}
-XSINK vddr 0 isink0 iref_sink ton={sink == 1 ? 1 : tref}
+* The two ton expressions are written without spaces: signoff's check that a deck uses each
+* parameter set with --at missed tref inside a spaced expression and refused the run.
+XSINK vddr 0 isink0 iref_sink ton={sink==1?1:tref}
 XDUT vddm 0 en iref vctrl b0 b1 outp outn resvane_vco
 * The divide-by-two on its own supply, with its own 100 uA reference. It is not seeded: once biased
 * and clocked it leaves its symmetric state by itself (numerical rounding), and that first imbalance
@@ -61,7 +63,7 @@ IKICK xdut.tn xdut.tp pwl(0 0 {tlast+tkick} 0 {tlast+tkick+50p} {kick*1u} {tlast
 + {tlast+tkick+1.1n} 0)
 * The cascoded reference sink, selected by sink = 1 (see the sensor above).
 RSEL1 irefs isink1 {sink == 1 ? 1m : 1e12}
-XSINKC vddr 0 isink1 iref_sink_cascode ton={sink == 1 ? tref : 1}
+XSINKC vddr 0 isink1 iref_sink_cascode ton={sink==1?tref:1}
 * The tail's current is read in the coil's centre-tap lead (CT into the coil).
 .save v(en) v(iref) v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(qp) v(qn) i(vdd) v(vddm)
 * the core's own supply nodes, behind the macro's supply leads

@@ -108,5 +108,7 @@ The least lead re-run on the **extracted** core (`make -j5 review-enable-lead`, 
 | ff | 15.70 ns, 2551 mVpp | 15.78 ns, 2555 mVpp |
 
 With 300 ns of reference before EN every corner starts within 50 ns, to within 0.5 % of its
-normal amplitude. The other cases (the reference rising with EN, EN low for 1 us) were run on the
+normal amplitude. With the low-threshold filter switch S2 the ss_hot case reads 36.34 ns and
+1116 mVpp, against 36.41 ns and 1121 mVpp for the normal start (extracted, `make
+review-enable-lead-ss_hot` and `signoff sim ... top --corner ss_hot --at band=0,3 --at vc=0,1`). The other cases (the reference rising with EN, EN low for 1 us) were run on the
 schematic only (the table above).

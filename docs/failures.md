@@ -92,6 +92,10 @@ unless a line says otherwise. Newest last.
   (X0 and X14), which shift with any change of the layout (the second became X13). Fix: the bench
   looks both up by their nets in the netlist it is given (drain TP and gate TN, and the reverse)
   and fails unless it finds exactly one of each.
+- **Enable-lead review refused.** Symptom: `make review-enable-lead-ss_hot` stopped with "the deck
+  of bench top never uses {tref}". Cause: tref appeared only inside the sinks' spaced ternary
+  expressions (`{sink == 1 ? 1 : tref}`), which signoff's check of the deck's parameters does not
+  read. Fix: both expressions written without spaces; the run is unchanged.
 - **Two `signoff sim` runs of one bench at once** empty each other's run folder: run them one at a time.
 - **Parallel ngspice runs without `.spiceinit`** (development of the buffer): a run script that copied
   `.spiceinit` before every run let a second ngspice start on a half-written file, without

@@ -229,12 +229,23 @@ specification's row is judged at tt only.
 | ss_lowrc | 2.1792 | -118.4 | -134.5 | -124.9 | -134.5 | -121.8 | -126.2 | -128.0 | -179.4 |
 | ff | 2.1992 | -110.0 | -133.7 | -123.3 | -133.5 | -110.4 | -125.9 | -126.3 | -88.0 |
 
-The ff row predates the low-threshold filter switch S2. With a standard S2, the switch was barely on
-at ff and the centre-tap term grew to -110.4 dBc/Hz. With the low-threshold S2 the estimate at ff
-is -116.0 dBc/Hz, the worst of the three carrier points (2.17 GHz, code 2, VCTRL 0.771 V), with the
-centre-tap term at -118.2 dBc/Hz. The same bench with a standard S2 reads -110.25 dBc/Hz there
-(centre tap -110.7). Both figures come from the extracted core with the supply leads
-(`signoff sim signoff/resvane.toml pnoise --corner ff`).
+The ff row above predates the low-threshold filter switch S2: a standard S2 was barely on at ff and
+its channel noise made the centre-tap term -110.4 dBc/Hz. With the low-threshold S2, where the PLL
+locks (the worst of 2.11, 2.14 and 2.17 GHz in the covering code; extracted, with the supply leads,
+`RESVANE_JOBS=2 signoff sim signoff/resvane.toml pnoise --corner C --samples 0`, run with the
+benches and circuits of commit 4f4e99c), the estimate is -116.0 dBc/Hz or better at every corner.
+The terms are those of the worst point.
+
+| Corner | estimate | carrier (GHz) | code | VCTRL (V) | tank | pair | tail 2f0 | centre tap | VCTRL pin | pair CM |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -117.3 | 2.17 | 1 | 0.717 | -132.0 | -123.0 | -132.3 | -120.7 | -125.9 | -128.8 |
+| ss | -118.8 | 2.17 | 0 | 0.639 | -130.2 | -122.6 | -132.0 | -125.9 | -124.5 | -148.8 |
+| ss_hot | -116.9 | 2.14 | 0 | 0.405 | -126.6 | -120.3 | -129.9 | -135.8 | -122.0 | -129.2 |
+| ss_lowrc | -118.2 | 2.17 | 2 | 0.737 | -134.2 | -124.6 | -133.9 | -121.6 | -126.5 | -127.9 |
+| ff | -116.0 | 2.17 | 2 | 0.771 | -133.6 | -123.4 | -133.2 | -118.2 | -126.7 | -126.5 |
+
+The same bench at ff with a standard S2 (layout and schematic) reads -110.25 dBc/Hz at 2.17 GHz,
+with the centre-tap term at -110.7.
 
 
 ## Device voltages against the 1.8 V devices' rating (design review DR17)

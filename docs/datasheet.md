@@ -245,7 +245,9 @@ The terms are those of the worst point.
 | ff | -116.0 | 2.17 | 2 | 0.771 | -133.6 | -123.4 | -133.2 | -118.2 | -126.7 | -126.5 |
 
 The same bench at ff with a standard S2 (layout and schematic) reads -110.25 dBc/Hz at 2.17 GHz,
-with the centre-tap term at -110.7.
+with the centre-tap term at -110.7. At the two fast crossings at 1.32 V (`make review-pn-crossings-x_ff_highrc` and
+`-x_ff_1v32_cold`, same commit) the estimate is -116.3 and -115.9 dBc/Hz, both at 2.17 GHz, with
+the centre-tap term at -120.9 and -117.6.
 
 
 ## Device voltages against the 1.8 V devices' rating (design review DR17)

@@ -248,6 +248,10 @@ every corner (at tt 2.37 Vpp at 2.11 GHz, 2.44 Vpp at 2.17 GHz). The worst corne
 cold crossing (x_ff_1v32_cold, -115.9 dBc/Hz), where the tail's 1 MHz noise on the centre tap is
 the largest term. Every corner and crossing reads better than -112 dBc/Hz.
 
+The filter switch S2 of the tail is a low-threshold device. With a standard-threshold S2 (layout and
+schematic) the same bench at ff reads -110.25 dBc/Hz at 2.17 GHz, with the centre-tap term at
+-110.7: that S2 was barely on at ff and its channel noise dominated the tail's 1 MHz noise.
+
 
 ## Device voltages against the 1.8 V devices' rating (design review DR17)
 

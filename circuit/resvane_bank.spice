@@ -37,12 +37,13 @@ XD1A B1N MID1 VSS sky130_fd_pr__res_high_po_0p35 l=14.7
 XD1B MID1 LOW1 VSS sky130_fd_pr__res_high_po_0p35 l=19
 XD1C LOW1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=19
 * Fixed capacitance: two MIMs across the tank, top plates on opposite sides so that each side carries
-* one bottom plate. Their sum (~1.12 pF differential, 2 x 281 um2) centres the tank on the extracted
-* core with the coil's leads and the 1:78 tail: the centre code at VDD/2 at 2.148 GHz at tt, and a
-* cover margin of at least +20 MHz at each of the five corners (tune bench; re-centred from the
-* 18.5 um sides that the schematic's estimated wire loads had set; docs/layout.md). It is what the
-* design plane calls padding: the share of C_tot that the varactor swing, the bank steps, the pair
-* and the parasitics do not supply. The side is one variable in layout/tank.tcl (tank_cf_side).
-XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
-XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+* one bottom plate. Their sum (~1.13 pF differential, 2 x 282 um2) centres the tank on the extracted
+* core with the coil's leads and the 1:78 tail: the centre code at VDD/2 at 2.151 GHz at tt (top
+* bench), and a cover margin of at least +21 MHz at each of the five corners (tune bench). Side
+* 16.8 um: the worst margins are ss_lowrc's upper end and ss_hot's lower end, and a 0.05 um step
+* moves the tank ~3.2 MHz. It is what the design plane calls padding: the share of C_tot that the
+* varactor swing, the bank steps, the pair and the parasitics do not supply. The side is one
+* variable in layout/tank.tcl (tank_cf_side).
+XCF1 TP TN sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+XCF2 TN TP sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 .ends resvane_bank

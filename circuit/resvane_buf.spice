@@ -19,12 +19,11 @@
 * pair is saturated around the crossing; in the fully switched half it may enter
 * triode, which only trims the flat top of the limited output.
 *
-* Input load on each tank node: Cc (206 fF) in series with the gate node
-* (pair C_gg plus Miller C_gd, bias-resistor parasitic). Small-signal at 2 GHz
-* (benches/dev/buf_div.sp, five corners): 36-41 fF with TP driven alone,
-* 49-56 fF per side with TP/TN driven in antiphase. The MIM bottom-plate
-* parasitic is not in the kit model.
-* Gate peak: VDD + 0.75 x tank amplitude, 1.80 V at ff/1.32 V with +-0.6 V per side.
+* Input load on each tank node: Cc (38-54 fF) in series with the gate node
+* (pair C_gg plus Miller C_gd, bias-resistor parasitic, ~55 fF), about 25 fF.
+* The MIM bottom-plate parasitic is not in the kit model.
+* Gate peak: VDD + about half the tank's amplitude per side, 1.75 V at ff, 1.32 V,
+* 0 C, low R and C (top bench, extracted, code 0 at VCTRL VDD - 0.2 V).
 *
 * Supply current: 0.90-0.98 mA over the five corners (IBUF's 100 uA counted separately).
 * EN low: ENB high pulls the mirror gate (IBUF) to VSS, the tail turns off, the

@@ -12,7 +12,7 @@
 
 # Side of each fixed MIM (XCF1/XCF2), um. Re-sized after extraction to re-centre the tank;
 # the floorplan leaves room for 14.8 .. 22.2 um (+-20 %).
-set tank_cf_side 16.75
+set tank_cf_side 16.8
 
 # ---------------------------------------------------------------------------------------------
 # Helpers (all names carry the tank_ prefix: the core's top sources other blocks' scripts too)

@@ -3,7 +3,7 @@
 The reasoning behind the first circuit. Every figure names the run that made it; all are schematic
 runs of the first circuit unless marked otherwise. Since then the core has been drawn and extracted:
 the tail mirrors the reference 1:78 (6.67 mA in oscillation at tt, for the excess-gain budget at
-ss_hot on the extracted core), the fixed MIMs are 16.75 um (re-centred on the extracted tank), the
+ss_hot on the extracted core), the fixed MIMs are 16.8 um (re-centred on the extracted tank), the
 filter is re-tied to the reference while disabled, and the coil's model carries the core's tank
 wiring as its leads (docs/layout.md, docs/enable.md).
 

@@ -298,3 +298,19 @@ in the macro's top).
   the chokes are 1 pH (shorts) during the transients and 1 H for `.ac` and `.noise`
   (`alterparam choke` before the last reset). This is likely also the cause of the ss_hot stop
   above.
+
+## Device voltages (design review DR17, DR27, DR33)
+
+- **Buffer gates and off bank switches over 1.8 V at the fast corners.** Symptom: top bench, code 0,
+  VCTRL VDD - 0.2 V: the buffer pair's gate-bulk and the off bank switch's gate-drain reached
+  2.01 V at ff (1.32 V, 70 C), and 2.09 V at ff, 1.32 V, 0 C with low R and C (tank 3429 mVpp).
+  Cause: the 10 um coupling MIMs (206 fF against ~55 fF on the gate node) put ~75 % of the tank's
+  swing onto gates biased at VDD, and each off switch's inner nodes sat at VDD through 20 kohm and
+  swung with the tank above it. Fix: coupling MIMs 4.6 um, so about half the swing reaches the
+  gates, which stay at VDD to keep the buffer's tail in saturation at ss, 1.08 V; the off level
+  is 0.7 VDD from a resistor divider on each bit's inverter. The worst is now 1.75 V (buffer
+  gate-bulk, fast and cold crossing).
+- **Design centre at the edge of its window after the coupling MIMs shrank.** Symptom: the top
+  bench's design centre read 2.1545 GHz at tt (2.14 GHz +- 15 MHz) and ss_hot's cover margin fell
+  from +23.6 to +20.6 MHz. Cause: the smaller MIMs took ~18 fF off each tank node. Fix: the fixed
+  MIMs 16.75 -> 16.8 um: 2.151 GHz, and every corner's cover margin +21 MHz or more.

@@ -20,8 +20,10 @@
 * triode, which only trims the flat top of the limited output.
 *
 * Input load on each tank node: Cc (38-54 fF) in series with the gate node
-* (pair C_gg plus Miller C_gd, bias-resistor parasitic, ~55 fF), about 25 fF.
-* The MIM bottom-plate parasitic is not in the kit model.
+* (pair C_gg plus Miller C_gd, bias-resistor parasitic, ~55 fF). Small-signal at
+* 2 GHz (benches/dev/buf_div.sp, tt): 22 fF with TP driven alone, 28 fF per side
+* with TP/TN driven in antiphase. The MIM bottom-plate parasitic is not in the
+* kit model.
 * Gate peak: VDD + about half the tank's amplitude per side, 1.75 V at ff, 1.32 V,
 * 0 C, low R and C (top bench, extracted, code 0 at VCTRL VDD - 0.2 V).
 *

@@ -312,5 +312,5 @@ in the macro's top).
   gate-bulk, fast and cold crossing).
 - **Design centre at the edge of its window after the coupling MIMs shrank.** Symptom: the top
   bench's design centre read 2.1545 GHz at tt (2.14 GHz +- 15 MHz) and ss_hot's cover margin fell
-  from +23.6 to +20.6 MHz. Cause: the smaller MIMs took ~18 fF off each tank node. Fix: the fixed
+  from +23.6 to +20.6 MHz. Cause: the smaller MIMs took ~25 fF off each tank node (the buffer's load per side 49-56 -> 28 fF). Fix: the fixed
   MIMs 16.75 -> 16.8 um: 2.151 GHz, and every corner's cover margin +21 MHz or more.

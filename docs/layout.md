@@ -99,12 +99,13 @@ What moved and what was done:
   five corners each time. Final: the worst cover margin is +20.3 MHz (ss_hot) and every corner is
   at +20 MHz or more (tt +32.6, ss +29.5, ss_hot +20.3, ss_lowrc +22.4, ff +32.9; design review
   DR18 aimed at +15); the centre code at VDD/2 reads 2.148 GHz on the tune bench and 2.152 GHz on
-  the top bench at tt. The bank step was not changed. When the buffer's coupling MIMs shrank from
-  10 to 4.6 um (device voltages, docs/datasheet.md), each tank node lost ~18 fF of load and the tank
-  rose ~4 MHz: the design centre read 2.1545 GHz at tt and ss_hot's cover margin +20.6 MHz. The
-  fixed MIMs went to 16.8 um (a 0.05 um step is ~3.2 MHz): the design centre reads 2.151 GHz at tt
-  (top bench), and the cover margins are tt +34.3, ss +33.9, ss_hot +24.4, ss_lowrc +21.2 and ff
-  +33.2 MHz (tune bench at each corner, extracted core with the leads, commit 07f2569).
+  the top bench at tt. The bank step was not changed. When the buffer's coupling MIMs shrank from 10
+  to 4.6 um (device voltages, docs/datasheet.md), the buffer's load on each tank node fell from
+  49-56 fF (five corners) to 28 fF (tt, `benches/dev/buf_div.sp`) and the tank rose ~4 MHz: the
+  design centre read 2.1545 GHz at tt and ss_hot's cover margin +20.6 MHz. The fixed MIMs went to
+  16.8 um (a 0.05 um step is ~3.2 MHz): the design centre reads 2.151 GHz at tt (top bench), and the
+  cover margins are tt +34.3, ss +33.9, ss_hot +24.4, ss_lowrc +21.2 and ff +33.2 MHz (tune bench at
+  each corner, extracted core with the leads, commit 07f2569).
 - **Excess gain.** The extracted tank fell to 1.664 at ss_hot (budget 1.8), 1.611 with the coil's
   leads. The tail now mirrors the reference 1:78 (the diode and the buffer leg drawn as 6.1 um
   fingers, the tail's 72 fingers of 6.6 um unchanged, the same L): 6.67 mA in oscillation at tt and

@@ -3,11 +3,13 @@
 * Bit k: cap_mim_m3_1 - nfet_01v8 switch - cap_mim_m3_1 across the tank; bit 1 is two bit-0 cells.
 * Each inner node is held through a kit poly resistor at the inverse of its bit: 0 V when on (switch
 * fully on), about 0.7 VDD when off, from a divider on the bit inverter's output. Off, the inner node
-* swings with the tank about that level: its peak stays within 1.8 V of the switch's gate at ff,
-* 1.32 V, 0 C, and its trough stays above VSS at ss_lowrc, so the drain junctions stay reverse biased. The MIM top plate (c0) faces the tank; the bottom plate (c1, metal 3)
-* faces the switch, so its capacitance to substrate loads the inner node, not the tank.
+* swings with the tank about that level, and its peak stays within 1.8 V of the switch's gate at
+* ff, 1.32 V, 0 C. The minimum pull-up sags at ss, 0 C (0.56 V out of 1.08 V), so the off level is
+* only ~0.37 VDD there and the trough dips ~0.15 V below VSS at ss_lowrc. The MIM top plate (c0)
+* faces the tank; the bottom plate (c1, metal 3) faces the switch, so its capacitance to substrate
+* loads the inner node, not the tank.
 .subckt resvane_bank TP TN B0 B1 VDD VSS
-* Inverters for the bias level of each bit: minimum-size, they only charge the 20 kohm bias network.
+* Inverters for the off level of each bit, minimum size.
 XI0P B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0N B0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

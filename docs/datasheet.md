@@ -237,53 +237,47 @@ At ff the estimate is -110.0 dBc/Hz (-109.95), just past -110: the centre-tap te
 The top bench prints the largest |V_GS|, |V_GD|, |V_GB| and |V_DS| of each block's MOS devices over
 the last 30 ns of the run (steady oscillation), with the devices and their terminals read from the
 schematic files and the voltages from the extracted core's nets. All devices are the kit's 1.8 V
-devices.
+devices, and the `device_voltage` row holds the largest at 1.8 V at every corner.
 
-Largest over each corner's five top-bench points (the design centre and the start-up row's four),
-V, with the point that gives it (code B, vc: VCTRL = 0.2 V + vc (VDD - 0.4 V); extracted, top bench
-of the CI run of commit 2949232):
+Two places are set by the tank's swing. The buffer's gates are biased at VDD and coupled to the
+tank through 4.6 um MIMs, so about half the tank's amplitude per side reaches them (the pair's
+gate-bulk). The off bank switch's inner nodes are biased through the bit's divider and swing with
+the tank about that level (the switch's gate-drain). The pair's and varactors' figures are the
+differential tank swing itself.
 
-| Block | tt | ss | ss_hot | ss_lowrc | ff |
-|---|---|---|---|---|---|
-| pair | 1.33 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.59 (code 0, vc 1) |
-| tail | 1.20 (code 0, vc 1) | 1.08 (code 0, vc 1) | 1.08 (code 0, vc 1) | 1.09 (code 0, vc 1) | 1.33 (code 0, vc 1) |
-| var | 1.33 (code 0, vc 1) | 1.12 (code 0, vc 1) | 1.04 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.59 (code 0, vc 1) |
-| bank | 1.75 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.68 (code 0, vc 1) | 2.00 (code 0, vc 1) |
-| buf | 1.74 (code 0, vc 1) | 1.48 (code 0, vc 1) | 1.41 (code 0, vc 1) | 1.69 (code 0, vc 1) | 1.99 (code 0, vc 1) |
-| all | 1.75 (code 0, vc 1) | 1.53 (code 0, vc 1) | 1.46 (code 0, vc 1) | 1.69 (code 0, vc 1) | 2.00 (code 0, vc 1) |
+Largest over the top bench's five points (the design centre and the start-up row's four) at each
+corner and crossing (code B, vc: VCTRL = 0.2 V + vc (VDD - 0.4 V); extracted core, signoff sim of
+the top bench at each corner and at each crossing of `review/crossings.toml`, commit 07f2569):
 
-At tt and at the slow corners every device stays within 1.8 V. **At ff (1.32 V, 70 C) two places
-exceed it by up to 0.20 V (2.00 V):** the bank switches' gate-drain while a switch is off (its gate at
-VSS, its inner node biased at VDD and swinging with the tank through the bank's MIM), and the
-buffer input pair's gate-bulk (its gates biased at VDD and AC-coupled to the tank). These are peaks
-of each cycle in steady oscillation at the highest supply, not DC levels. No circuit change was made
-in this release; biasing the off switches' inner nodes and the buffer's gates lower would remove
-them, and the finding stays open in `signoff/pending` (device_voltage_ff). At the design centre,
-each terminal pair (V):
+| Corner | Largest (V) | Device and terminals | Point |
+|---|---|---|---|
+| tt | 1.506 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss | 1.312 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss_hot | 1.268 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss_lowrc | 1.461 | \|VGS\| of XM2 in pair | code 0, vc 1 |
+| ff | 1.685 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_ss_1v32 | 1.599 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_ff_1v08 | 1.403 | \|VGS\| of XM2 in pair | code 0, vc 1 |
+| x_ss_lowrc_hot | 1.375 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_ff_highrc | 1.549 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_tt_0c | 1.527 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_tt_70c | 1.475 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_ff_1v32_cold | 1.750 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| x_ss_1v32_lowrc | 1.717 | \|VGB\| of XM1 in buf | code 0, vc 1 |
 
-| Block | largest of | tt | ss | ss_hot | ss_lowrc | ff |
-|---|---|---|---|---|---|---|
-| pair | \|VGS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
-| pair | \|VGD\| | 1.19 | 0.95 | 0.79 | 1.35 | 1.41 |
-| pair | \|VGB\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
-| pair | \|VDS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
-| tail | \|VGS\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
-| tail | \|VGD\| | 1.20 | 1.08 | 1.08 | 1.09 | 1.32 |
-| tail | \|VGB\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
-| tail | \|VDS\| | 1.20 | 1.08 | 1.08 | 1.09 | 1.32 |
-| var | \|VGS\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
-| var | \|VGD\| | 1.22 | 1.04 | 0.99 | 1.37 | 1.44 |
-| var | \|VGB\| | 0.61 | 0.50 | 0.45 | 0.78 | 0.72 |
-| var | \|VDS\| | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| bank | \|VGS\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.90 |
-| bank | \|VGD\| | 1.68 | 1.47 | 1.40 | 1.63 | 1.91 |
-| bank | \|VGB\| | 1.25 | 1.14 | 1.13 | 1.11 | 1.37 |
-| bank | \|VDS\| | 1.22 | 1.12 | 1.11 | 1.10 | 1.33 |
-| buf | \|VGS\| | 1.20 | 1.08 | 1.08 | 1.08 | 1.32 |
-| buf | \|VGD\| | 1.21 | 1.09 | 1.09 | 1.10 | 1.33 |
-| buf | \|VGB\| | 1.66 | 1.41 | 1.35 | 1.63 | 1.90 |
-| buf | \|VDS\| | 1.21 | 1.09 | 1.09 | 1.10 | 1.33 |
+By block (V), the same runs:
 
+| Block | tt | ss | ss_hot | ss_lowrc | ff | x_ff_1v08 | x_ff_1v32_cold | x_ff_highrc | x_ss_1v32 | x_ss_1v32_lowrc | x_ss_lowrc_hot | x_tt_0c | x_tt_70c |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pair | 1.33 | 1.11 | 1.04 | 1.46 | 1.59 | 1.40 | 1.73 | 1.13 | 1.24 | 1.66 | 1.37 | 1.38 | 1.26 |
+| tail | 1.20 | 1.08 | 1.08 | 1.09 | 1.33 | 1.09 | 1.33 | 1.32 | 1.32 | 1.33 | 1.09 | 1.21 | 1.20 |
+| var | 1.33 | 1.11 | 1.04 | 1.46 | 1.59 | 1.40 | 1.73 | 1.13 | 1.24 | 1.66 | 1.37 | 1.38 | 1.26 |
+| bank | 1.30 | 1.15 | 1.13 | 1.13 | 1.53 | 1.24 | 1.61 | 1.38 | 1.40 | 1.49 | 1.14 | 1.32 | 1.28 |
+| buf | 1.51 | 1.31 | 1.27 | 1.41 | 1.68 | 1.39 | 1.75 | 1.55 | 1.60 | 1.72 | 1.38 | 1.53 | 1.48 |
+
+The largest is 1.75 V, the buffer pair's gate-bulk at the fast, cold crossing (1.32 V, 0 C, low R
+and C, tank 3433 mVpp at code 0, VCTRL VDD - 0.2 V). These are peaks of each cycle in steady
+oscillation, not DC levels.
 
 ## Enable, disable and the reference
 

@@ -25,7 +25,7 @@ those rows now show them extracted.
 | DR14 | The first extraction arrives late; MIM bottom plates appear only then | The core is drawn and extracted in this stage; the estimated wire loads (49 fF a tank node) were ~6x short of the ~320 fF extracted, every band fell ~4 %, and the tank was re-centred with the fixed MIMs (18.5 -> 16.75 um), docs/layout.md | run: `signoff run signoff/resvane_core.toml` (DRC, LVS, extraction); tune at the five corners (row cover) | handled |
 | DR15 | What sets t90 is not recorded; the row may rest on rounding | The table of t90 with no kick, the kick and ten times the kick, with the tail's 90 % current time (`i90_ns`, read in the coil's centre-tap lead), at tt, ss_hot and ff, band 3, VCTRL 0.2 V, on the schematic (ten times the kick gains at most 0.84 ns, ff) and on the extracted core: tt 0.05 ns, ff 0 ns (the layout's own asymmetry seeds it), ss_hot 1.75 ns, over the ~1 ns asked; with no kick at all ss_hot starts in 37.4 ns. Firing the kick earlier or later did not help (docs/enable.md) | run: `make review-startup` (docs/enable.md); tests: `test_post_top.py::test_i90_known_ramp`, `::test_t90_and_i90_from_the_last_enable_edge` | open at ss_hot extracted: `signoff/pending` (startup_seed_ss_hot) |
 | DR16 | The estimate has no term for the pair's common-mode 1 MHz noise | The pnoise bench adds the term: k from a +-10 mV common-mode gate offset of the two pair devices (their delvto) in the oscillating macro at constant tail current, S from `.noise` of the held pair copy (i1 + i2 over (gm1 + gm2)^2); the run fails unless the offset landed on the pair devices (size, nets, equal offsets, restored). At tt, extracted: k = -95 MHz/V, S = 2.6e-17 V^2/Hz, term -129.3 dBc/Hz (review: about -130), estimate -116.5 dBc/Hz | run: pnoise at tt in CI (`pn_fm_paircm_dbc`); tests: `test_post_pnoise_ingredients.py::test_known_answers`, `::test_paircm_bookkeeping_fails`, `::test_paircm_garbled_fails`, `test_post_pnoise.py::test_bad_pair_common_mode_term_fails` | handled |
-| DR17 | Device stress not shown | The top bench prints the largest \|V_GS\|, \|V_GD\|, \|V_GB\| and \|V_DS\| of each block's MOS devices over the steady window (devices and terminals read from `circuit/`, voltages from the extracted core's nets), at every corner and point; the datasheet compares them with the 1.8 V rating. At ff they reach 2.0 V (the bank switches' gate-drain while off, the buffer pair's gate-bulk): over the rating, not mended (`signoff/pending`, device_voltage_ff) | run: top at every corner in CI (`vmax_*_v`, docs/datasheet.md); tests: `test_post_top.py::test_device_voltages_known`, `::test_device_voltages_name_the_worst_device`, `::test_deck_writes_and_saves_every_device_net`, `::test_device_voltage_input_faults_fail` | figures shown; the exceedance at ff open |
+| DR17 | Device stress not shown | The top bench prints the largest \|V_GS\|, \|V_GD\|, \|V_GB\| and \|V_DS\| of each block's MOS devices over the steady window (devices and terminals read from `circuit/`, voltages from the extracted core's nets), at every corner and point; the datasheet compares them with the 1.8 V rating. The buffer's coupling MIMs are 4.6 um and the off bank nodes are held at a divided level, so every device stays within 1.8 V: 1.69 V at ff, 1.75 V at the worst crossing (the buffer pair's gate-bulk); the `device_voltage` row holds it at every corner | run: top at every corner in CI (`vmax_*_v`, row `device_voltage`), `make review-stress` at the crossings (docs/datasheet.md); tests: `test_post_top.py::test_device_voltages_known`, `::test_device_voltages_name_the_worst_device`, `::test_deck_writes_and_saves_every_device_net`, `::test_device_voltage_input_faults_fail` | handled |
 | DR18 | Coverage thin at the slow cold corners; extraction moves every band down | Re-centred on the extracted core with the fixed MIMs: worst cover margin +20.3 MHz (ss_hot); tt +32.6, ss +29.5, ss_lowrc +22.4, ff +32.9 MHz. With the supply network and its leads: +20.7 MHz (ss_lowrc); tt +34.6, ss +32.1, ss_hot +23.6, ff +34.6 MHz, no re-centring | run: tune at the five corners (row cover, `signoff run`); docs/layout.md | handled |
 | DR19 | Kvco read on five points per band; nothing shows the peak after extraction | Nine control voltages per band at every corner, once after extraction and outside CI (`npts = 9` of the tune bench); the largest neighbour slope is recorded beside the five-point `kvco_mhz_v` in docs/corners.md; CI keeps five points | run: `make review-kvco9`; tests: `test_post_tune.py::test_nine_points_find_the_peak_between_five`, `::test_nine_point_input_faults` | handled |
 | DR20 | `make plane` and `make plots` import matplotlib, which nothing names | The README's set-up names matplotlib for `make plane` and `make plots` (and KLayout's Python for `make layout-png`) | README, Set-up | handled |
@@ -35,6 +35,8 @@ those rows now show them extracted.
 | DR24 | The IREF pin's compliance is not stated | The top bench prints the enabled level (`iref_on_v`, every corner): 0.215 V at ss to 0.670 V at ff; the datasheet states the range; the sink's comment now gives its measured compliance; a wide-swing cascoded sink (`benches/lib/iref_sink_cascode.spice`, top bench `sink = 1`) holds 97.9 uA at ss, at its knee. Halving the diode's current density (ratio kept) raised the pin by 0.13 V but took t90 at ss_hot to 58.5 ns (schematic): not taken; open (`signoff/pending`, iref_compliance) | run: top at every corner in CI (`iref_on_v`), `make -j2 review-iref-sink J=1`; the density attempt in docs/failures.md; test: `test_post_top.py::test_settled_start_gives_every_figure` (iref_on_v) | range stated; the remedy open |
 | DR25 | The supply network is drawn as signal wiring: the whole tail current leaves through a 0.8 um metal-3 pin and two via2 cuts, about 7x the kit's DC current-density limit; the buses, strap vias and the tail's one wired VDD pin are over too | VDD and VSS drawn as a power network (`layout/resvane_core.tcl`): the pair's return straight down the axis on a metal-5 strap to a VSS pin at the edge, a metal-4 VDD bus along the edge with two metal-4/metal-5 straps feeding the tail's bus from both sides, wide via arrays; the buffer's supply vias widened (`layout/buf.tcl`). Every segment carries at most half of the limit of the kit's technology LEF at the highest current the top bench finds (8.64 mA at ff; 8.30 mA at the fast, cold crossing); the segment table, with the tank's AC-carrying runs, is in docs/layout.md. DRC, LVS and the merged extraction stay clean; TP and TN extract 344.6 and 346.9 fF (0.68 %) | run: `signoff run signoff/resvane_core.toml` (DRC, LVS, extraction), `make review-supply` (top at ff and at the fast, cold crossing), `make supply-cuts`; tests: `test_count_cuts.py` | handled |
 | DR26 | The supply wiring's resistance (about 11 ohm in VDD, 13 ohm in VSS) is simulated nowhere; with it, excess gain at ss_hot falls to 1.52 and the divider input to 476 mVpp | The network's resistance sits in the macro's top as supply leads: kit metal resistors at the drawn widths and lengths, the kit's per-cut via resistors with m = the cut count (`circuit/resvane_vco.spice`, `xschem/resvane_vco.sch`), 0.51 ohm in all at tt, 0.78 at ss_hot. Every bench runs them; the gain and pnoise benches bias their copies at levels measured from the core's own supply nodes. The top bench prints `supply_drop_mv`. Shift at ss_hot: excess gain 1.814 -> 1.803, t90 35.15 -> 35.40 ns, divider input 653 -> 647 mVpp, tail 5.54 -> 5.50 mA; f at tt -0.01 MHz; no re-centring needed | run: `signoff run signoff/resvane.toml` (every row with the leads; the `supply_drop` stretch row at ss_hot); tests: `test_post_top.py::test_supply_drop_known`, `::test_supply_drop_terms_are_not_swapped` and their neighbours, `test_netlist.py` (the leads in the xschem top) | handled |
+| DR27 | Fast process at 1.32 V, 0 C is in the specification's ranges but no bench runs it; there the buffer's gate-bulk and the off bank switch's gate-drain reached 2.09-2.10 V | The crossing x_ff_1v32_cold (`review/crossings.toml`) with the repair of DR17: 1.75 V there (tank 3433 mVpp), every locked corner and crossing within 1.8 V | run: `make review-stress` (top at every crossing, start-up points and centre), top at every corner in CI (row `device_voltage`) | handled |
+| DR33 | Lowering the buffer's gate bias would take its tail's headroom at ss; the off bank nodes need a level that keeps the peak within 1.8 V at ff cold and the trough above VSS at ss_lowrc | The buffer's gates stay at VDD and the coupling ratio sets their peak (4.6 um MIMs, about half the swing); the divider input stays at 549 mVpp or more at ss (budget 500). The off level comes from a divider on each bit's inverter: 0.72 VDD at tt and ff, but the minimum inverter pull-up sags at ss, 0 C (0.52 VDD), and the off nodes dip 0.15 V below VSS at ss_lowrc | run: top at ss (`div_in_mvpp`), the crossing x_ss_1v32_lowrc (`make review-stress`) | peak and headroom handled; the trough at ss_lowrc open (`signoff/pending`, bank_off_level) |
 | DR29 | The tail's filter and delay resistors are drawn 16 % longer than the schematic states; LVS does not compare resistor bodies | The schematic carries the drawn segments: RF as 51 and RD as 14 res_high_po_0p35 segments in series (`circuit/resvane_tail.spice`, typed out by `circuit/res_chain.py`), 646 and 173 kohm at tt in ngspice; the datasheet states those values | tests: `test_netlist.py::test_typed_out_chains_match_their_generator`; run: `signoff run signoff/resvane_core.toml` (LVS) | handled |
 | DR30 | `.ci/run` stops at set-up where `python3` is the distribution's own and pip refuses to install | Where pip refuses, `.ci/run` makes a virtual environment in `build/venv` (with the distribution's venv package from apt if missing), installs numpy and pytest there and runs everything after it with that Python | run: `.ci/run` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (README, CI time) | handled |
 | DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is 5.02 mV at the design centre and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |

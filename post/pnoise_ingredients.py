@@ -41,8 +41,8 @@ The FM terms:
     when each is referred to its own gate (v_i = i_i / gm_i): with equal devices, density
     S_d / (2 gm^2) = S_(i1+i2) / (gm1 + gm2)^2, the drain noise of both over the common-mode
     transconductance gm1 + gm2, both from the held pair copy at the operating point (.noise, op).
-    The run fails unless pn_paircm.txt shows that the offset went into the pair: for X0 (a_) and
-    X14 (b_) of the extracted core, width x m and length equal the pair copy's (c_w, c_l); drain and
+    The run fails unless pn_paircm.txt shows that the offset went into the pair: for the extracted
+    core's devices a_ and b_, width x m and length equal the pair copy's (c_w, c_l); drain and
     gate sit on the tank nodes at the end of each nudged run (a: vds = tp, vgs = tn; b: vds = tn,
     vgs = tp; within 20 mV); both devices got the same offset in each run, and the reset gave the
     netlisted delvto back.
@@ -127,7 +127,7 @@ def pair_cm(path):
     missing = [n for n in PAIRCM if n not in v]
     if missing:
         raise rm.MeasError(f"{path}: missing {', '.join(missing)}")
-    for dev, name in (("a", "X0"), ("b", "X14")):
+    for dev, name in (("a", "pair device a (drain TP)"), ("b", "pair device b (drain TN)")):
         width, length = v[f"{dev}_w"] * v[f"{dev}_m"], v[f"{dev}_l"]
         if not (abs(width - v["c_w"]) <= 0.01 * v["c_w"] and abs(length - v["c_l"]) <= 1e-3 * v["c_l"]):
             raise rm.MeasError(f"{path}: {name} is {width * 1e6:.4g} um / {length * 1e6:.4g} um, the pair "
@@ -139,7 +139,7 @@ def pair_cm(path):
         for dev, drain, gate in (("a", "tp", "tn"), ("b", "tn", "tp")):
             vds, vgs = v[f"{run}_{dev}_vds"], v[f"{run}_{dev}_vgs"]
             if abs(vds - v[f"{run}_{drain}"]) > NET_TOL or abs(vgs - v[f"{run}_{gate}"]) > NET_TOL:
-                raise rm.MeasError(f"{path}: {'X0' if dev == 'a' else 'X14'} has vds = {vds:.4g} V, "
+                raise rm.MeasError(f"{path}: pair device {dev} has vds = {vds:.4g} V, "
                                    f"vgs = {vgs:.4g} V, the tank {drain} = {v[f'{run}_{drain}']:.4g} V, "
                                    f"{gate} = {v[f'{run}_{gate}']:.4g} V: drain and gate are not on "
                                    f"{drain.upper()} and {gate.upper()}")

@@ -215,7 +215,7 @@ def test_measure_run_wrong_column_fails(tmp_path, write_wrdata, time_scale):
 # rendering
 
 FIELDS = {"HEADER": "/h.spice", "NETLIST": "/n.spice", "ROOT": "/r", "FIXTURES": "", "BAND": 1,
-          "VCTRL": 0.6, "NAME": "s_c1_v2"}
+          "VCTRL": 0.6, "NAME": "s_c1_v2", "PAIR_A": "x13", "PAIR_B": "x0"}
 
 
 @pytest.mark.parametrize("template", ["search.sp", "point.sp"])
@@ -225,13 +225,53 @@ def test_render_fills_every_field(tmp_path, template):
     assert not pb.FIELD.search(text)
     assert ".include /h.spice" in text
     assert "band=1 vctrl=0.6" in text
+    if template == "point.sp":
+        assert "@m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8[delvto]" in text
+        assert "@m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto]" in text
     assert (tmp_path / "run" / ".spiceinit").read_text().count("ngbehavior=hsa") == 1
 
 
 @pytest.mark.parametrize("template, drop", [("search.sp", "NAME"), ("point.sp", "VCTRL"),
-                                            ("point.sp", "FIXTURES")])
+                                            ("point.sp", "FIXTURES"), ("point.sp", "PAIR_B")])
 def test_render_unfilled_field_fails(tmp_path, template, drop):
     fields = {k: v for k, v in FIELDS.items() if k != drop}
     with pytest.raises(rm.MeasError, match=f"@{drop}@"):
         pb.render(pb.HERE / template, tmp_path / template, fields)
     assert not (tmp_path / template).exists()
+
+
+# the pair devices in the extracted core
+
+CORE = """* extracted
+.subckt resvane_ind P N CT
+.ends
+.subckt resvane_core VDD VSS EN IREF VCTRL B0 B1 TP TN CT OUTP OUTN
+X0 TN TP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.85 as=0.85 pd=5.47 ps=5.47 w=5.14 l=0.15 m=36 mult=36
+X3 VSS TN VSS VCTRL sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=60 mult=60
+X7 xbuf_outn xbuf_gp xbuf_cs VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15
+X13 TP TN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.85 as=0.85 pd=5.47 ps=5.47 w=5.14 l=0.15 m=36 mult=36
+X20 xbank_a0p B0 xbank_a0n VSS sky130_fd_pr__nfet_01v8 w=65 l=0.15
+.ends
+.subckt other TP TN VSS
+X1 TP TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_pair_devices_found_by_nets(tmp_path):
+    net = tmp_path / "core.spice"
+    net.write_text(CORE)
+    assert pb.pair_devices(net) == ("x13", "x0")
+
+
+@pytest.mark.parametrize("edit, match", [
+    (("X0 TN TP", "X0 TN TN"), "0 pair devices with drain TN"),
+    (("X7 xbuf_outn xbuf_gp xbuf_cs", "X7 TP TN VSS"), "2 pair devices with drain TP"),
+    (("X13 TP TN VSS VSS", "X13 TN TP VSS VSS"), "0 pair devices with drain TP"),
+    (("X13 TP TN VSS VSS", "X13 TP TN VSS VDD"), "0 pair devices with drain TP"),
+])
+def test_pair_devices_not_one_each_fails(tmp_path, edit, match):
+    net = tmp_path / "core.spice"
+    net.write_text(CORE.replace(*edit))
+    with pytest.raises(rm.MeasError, match=match):
+        pb.pair_devices(net)

@@ -183,9 +183,9 @@ def test_no_oscillation_fails(tmp_path, write_wrdata, time_scale, run_post):
 @pytest.mark.parametrize("change", [
     {"a_w": 5e-6, "a_m": 26},          # a bank switch, not a pair device
     {"b_l": 5e-7},                      # another length
-    {"p_a_vds": 0.0293},                # X0's drain on TN, not on TP
-    {"n_b_vgs": 0.9018},                # X14's gate on TN, not on TP
-    {"p_b_dvt": -0.002},                # X14 not moved in the +dV run: not common mode
+    {"p_a_vds": 0.0293},                # a's drain on TN, not on TP
+    {"n_b_vgs": 0.9018},                # b's gate on TN, not on TP
+    {"p_b_dvt": -0.002},                # b not moved in the +dV run: not common mode
     {"p_a_dvt": 0.003, "p_b_dvt": -0.002, "n_a_dvt": 0.003, "n_b_dvt": -0.002},  # the alter failed
     {"r_a_dvt": -0.007},                # not restored after the runs
     {"c_gm2": 0.0},

@@ -33,6 +33,7 @@ POINT_CYCLES = 12
 T_STOP = 20e-9
 FIXTURES = ("resvane_pair", "resvane_tail")
 FIELD = re.compile(r"@[A-Z_]+@")
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8"
 
 
 # search
@@ -188,6 +189,41 @@ def netlist_cells(path):
     return names
 
 
+def pair_devices(path):
+    """The two pair devices of the extracted core, as ngspice names its instances (lower case):
+    (a, b) with a's drain on TP and gate on TN, b the reverse, source and bulk on VSS. Magic numbers
+    its instances anew whenever the layout changes, so they are found by their nets. Anything but
+    exactly one of each fails."""
+    found = {"a": [], "b": []}
+    inside = False
+    for line in path.read_text(errors="replace").splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        head = parts[0].lower()
+        if head == ".subckt":
+            inside = len(parts) > 1 and parts[1].lower() == "resvane_core"
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not (inside and head.startswith("x") and len(parts) >= 6
+                and parts[5].lower() == PAIR_MODEL):
+            continue
+        drain, gate, source, bulk = (n.upper() for n in parts[1:5])
+        if (source, bulk) != ("VSS", "VSS"):
+            continue
+        if (drain, gate) == ("TP", "TN"):
+            found["a"].append(head)
+        elif (drain, gate) == ("TN", "TP"):
+            found["b"].append(head)
+    for key, nets in (("a", "drain TP, gate TN"), ("b", "drain TN, gate TP")):
+        if len(found[key]) != 1:
+            raise rm.MeasError(f"{path}: {len(found[key])} pair devices with {nets} in resvane_core "
+                               f"({', '.join(found[key]) or 'none'}), not one")
+    return found["a"][0], found["b"][0]
+
+
 def jobs_from_env():
     text = os.environ.get("RESVANE_JOBS", "3").strip() or "3"
     try:
@@ -209,7 +245,9 @@ class Bench:
         netlist = _env_file("SIGNOFF_NETLIST")
         cells = netlist_cells(netlist)
         fixtures = "\n".join(f".include {ROOT}/circuit/{c}.spice" for c in FIXTURES if c not in cells)
-        self.fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIXTURES": fixtures}
+        pair_a, pair_b = pair_devices(netlist)
+        self.fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIXTURES": fixtures,
+                       "PAIR_A": pair_a, "PAIR_B": pair_b}
         self.runs = 0
         self.run_seconds = 0.0
         self.count = threading.Lock()

@@ -2,11 +2,11 @@
 * Rendered by benches/pnoise/pnoise_bench.py into a folder of its own, one per carrier point, and
 * reduced there by post/pnoise_ingredients.py and post/pnoise.py.
 * The pair's common-mode gate offset goes in through delvto of the two pair devices of the
-* extracted core (X0 and X14, drain TP gate TN and the reverse), because the extracted core admits
-* no source in series with a gate. Delvto reads about 3 % low against a true gate source at tt, and
-* the 20 ns runs about 2 % high while VCTRL and the buffer's inputs settle. A name that no longer
-* exists leaves its lines out of pn_paircm.txt, and post/pnoise_ingredients.py then fails the run,
-* as it does when either device is not a pair device on the tank nodes or was not restored.
+* extracted core (a: drain TP, gate TN; b: the reverse; the bench finds their instance names by
+* these nets in the netlist), because the extracted core admits no source in series with a gate.
+* Delvto reads about 3 % low against a true gate source at tt, and the 20 ns runs about 2 % high
+* while VCTRL and the buffer's inputs settle. post/pnoise_ingredients.py fails the run when either
+* device is not a pair device on the tank nodes or was not restored.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuit/resvane_vco.spice
@@ -128,51 +128,52 @@ let vdd = v(vddm)
 wrdata pn_trandn.dat tank ct vdd
 destroy all
 * The pair's common-mode gate offset +-10 mV through delvto (see the header). The values go to
-* pn_paircm.txt as 'name = value' lines: a_ for X0, b_ for X14; dvt0 as netlisted, p_ after the
-* +dV run, n_ after the -dV run, r_ after the reset; vds, vgs, tp and tn at the end of the run.
-let a_w = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[w]
-let a_l = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[l]
-let a_m = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[m]
-let a_dvt0 = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto]
-let b_w = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[w]
-let b_l = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[l]
-let b_m = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[m]
-let b_dvt0 = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto]
+* pn_paircm.txt as 'name = value' lines: a_ and b_ for the two devices; dvt0 as netlisted, p_
+* after the +dV run, n_ after the -dV run, r_ after the reset; vds, vgs, tp and tn at the end of
+* the run.
+let a_w = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[w]
+let a_l = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[l]
+let a_m = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[m]
+let a_dvt0 = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto]
+let b_w = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[w]
+let b_l = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[l]
+let b_m = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[m]
+let b_dvt0 = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto]
 print a_w a_l a_m a_dvt0 b_w b_l b_m b_dvt0 > pn_paircm.txt
 let a_dvtp = a_dvt0 - 0.01
 let b_dvtp = b_dvt0 - 0.01
 let a_dvtn = a_dvt0 + 0.01
 let b_dvtn = b_dvt0 + 0.01
 reset
-alter @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto] = a_dvtp
-alter @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto] = b_dvtp
+alter @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto] = a_dvtp
+alter @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto] = b_dvtp
 tran 2p 20n 0 2p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_trancp.dat tank ct
-let p_a_dvt = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto]
-let p_b_dvt = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto]
-let p_a_vds = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[vds]
-let p_a_vgs = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[vgs]
-let p_b_vds = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[vds]
-let p_b_vgs = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[vgs]
+let p_a_dvt = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto]
+let p_b_dvt = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto]
+let p_a_vds = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[vds]
+let p_a_vgs = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[vgs]
+let p_b_vds = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[vds]
+let p_b_vgs = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[vgs]
 let p_tp = v(xdut.tp)[length(v(xdut.tp)) - 1]
 let p_tn = v(xdut.tn)[length(v(xdut.tn)) - 1]
 print p_a_dvt p_b_dvt p_a_vds p_a_vgs p_b_vds p_b_vgs p_tp p_tn >> pn_paircm.txt
 destroy all
 reset
-alter @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto] = a_dvtn
-alter @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto] = b_dvtn
+alter @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto] = a_dvtn
+alter @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto] = b_dvtn
 tran 2p 20n 0 2p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_trancn.dat tank ct
-let n_a_dvt = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto]
-let n_b_dvt = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto]
-let n_a_vds = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[vds]
-let n_a_vgs = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[vgs]
-let n_b_vds = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[vds]
-let n_b_vgs = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[vgs]
+let n_a_dvt = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto]
+let n_b_dvt = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto]
+let n_a_vds = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[vds]
+let n_a_vgs = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[vgs]
+let n_b_vds = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[vds]
+let n_b_vgs = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[vgs]
 let n_tp = v(xdut.tp)[length(v(xdut.tp)) - 1]
 let n_tn = v(xdut.tn)[length(v(xdut.tn)) - 1]
 print n_a_dvt n_b_dvt n_a_vds n_a_vgs n_b_vds n_b_vgs n_tp n_tn >> pn_paircm.txt
@@ -180,8 +181,8 @@ destroy all
 * everything back as netlisted (delvto too), chokes to 1 H
 alterparam choke = 1
 reset
-let r_a_dvt = @m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8[delvto]
-let r_b_dvt = @m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8[delvto]
+let r_a_dvt = @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto]
+let r_b_dvt = @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto]
 print r_a_dvt r_b_dvt >> pn_paircm.txt
 * 2. The fixtures' bias sources to the macro's operating point (after the last reset, which
 *    would undo them), then the tank: Z of the macro and of the pair alone.

@@ -299,6 +299,13 @@ in the macro's top).
   (`alterparam choke` before the last reset). This is likely also the cause of the ss_hot stop
   above.
 
+- **pnoise bench lost the pair after a layout change.** Symptom: with the fixed MIMs at 16.8 um
+  every point deck stopped with "no such device or model name m.xdut.xcore.x14...". Cause: the
+  point deck named the pair devices by Magic's instance numbers (X0, X14), which the extraction
+  assigns anew when the layout changes (the second device became X13). Fix: the bench finds the two
+  devices by their nets in the extracted netlist (drain TP gate TN and the reverse, source and bulk
+  on VSS) and fills their names into the deck; anything but one of each fails.
+
 ## Device voltages (design review DR17, DR27, DR33)
 
 - **Buffer gates and off bank switches over 1.8 V at the fast corners.** Symptom: top bench, code 0,

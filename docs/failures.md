@@ -322,3 +322,26 @@ in the macro's top).
   X13). Fix: the bench finds the two pair devices in the netlist before its first run (the
   nfet_01v8 with drain on TP and gate on TN, and the reverse, exactly one of each) and writes
   their names into the point deck.
+
+## Device voltages (design review DR17, DR27, DR33)
+
+- **Buffer gates and off bank switches over 1.8 V at the fast corners.** Symptom: top bench, code 0,
+  VCTRL VDD - 0.2 V: the buffer pair's gate-bulk and the off bank switch's gate-drain reached
+  2.01 V at ff (1.32 V, 70 C), and 2.09 V at ff, 1.32 V, 0 C with low R and C (tank 3429 mVpp).
+  Cause: the 10 um coupling MIMs (206 fF against ~55 fF on the gate node) put ~75 % of the tank's
+  swing onto gates biased at VDD, and each off switch's inner nodes sat at VDD through 20 kohm and
+  swung with the tank above it. Fix: coupling MIMs 4.6 um, so about half the swing reaches the
+  gates, which stay at VDD to keep the buffer's tail in saturation at ss, 1.08 V; the off level
+  is 0.7 VDD from a resistor divider on each bit's inverter. The worst is now 1.75 V (buffer
+  gate-bulk, fast and cold crossing).
+- **Design centre at the edge of its window after the coupling MIMs shrank.** Symptom: the top
+  bench's design centre read 2.1545 GHz at tt (2.14 GHz +- 15 MHz) and ss_hot's cover margin fell
+  from +23.6 to +20.6 MHz. Cause: the smaller MIMs took ~25 fF off each tank node (the buffer's load per side 49-56 -> 28 fF). Fix: the fixed
+  MIMs 16.75 -> 16.8 um: 2.151 GHz, and every corner's cover margin +21 MHz or more.
+- **Off bank level sags at the slow, cold corners (not mended).** Symptom: at ss_lowrc (code 0,
+  VCTRL VDD - 0.2 V) the off switch's inner nodes swing from -0.15 to 1.06 V about 0.40 V, where
+  0.7 VDD (0.76 V) was meant; at ss they touch 0.02 V. Cause: the bit inverter's pfet (1 um, minimum
+  L) holds its output at only 0.56 V of 1.08 V at ss, 0 C against the divider's 18 uA (0.17 V short
+  at tt, 0.13 V at ff). Fix, not made: a 4 um pull-up (0.97 V out, 0.65 VDD at the tap, dc run at ss,
+  0 C), which does not fit the bank's inverter row as drawn; the ff peak then rises ~0.09 V, to
+  ~1.70 V on the switch's gate-drain at the fast, cold crossing.

@@ -36,8 +36,9 @@ those rows now show them extracted.
 | DR25 | The supply network is drawn as signal wiring: the whole tail current leaves through a 0.8 um metal-3 pin and two via2 cuts, about 7x the kit's DC current-density limit; the buses, strap vias and the tail's one wired VDD pin are over too | VDD and VSS drawn as a power network (`layout/resvane_core.tcl`): the pair's return straight down the axis on a metal-5 strap to a VSS pin at the edge, a metal-4 VDD bus along the edge with two metal-4/metal-5 straps feeding the tail's bus from both sides, wide via arrays; the buffer's supply vias widened (`layout/buf.tcl`). Every segment carries at most half of the limit of the kit's technology LEF at the highest current the top bench finds (8.64 mA at ff; 8.30 mA at the fast, cold crossing); the segment table, with the tank's AC-carrying runs, is in docs/layout.md. DRC, LVS and the merged extraction stay clean; TP and TN extract 344.6 and 346.9 fF (0.68 %) | run: `signoff run signoff/resvane_core.toml` (DRC, LVS, extraction), `make review-supply` (top at ff and at the fast, cold crossing), `make supply-cuts`; tests: `test_count_cuts.py` | handled |
 | DR26 | The supply wiring's resistance (about 11 ohm in VDD, 13 ohm in VSS) is simulated nowhere; with it, excess gain at ss_hot falls to 1.52 and the divider input to 476 mVpp | The network's resistance sits in the macro's top as supply leads: kit metal resistors at the drawn widths and lengths, the kit's per-cut via resistors with m = the cut count (`circuit/resvane_vco.spice`, `xschem/resvane_vco.sch`), 0.51 ohm in all at tt, 0.78 at ss_hot. Every bench runs them; the gain and pnoise benches bias their copies at levels measured from the core's own supply nodes. The top bench prints `supply_drop_mv`. Shift at ss_hot: excess gain 1.814 -> 1.803, t90 35.15 -> 35.40 ns, divider input 653 -> 647 mVpp, tail 5.54 -> 5.50 mA; f at tt -0.01 MHz; no re-centring needed | run: `signoff run signoff/resvane.toml` (every row with the leads; the `supply_drop` stretch row at ss_hot); tests: `test_post_top.py::test_supply_drop_known`, `::test_supply_drop_terms_are_not_swapped` and their neighbours, `test_netlist.py` (the leads in the xschem top) | handled |
 | DR27 | Fast process at 1.32 V, 0 C is in the specification's ranges but no bench runs it; there the buffer's gate-bulk and the off bank switch's gate-drain reached 2.09-2.10 V | The crossing x_ff_1v32_cold (`review/crossings.toml`) with the repair of DR17: 1.75 V there (tank 3433 mVpp), every locked corner and crossing within 1.8 V | run: `make review-stress` (top at every crossing, start-up points and centre), top at every corner in CI (row `device_voltage`) | handled |
-| DR33 | Lowering the buffer's gate bias would take its tail's headroom at ss; the off bank nodes need a level that keeps the peak within 1.8 V at ff cold and the trough above VSS at ss_lowrc | The buffer's gates stay at VDD and the coupling ratio sets their peak (4.6 um MIMs, about half the swing); the divider input stays at 549 mVpp or more at ss (budget 500). The off level comes from a divider on each bit's inverter: 0.72 VDD at tt and ff, but the minimum inverter pull-up sags at ss, 0 C (0.52 VDD), and the off nodes dip 0.15 V below VSS at ss_lowrc | run: top at ss (`div_in_mvpp`), the crossing x_ss_1v32_lowrc (`make review-stress`) | peak and headroom handled; the trough at ss_lowrc open (`signoff/pending`, bank_off_level) |
+| DR28 | The phase-noise estimate at ff was -109.9 dBc/Hz, past -110 at a corner where a PLL must still meet its jitter budget; the row binds at tt only | The estimate is printed at every corner (`pn_every_corner` stretch row, at most -110 dBc/Hz, gating nothing). The centre-tap term at the fast corners came down through the tail: its filter switch S2 is a low-threshold device, which took the tail's 1 MHz current noise at ff from 3.88e-20 to 7.09e-21 A^2/Hz with the 1:78 ratio kept; a standard-threshold S2 read -110.25 dBc/Hz at ff. Every locked corner and crossing reads -115.9 dBc/Hz or better (datasheet) | run: pnoise at the five corners in CI (`pn_every_corner`, `pn` at tt), `make review-pn-corners`, `make review-pn-crossings` | handled |
 | DR29 | The tail's filter and delay resistors are drawn 16 % longer than the schematic states; LVS does not compare resistor bodies | The schematic carries the drawn segments: RF as 51 and RD as 14 res_high_po_0p35 segments in series (`circuit/resvane_tail.spice`, typed out by `circuit/res_chain.py`), 646 and 173 kohm at tt in ngspice; the datasheet states those values | tests: `test_netlist.py::test_typed_out_chains_match_their_generator`; run: `signoff run signoff/resvane_core.toml` (LVS) | handled |
 | DR30 | `.ci/run` stops at set-up where `python3` is the distribution's own and pip refuses to install | Where pip refuses, `.ci/run` makes a virtual environment in `build/venv` (with the distribution's venv package from apt if missing), installs numpy and pytest there and runs everything after it with that Python | run: `.ci/run` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (README, CI time) | handled |
 | DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is 5.02 mV at the design centre and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |
+| DR33 | Lowering the buffer's gate bias would take its tail's headroom at ss; the off bank nodes need a level that keeps the peak within 1.8 V at ff cold and the trough above VSS at ss_lowrc | The buffer's gates stay at VDD and the coupling ratio sets their peak (4.6 um MIMs, about half the swing); the divider input stays at 549 mVpp or more at ss (budget 500). The off level comes from an xhigh_po divider on each bit's inverter (107 + 2 x 109 kohm, 0.67 VDD, ~4 uA), light enough that the minimum pull-up holds it at ss, 0 C (a high_po divider at 18 uA sagged to 0.37 VDD there, docs/failures.md). Extracted, code 0, VCTRL VDD - 0.2 V: the off nodes' trough 0.17 V above VSS at ss_lowrc, their gate-drain 1.75 V at the fast, cold crossing | run: top at ss (`div_in_mvpp`), at ss_lowrc (the trough, read from the bench's `topv.dat`), the crossings x_ff_1v32_cold and x_ss_1v32_lowrc (`make review-stress`) | handled |
 | DR36 | The phase-noise estimate at the corners was read at code 1 and VCTRL = VDD/2, not where a PLL locks there | The pnoise bench finds the covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz at each corner by transistor runs, takes the estimate at each and prints the worst with its point (`pn1m_est_dbc`, `pn_f2110_dbc` and the rest); a point it cannot measure fails the run. Extracted, commit db5c69e: worst -116.0 dBc/Hz over the five locked corners (ff, 2.17 GHz), -115.9 over the crossings (x_ff_1v32_cold, 2.17 GHz), every one better than -112 (datasheet) | run: `make review-pn-corners`, `make review-pn-crossings`, and pnoise at the five corners in CI (`pn_every_corner` stretch row); tests: `test_pnoise_bench.py` (search, worst point, run measurement, rendering, pair devices) | handled |

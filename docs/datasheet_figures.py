@@ -283,16 +283,28 @@ def stress_device_table(run, review=()):
 PN_TARGETS_MHZ = (2110, 2140, 2170)
 
 
-def pn_points_table(run):
+def pn_review_run(review, name):
+    """The one review folder (make review-pn-crossings) holding a pnoise run at crossing `name`."""
+    hits = [r for r in review if (Path(r) / "spec" / "pnoise" / name).is_dir()]
+    if len(hits) != 1:
+        raise FigureError(f"pnoise at {name}: {len(hits)} review folders hold it, one needed")
+    return hits[0]
+
+
+def pn_points_table(run, review=()):
     """The phase-noise estimate at each corner's three carrier points (the pnoise command bench):
     code, VCTRL, frequency and estimate at each, and the worst, which the bench prints as
-    pn1m_est_dbc. A worst that is not the highest of the three is an error."""
+    pn1m_est_dbc. A worst that is not the highest of the three is an error. With review folders,
+    every crossing of review/crossings.toml follows the corners."""
     head = ["| Corner | code | " + " | ".join(f"{t} MHz: VCTRL (V), f (GHz), estimate (dBc/Hz)"
                                              for t in PN_TARGETS_MHZ) + " | worst (dBc/Hz) |",
             "|---|---|" + "---|" * (len(PN_TARGETS_MHZ) + 1)]
     rows = []
-    for n, _ in corners():
-        figs = bench_figures(run, "pnoise", n)
+    where_run = [(n, run) for n, _ in corners()]
+    if review:
+        where_run += [(n, pn_review_run(review, n)) for n in crossing_names()]
+    for n, src in where_run:
+        figs = bench_figures(src, "pnoise", n)
         where = f"pnoise at {n}"
         cells, ests = [], []
         for t in PN_TARGETS_MHZ:
@@ -354,13 +366,14 @@ def main():
                                        "startup", "model", "fom", "pn_points"],
                     help="print one table")
     ap.add_argument("--review", action="append", default=[],
-                    help="a signoff sim folder of top runs at the crossings (make review-stress)")
+                    help="a signoff sim folder of runs at the crossings: top (make review-stress) for "
+                         "stress_device, pnoise (make review-pn-crossings) for pn_points")
     args = ap.parse_args()
     parts = {"tune": tune_table, "top": top_table, "stress": stress_table,
              "stress_worst": stress_worst_table,
              "stress_device": lambda run: stress_device_table(run, args.review),
              "startup": startup_table, "model": model_table, "fom": fom_line,
-             "pn_points": pn_points_table}
+             "pn_points": lambda run: pn_points_table(run, args.review)}
     try:
         for key, fn in parts.items():
             if args.only in (None, key):

@@ -185,3 +185,27 @@ def test_pn_points_table_missing_point_fails(tmp_path, monkeypatch):
     (d / "command.log").write_text("pn1m_est_dbc = -115\npn_code = 1\npn_f2110_dbc = -115\n")
     with pytest.raises(df.FigureError):
         df.pn_points_table(tmp_path)
+
+
+def test_pn_points_table_adds_the_crossings_from_review_folders(tmp_path, monkeypatch):
+    monkeypatch.setattr(df, "corners", lambda: [("tt", 1.2)])
+    monkeypatch.setattr(df, "crossing_names", lambda: ["x_a", "x_b"])
+    write_pnoise(tmp_path / "ci", "tt", [-116.0, -115.0, -114.5])
+    write_pnoise(tmp_path / "ra", "x_a", [-113.0, -112.5, -112.0])
+    write_pnoise(tmp_path / "rb", "x_b", [-110.5, -111.0, -111.5], code=2)
+    table = df.pn_points_table(tmp_path / "ci", [tmp_path / "rb", tmp_path / "ra"]).splitlines()
+    assert [r.split(" | ")[0] for r in table[2:]] == ["| tt", "| x_a", "| x_b"]
+    assert table[3].endswith("| -112.00 |") and table[4].endswith("| -110.50 |")
+    assert table[4].startswith("| x_b | 2 |")
+
+
+def test_pn_points_table_crossing_missing_or_twice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(df, "corners", lambda: [("tt", 1.2)])
+    monkeypatch.setattr(df, "crossing_names", lambda: ["x_a"])
+    write_pnoise(tmp_path / "ci", "tt", [-116.0, -115.0, -114.5])
+    with pytest.raises(df.FigureError):
+        df.pn_points_table(tmp_path / "ci", [tmp_path / "ci"])
+    write_pnoise(tmp_path / "ra", "x_a", [-113.0, -112.5, -112.0])
+    write_pnoise(tmp_path / "rb", "x_a", [-113.0, -112.5, -112.0])
+    with pytest.raises(df.FigureError):
+        df.pn_points_table(tmp_path / "ci", [tmp_path / "ra", tmp_path / "rb"])

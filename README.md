@@ -85,8 +85,8 @@ of the commit that landed it.
 | power: the macro's own pin | <= 11 mW | 9.08 mW | tt | extracted | top |
 | model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot |
-| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top | extracted | gain |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot | extracted | gain |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top |
 
 Terms of the phase-noise estimate at tt, extracted (dBc/Hz): tank -131.9, pair -123.1, tail (at
 2 f0) -133.1, centre-tap FM -119.4, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -125.6,

@@ -97,8 +97,8 @@ transistor runs.
 | power: the macro's own pin | <= 11 mW | 9.08 mW | tt | extracted | top |
 | model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot |
-| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top | extracted | gain |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot | extracted | gain |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top |
 
 At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
 commit 2949232, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro

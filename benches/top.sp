@@ -84,7 +84,9 @@ XSINKC vddr 0 isink1 iref_sink_cascode ton={sink==1?tref:1}
 op
 let iref_off_v = v(iref)
 print iref_off_v
-tran 2p $&tstop 0 2p
+* 4 ps steps, ~120 a cycle at 2.14 GHz: the trapezoidal rule's frequency error is ~0.02 %, and
+* the run takes half the time of 2 ps steps
+tran 4p $&tstop 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let divin = v(outp)-v(outn)
 let divout = v(qp)-v(qn)

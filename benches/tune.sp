@@ -37,7 +37,7 @@ while b < 4
     let vcv = k/(npts-1)
     alterparam vc = $&vcv
     reset
-    tran 2p 20n 0 2p
+    tran 4p 20n 0 4p
     let tank = v(xdut.tp)-v(xdut.tn)
     set wr_singlescale
     set wr_vecnames

@@ -4,7 +4,8 @@
 * Each inner node is held through a kit poly resistor at the inverse of its bit: 0 V when on (switch
 * fully on), about 0.7 VDD when off, from a divider on the bit inverter's output. Off, the inner node
 * swings with the tank about that level, and its peak stays within 1.8 V of the switch's gate at
-* ff, 1.32 V, 0 C and its trough above VSS at ss_lowrc. The MIM top plate (c0)
+* ff, 1.32 V, 0 C. The minimum pull-up sags at ss, 0 C (0.56 V out of 1.08 V), so the off level is
+* only ~0.37 VDD there and the trough dips ~0.15 V below VSS at ss_lowrc. The MIM top plate (c0)
 * faces the tank; the bottom plate (c1, metal 3) faces the switch, so its capacitance to substrate
 * loads the inner node, not the tank.
 .subckt resvane_bank TP TN B0 B1 VDD VSS
@@ -23,20 +24,20 @@ XS0 A0P B0 A0N VSS sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=18.85 as=18.85 p
 * ground for the differential swing, so the divider behind it adds no loss.
 XR0P A0P MID0 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 XR0N A0N MID0 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
-* off level: 107 kohm over 2 x 109 kohm (xhigh_po) puts MID0 at 0.67 VDD; ~4 uA at 1.32 V while the
-* bit is off, so the minimum pull-up holds 0.97 VDD even at ss, 0 C
-XD0A B0N MID0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=18.7
-XD0B MID0 LOW0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=19
-XD0C LOW0 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=19
+* off level: 17 kohm over 2 x 22 kohm puts MID0 at 0.72 VDD, ~0.7 VDD behind the inverter's pull-up;
+* ~20 uA at 1.32 V while the bit is off, none while it is on
+XD0A B0N MID0 VSS sky130_fd_pr__res_high_po_0p35 l=14.7
+XD0B MID0 LOW0 VSS sky130_fd_pr__res_high_po_0p35 l=19
+XD0C LOW0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=19
 * Bit 1: two bit-0 cells in parallel, so the step ratio holds under MIM and switch variation.
 XC1P TP A1P sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 m=2
 XC1N TN A1N sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 m=2
 XS1 A1P B1 A1N VSS sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=37.7 as=37.7 pd=158 ps=158
 XR1P A1P MID1 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 XR1N A1N MID1 VSS sky130_fd_pr__res_high_po_0p35 l=19.1
-XD1A B1N MID1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=18.7
-XD1B MID1 LOW1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=19
-XD1C LOW1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=19
+XD1A B1N MID1 VSS sky130_fd_pr__res_high_po_0p35 l=14.7
+XD1B MID1 LOW1 VSS sky130_fd_pr__res_high_po_0p35 l=19
+XD1C LOW1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=19
 * Fixed capacitance: two MIMs across the tank, top plates on opposite sides so that each side carries
 * one bottom plate. Their sum (~1.13 pF differential, 2 x 282 um2) centres the tank on the extracted
 * core with the coil's leads and the 1:78 tail: the centre code at VDD/2 at 2.151 GHz at tt (top

@@ -121,8 +121,8 @@ tank_device tank_capf sky130_fd_pr__cap_mim_m3_1 [list w $tank_cf_side l $tank_c
 # Bias resistor, 0.35 um x 19.1 um high-resistance poly.
 tank_device tank_res sky130_fd_pr__res_high_po_0p35 {w 0.35 l 19.1}
 # Off-level dividers: the upper segment alone, the two lower segments in one cell.
-tank_device tank_rdiva sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 18.7 guard 0}
-tank_device tank_rdivb sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 19 nx 2 guard 0}
+tank_device tank_rdiva sky130_fd_pr__res_high_po_0p35 {w 0.35 l 14.7 guard 0}
+tank_device tank_rdivb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 19 nx 2 guard 0}
 # Bit inverters.
 tank_device tank_invn sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1}
 tank_device tank_invp sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1}
@@ -373,9 +373,9 @@ proc tank_build {} {
     # ---- off-level dividers, bit 0 left and bit 1 right: B0N/B1N - upper segment - MID0/MID1 -
     # two lower segments - VSS, horizontal rows under the bank MIMs ----
     set ya 3.6
-    tank_place tank_rdiva XD0A -22.93 $ya 90
+    tank_place tank_rdiva XD0A -20.93 $ya 90
     tank_place tank_rdivb XD0B -23.08 [expr {$ya+1.245}] 90
-    tank_place tank_rdiva XD1A 22.93 $ya 90
+    tank_place tank_rdiva XD1A 20.93 $ya 90
     tank_place tank_rdivb XD1B 23.08 [expr {$ya+1.245}] 90
     # upper segment's inner head down to the inverter's output
     tank_mpaint metal1 -11.95 0.85 -11.65 [expr {$ya+0.125}]

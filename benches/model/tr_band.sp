@@ -3,7 +3,7 @@
 * the corner's header (models, temperature, .param vdd), the extracted core and the coil
 * ($SIGNOFF_NETLIST), the project root and the band code. The set-up is benches/tune.sp's: the same
 * sources and source impedances, the IREF sink and the CML divide-by-two load, each point started
-* near its amplitude by .ic and run for 20 ns at 2 ps steps. VCTRL = 0.2 + K/8 (VDD - 0.4), K = 0..8:
+* near its amplitude by .ic and run for 20 ns at 4 ps steps. VCTRL = 0.2 + K/8 (VDD - 0.4), K = 0..8:
 * even K are the fit points (vc = 0, .25, .5, .75, 1), odd K the check points (.125 ... .875).
 .include @HEADER@
 .include @NETLIST@
@@ -37,7 +37,7 @@ while k < npts
   let vcv = k/(npts-1)
   alterparam vc = $&vcv
   reset
-  tran 2p 20n 0 2p
+  tran 4p 20n 0 4p
   let tank = v(xdut.tp)-v(xdut.tn)
   let out = v(outp)-v(outn)
   let ocm = vddm-(v(outp)+v(outn))/2

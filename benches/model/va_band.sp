@@ -3,7 +3,7 @@
 * Written into the run folder by benches/model/model_bench.py, which replaces the @NAME@ fields:
 * the corner's header, the compiled model, the fitted .model card (resvane_vco_fit), the project
 * root and the band code. The model starts at its operating point (enabled, phase 0) and runs
-* 20 ns at 2 ps steps; its frequency is measured on OUTP - OUTN.
+* 20 ns at 4 ps steps; its frequency is measured on OUTP - OUTN.
 .include @HEADER@
 .include @CARD@
 .include @ROOT@/benches/lib/iref_sink.spice
@@ -35,7 +35,7 @@ while k < npts
   let vcv = k/(npts-1)
   alterparam vc = $&vcv
   reset
-  tran 2p 20n 0 2p
+  tran 4p 20n 0 4p
   let out = v(outp)-v(outn)
   let ocm = vddm-(v(outp)+v(outn))/2
   let vref = vddm-v(iref)

@@ -70,21 +70,21 @@ HTL tailout 0 VQT 1
 set wr_singlescale
 set wr_vecnames
 * steady oscillation, then the nudged runs
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_tran0.dat tank ct
 destroy all
 alterparam inj = 2e-4
 reset
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_tranp.dat tank ct
 destroy all
 alterparam inj = -2e-4
 reset
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_trann.dat tank ct
@@ -92,14 +92,14 @@ destroy all
 alterparam inj = 0
 alterparam dvc = 0.01
 reset
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_tranvp.dat tank ct
 destroy all
 alterparam dvc = -0.01
 reset
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_tranvn.dat tank ct
@@ -113,7 +113,7 @@ let vdd_nom = @vdd[dc]
 let vdd_p = vdd_nom + 0.02
 let vdd_n = vdd_nom - 0.02
 alter vdd dc = vdd_p
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 let vdd = v(vddm)
@@ -121,7 +121,7 @@ wrdata pn_trandp.dat tank ct vdd
 destroy all
 reset
 alter vdd dc = vdd_n
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 let vdd = v(vddm)
@@ -147,7 +147,7 @@ let b_dvtn = b_dvt0 + 0.01
 reset
 alter @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto] = a_dvtp
 alter @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto] = b_dvtp
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_trancp.dat tank ct
@@ -164,7 +164,7 @@ destroy all
 reset
 alter @m.xdut.xcore.@PAIR_A@.msky130_fd_pr__nfet_01v8[delvto] = a_dvtn
 alter @m.xdut.xcore.@PAIR_B@.msky130_fd_pr__nfet_01v8[delvto] = b_dvtn
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 let ct = v(xdut.ct)
 wrdata pn_trancn.dat tank ct

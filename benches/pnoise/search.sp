@@ -25,7 +25,7 @@ XDIV vddd 0 outp outn drefin qp qn cml_div2
 .ic v(xdut.tp)=0.85 v(xdut.tn)=0.35
 .save v(xdut.tp) v(xdut.tn)
 .control
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let tank = v(xdut.tp)-v(xdut.tn)
 set wr_singlescale
 set wr_vecnames

@@ -276,7 +276,8 @@ def stress_device_table(run, review=()):
         rows += stress_device_rows(review, crossing_names())
     out = ["| Corner | Largest (V) | Device and terminals | Point |", "|---|---|---|---|"]
     for n, v, note, where in rows:
-        out.append(f"| {n} | {v:.2f} | {note} | {where} |")
+        cell = note.replace("|", "\\|")
+        out.append(f"| {n} | {v:.3f} | {cell} | {where} |")
     return "\n".join(out)
 
 

@@ -57,7 +57,7 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 
 The same table as the datasheet's ([`docs/datasheet.md`](docs/datasheet.md), which also gives every
 corner's figures at the design centre). Worst over the corners each row names, from the CI run of
-`.ci/run` on a clean clone of commit CI3HASH (`spec/table.md` of `signoff run
+`.ci/run` on a clean clone of commit 79ed562 (`spec/table.md` of `signoff run
 signoff/resvane.toml`; both configurations ended SIGNOFF PASS). **Extracted**: the drawn core
 extracted (capacitance only, parallel fingers merged) with the lumped coil and its leads, and the
 supply leads of the drawn supply network in the macro's top; signoff
@@ -70,29 +70,32 @@ of the commit that landed it.
 
 | Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.150 GHz | tt | extracted | top |
-| main: divider input swing while dividing | >= 400 mVpp | 683 mVpp | ss | extracted | top |
-| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.4 ns | ss_hot, code 3, 0.2 V | extracted | top |
-| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 30.6 ns | tt, sample 1 | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.2 ns | ss, 1.0 V | extracted | top |
-| excess_gain_tt | >= 2 | 3.52 | tt | extracted | gain |
-| excess_gain | >= 1.5 | 1.80 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.7 MHz | ss_lowrc | extracted | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 265 MHz/V | ss_hot | extracted | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1539 mVpp | ss | extracted | tune |
-| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
-| pn_stretch (estimate) | -115 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.08 mW | tt | extracted | top |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.151 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 588 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 36.5 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 25.0 ns | tt, sample 5 | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.3 ns | ss, 1.0 V | extracted | top |
+| excess_gain_tt | >= 2 | 3.55 | tt | extracted | gain |
+| excess_gain | >= 1.5 | 1.81 | ss_hot | extracted | gain |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.8 MHz | ss_lowrc | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1536 mVpp | ss | extracted | tune |
+| pn: phase-noise **estimate** at 1 MHz, the worst of 2.11, 2.14 and 2.17 GHz | <= -110 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
+| power: the macro's own pin | <= 11 mW | 9.03 mW | tt | extracted | top |
 | model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot | extracted | gain |
-| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top |
+| pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.0 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
+| device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.685 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.81 | ss_hot | extracted | gain |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 4.99 mV | ss_hot | extracted | top |
 
-Terms of the phase-noise estimate at tt, extracted (dBc/Hz): tank -131.9, pair -123.1, tail (at
-2 f0) -133.1, centre-tap FM -119.4, VCTRL FM (with the bench's 1 kohm loop-filter resistor) -125.6,
-the pair's common-mode FM -129.4. startup_mc's worst sample (30.6 ns) is a new draw: the samples
-are drawn over the extracted netlist, which the supply network changed, and the same draws without
-the supply leads give the same 30.6 ns; the first drawn core's samples gave 24.2 ns at most. The
+Terms of the phase-noise estimate at tt's worst carrier point (2.17 GHz, code 1), extracted
+(dBc/Hz): tank -132.0, pair -122.9, tail (at 2 f0) -132.2, centre-tap FM -120.7, VCTRL FM (with the
+bench's 1 kohm loop-filter resistor) -126.1, the pair's common-mode FM -128.8. The pnoise bench
+finds each corner's covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz; the datasheet gives
+every corner's three points. startup_mc's samples are drawn over the extracted netlist, so a new
+layout draws a new set: this run's slowest is sample 5 (25.0 ns). The
 supply network, its current-density table and the leads' shift are in `docs/layout.md`. The design point (2.55 nH, 185 um) and its plane are in
 `design/plane.txt` and `design/plane.png` (made by `make plane`). What moved between the schematic
 and the drawn core, and the re-centring, are in `docs/layout.md`; start-up and enable conditions
@@ -163,28 +166,24 @@ of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 CI (`.ci/run`) runs `make check`: the build (the xschem netlist and the Verilog-A model), the
 tests, the core's layout and extraction, then `signoff run` on `signoff/resvane_core.toml` and on
 `signoff/resvane.toml`, whole, and prints `signoff/pending`. Measured in the run of `.ci/run` on a
-clean clone of commit 2949232, 8 cores, one ngspice thread a run, nothing else running, with
-PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and a copy of the shared folder beside the clone:
-**759 s** in all (12 min 39 s). There `python3` is the distribution's, pip refused, and `.ci/run`
-made `build/venv` (numpy and pytest from PyPI) and ran the rest with it; the tests took 76 s (246
-passed), the core's configuration about 40 s (DRC 10 s, LVS 7 s, extraction 6 s, its gain bench
-10 s, its fault 8 s), the macro's spec check 513 s and its two planted faults 136 s (the model
-fault reruns the model bench at ss). Its table equals that of the same kind of run on commit 5ba8e60
-(747 s) but for the phase-noise estimate, whose bench changed between the two. The run of
-`.ci/run` on a clean clone of commit 23b7417 (the gain bench's pair copy biased the way the pnoise
-bench's are, same excess gain) in the machine's own environment, where pip installs into its
-`python3`, with an empty HOME, gave the same table in 733 s. Seconds per run are from each run folder's deck and log times (for the model bench, its
-command's: transistor runs, fit, OpenVAF and model runs, at most two ngspice runs at once). Every
-bench simulates the extracted core with its fingers merged (`layout/merge_parallel.py`); without
-the merge one top run took 300 s. The supply leads made every run slower than on the first drawn
-core (top 38.8 s, tune 108 s, model 113 s a run there): the core's VDD and VSS, each carrying
-hundreds of extracted capacitors, are now nodes of the matrix rather than the bench's sources.
+clean clone of commit 79ed562, 8 cores, one ngspice thread a run, with an empty HOME and a copy of
+the shared folder beside the clone, in the machine's own environment (pip installed numpy and
+pytest into its `python3`): **1275 s** in all (21 min 15 s), while another job ran up to two
+ngspice runs of the divide-by-two's bench on the same machine. The tests took 159 s (315 passed),
+the core's configuration about 60 s, the macro's spec check 932 s and its two planted faults
+140 s. Seconds per run are from each run folder's file times (for the pnoise and model benches,
+their command's: transistor runs, at most three or two ngspice runs at once).
+
+The benches step at 4 ps from this commit on; at 2 ps a top run alone took 130 s on this machine
+and 62 s at 4 ps, and the CI run of commit 8de0fc5 (2 ps, the pnoise bench at five corners) took
+3086 s. This machine is slower than the one that ran the CI of commit 2949232 (759 s, a top run
+47.9 s at 2 ps with eight at once). Every bench simulates the extracted core with its fingers
+merged (`layout/merge_parallel.py`).
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 2 ps steps | 47.9 / 57.8 | 1755 |
-| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.7 / 3.7 | 14 |
-| tune | 5 (one per corner) | 20 points x 20 ns | 155.8 / 162.8 | 784 |
-| pnoise | 1 (tt) | 9 x 20 ns, one `.ac`, three `.noise` | 95.7 | 96 |
-| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 154.7 / 166.2 | 778 |
-| gain, `resvane_core.toml` | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 2.8 / 3.1 | 14 |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 4 ps steps | 57.3 / 68.2 | 2044 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 5.8 / 8.4 | 31 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 207.9 / 209.1 | 1014 |
+| pnoise | 5 (one per corner) | a search of about 14 runs x 20 ns, then 3 points of 9 x 20 ns, one `.ac` and three `.noise` each | 374.4 / 452.3 | 1886 |
+| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 405.1 / 417.5 | 1798 |

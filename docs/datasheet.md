@@ -10,7 +10,7 @@ buffer drives the PLL's divide-by-two.
 **Where the figures come from.** Every figure below says whether it comes from the **extracted**
 core (the drawn core, capacitance only, with the lumped coil and its leads, and the supply leads in
 the macro's top), the **schematic**, or
-the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 2949232 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
+the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 79ed562 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
 from `.noise` densities at the operating point and nudged transients (ngspice has no periodic noise
 analysis); it is labelled so wherever it appears. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C
 high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). All
@@ -28,7 +28,7 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
 | B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band) |
-| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 683 (ss) to 818 (tt) mVpp differential at the divider's input at the design centre (extracted; top bench and the model bench's fit, CI run of commit 2949232) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
+| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 588 (ss) to 824 (ff) mVpp differential at the divider's input at the design centre (extracted; top bench, CI run of commit 79ed562) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
 
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
 the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
@@ -74,7 +74,7 @@ ss_hot in the lowest band and the tank still covers the carrier (`design/plane.t
 
 ## Results
 
-Worst over the corners each row names, from the CI run of commit 2949232 (`spec/table.md` of
+Worst over the corners each row names, from the CI run of commit 79ed562 (`spec/table.md` of
 `signoff run signoff/resvane.toml`). **Extracted**: the drawn core extracted, with the lumped coil
 (signoff's table says "met on the schematic" for these rows because the coil, which the
 specification keeps outside the core, has no layout). **Model**: the Verilog-A model against those
@@ -82,64 +82,66 @@ transistor runs.
 
 | Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.150 GHz | tt | extracted | top |
-| main: divider input swing while dividing | >= 400 mVpp | 683 mVpp | ss | extracted | top |
-| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 35.4 ns | ss_hot, code 3, 0.2 V | extracted | top |
-| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 30.6 ns | tt, sample 1 | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.2 ns | ss, 1.0 V | extracted | top |
-| excess_gain_tt | >= 2 | 3.52 | tt | extracted | gain |
-| excess_gain | >= 1.5 | 1.80 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.7 MHz | ss_lowrc | extracted | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 265 MHz/V | ss_hot | extracted | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1539 mVpp | ss | extracted | tune |
-| pn: phase-noise **estimate** at 1 MHz | <= -110 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
-| pn_stretch (estimate) | -115 dBc/Hz | -116.7 dBc/Hz | tt | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.08 mW | tt | extracted | top |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.151 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 588 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 36.5 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 25.0 ns | tt, sample 5 | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.3 ns | ss, 1.0 V | extracted | top |
+| excess_gain_tt | >= 2 | 3.55 | tt | extracted | gain |
+| excess_gain | >= 1.5 | 1.81 | ss_hot | extracted | gain |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.8 MHz | ss_lowrc | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1536 mVpp | ss | extracted | tune |
+| pn: phase-noise **estimate** at 1 MHz, the worst of 2.11, 2.14 and 2.17 GHz | <= -110 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
+| pn_stretch (estimate) | -115 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
+| power: the macro's own pin | <= 11 mW | 9.03 mW | tt | extracted | top |
 | model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.80 | ss_hot | extracted | gain |
-| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.02 mV | ss_hot | extracted | top |
+| pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.0 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
+| device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.685 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
+| excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.81 | ss_hot | extracted | gain |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 4.99 mV | ss_hot | extracted | top |
 
 At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
-commit 2949232, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
-draws 11.3 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
+commit 79ed562, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
+draws 11.2 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
 lead, the reference's at the IREF pin; the rest of the VDD pin's current is the buffer and its bias
 leg (with the logic's leakage).
 
 | Figure | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
 |---|---|---|---|---|---|
-| f (GHz) | 2.1504 | 2.0820 | 2.0974 | 2.1828 | 2.2036 |
-| tank (mVpp) | 2370 | 1904 | 1583 | 2706 | 2815 |
-| divider input (mVpp) | 818 | 683 | 696 | 707 | 813 |
-| power (mW) | 9.08 | 6.81 | 7.08 | 6.72 | 11.28 |
-| tail (mA) | 6.66 | 5.60 | 5.81 | 5.50 | 7.46 |
-| buffer and bias leg (mA) | 0.81 | 0.62 | 0.65 | 0.63 | 0.98 |
-| supply drop, VDD and VSS leads (mV) | 3.75 | 3.96 | 5.02 | 2.08 | 3.56 |
+| f (GHz) | 2.1509 | 2.0812 | 2.0970 | 2.1824 | 2.2049 |
+| tank (mVpp) | 2366 | 1896 | 1577 | 2705 | 2816 |
+| divider input (mVpp) | 752 | 588 | 595 | 613 | 824 |
+| power (mW) | 9.03 | 6.77 | 7.05 | 6.68 | 11.24 |
+| tail (mA) | 6.62 | 5.56 | 5.78 | 5.47 | 7.42 |
+| buffer and bias leg (mA) | 0.81 | 0.62 | 0.65 | 0.62 | 0.99 |
+| supply drop, VDD and VSS leads (mV) | 3.73 | 3.94 | 4.99 | 2.06 | 3.54 |
 | IREF pin (mA) | 0.097 | 0.092 | 0.094 | 0.092 | 0.099 |
 | IREF enabled (V) | 0.434 | 0.214 | 0.274 | 0.214 | 0.668 |
 | IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
-| VDD disabled (uA) | 97.5 | 92.4 | 94.6 | 92.4 | 129.6 |
-| t90 (ns) | 23.7 | 23.6 | 27.8 | 20.5 | 15.0 |
+| VDD disabled (uA) | 116.2 | 103.8 | 108.8 | 104.9 | 153.4 |
+| t90 (ns) | 23.5 | 23.4 | 27.8 | 20.3 | 14.9 |
 
 
 ## Curves
 
 ![Tuning curves](tuning.png)
 
-Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 2949232, drawn by
+Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 79ed562, drawn by
 `make plots`). Each code is monotone in VCTRL at every corner, and at every corner one code spans
 2.11-2.17 GHz.
 
 ![Start-up](startup.png)
 
-Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 2949232): at the design centre at tt,
+Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 79ed562): at the design centre at tt,
 and at the slowest start-up point (ss_hot, code 3, VCTRL 0.2 V). The lower panels show the tail's
 current (1 ns mean) ramping up through the fast enable path.
 
 ![Budgets](budget.png)
 
 Phase-noise estimate by term and power by part at tt (`docs/budget.png`, extracted, pnoise and top
-benches of the CI run of commit 2949232). The phase-noise terms are an estimate.
+benches of the CI run of commit 79ed562). The phase-noise terms are an estimate.
 
 ![Layout](layout.png)
 
@@ -148,60 +150,62 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm
 
 ## Tuning: bands and Kvco per band
 
-Extracted, tune bench of the CI run of commit 2949232 (printed by `docs/datasheet_figures.py`): the frequency at both
+Extracted, tune bench of the CI run of commit 79ed562 (printed by `docs/datasheet_figures.py`): the frequency at both
 ends of the control window and the largest slope between neighbouring points of the five, per code.
 The Kvco row of the specification is at most 370 MHz/V.
 
 | Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |
 |---|---|---|---|---|---|
-| tt | 0 | 2.1315 | 2.2722 | 189 | no |
-| tt | 1 | 2.0754 | 2.2090 | 183 | yes |
-| tt | 2 | 2.0240 | 2.1510 | 177 | no |
-| tt | 3 | 1.9751 | 2.0955 | 171 | no |
-| ss | 0 | 2.0779 | 2.2160 | 218 | yes |
-| ss | 1 | 2.0134 | 2.1475 | 215 | no |
-| ss | 2 | 1.9520 | 2.0829 | 215 | no |
-| ss | 3 | 1.8930 | 2.0203 | 215 | no |
-| ss_hot | 0 | 2.0864 | 2.2320 | 258 | yes |
-| ss_hot | 1 | 2.0114 | 2.1545 | 262 | no |
-| ss_hot | 2 | 1.9405 | 2.0806 | 265 | no |
-| ss_hot | 3 | 1.8761 | 2.0097 | 259 | no |
-| ss_lowrc | 0 | 2.1718 | 2.2932 | 186 | no |
-| ss_lowrc | 1 | 2.1219 | 2.2393 | 181 | no |
-| ss_lowrc | 2 | 2.0765 | 2.1907 | 176 | yes |
-| ss_lowrc | 3 | 2.0326 | 2.1428 | 170 | no |
-| ff | 0 | 2.1746 | 2.3242 | 175 | no |
-| ff | 1 | 2.1227 | 2.2642 | 168 | no |
-| ff | 2 | 2.0754 | 2.2094 | 162 | yes |
-| ff | 3 | 2.0304 | 2.1567 | 156 | no |
+| tt | 0 | 2.1309 | 2.2712 | 188 | no |
+| tt | 1 | 2.0754 | 2.2089 | 182 | yes |
+| tt | 2 | 2.0244 | 2.1515 | 177 | no |
+| tt | 3 | 1.9759 | 2.0964 | 171 | no |
+| ss | 0 | 2.0758 | 2.2133 | 217 | yes |
+| ss | 1 | 2.0123 | 2.1461 | 215 | no |
+| ss | 2 | 1.9519 | 2.0826 | 214 | no |
+| ss | 3 | 1.8936 | 2.0210 | 215 | no |
+| ss_hot | 0 | 2.0852 | 2.2304 | 257 | yes |
+| ss_hot | 1 | 2.0111 | 2.1539 | 261 | no |
+| ss_hot | 2 | 1.9408 | 2.0808 | 264 | no |
+| ss_hot | 3 | 1.8770 | 2.0106 | 259 | no |
+| ss_lowrc | 0 | 2.1698 | 2.2905 | 185 | no |
+| ss_lowrc | 1 | 2.1211 | 2.2381 | 179 | no |
+| ss_lowrc | 2 | 2.0767 | 2.1908 | 175 | yes |
+| ss_lowrc | 3 | 2.0337 | 2.1439 | 170 | no |
+| ff | 0 | 2.1749 | 2.3246 | 174 | no |
+| ff | 1 | 2.1234 | 2.2650 | 168 | no |
+| ff | 2 | 2.0765 | 2.2107 | 162 | yes |
+| ff | 3 | 2.0317 | 2.1584 | 156 | no |
 
 ## Pushing
 
-From the pnoise bench at tt (extracted, the CI run of commit 2949232), code 1, VCTRL = VDD/2:
+From the pnoise bench at tt (extracted, the CI run of commit 79ed562), at its worst carrier point (code 1,
+VCTRL = 0.738 V, 2.1705 GHz):
 
-- tail-current pushing -21.0 MHz/mA: the shift for a current injected at the centre tap at
+- tail-current pushing -22.4 MHz/mA: the shift for a current injected at the centre tap at
   constant mirror bias (+-0.2 mA);
-- supply pushing -94.5 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
+- supply pushing -100.7 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
   source.
 
 ## Phase noise and figure of merit (estimates)
 
-At the design centre at tt (code 1, VCTRL = VDD/2; extracted, pnoise bench of the CI run of commit 2949232) the
-phase-noise **estimate** at 1 MHz is -116.67 dBc/Hz (limit -110, stretch -115), with these terms:
+At tt the pnoise bench's worst carrier point is 2.17 GHz (code 1, VCTRL = 0.738 V; extracted, pnoise
+bench of the CI run of commit 79ed562). There the phase-noise **estimate** at 1 MHz is
+-117.30 dBc/Hz (limit -110, stretch -115), with these terms:
 
 | Term | dBc/Hz at 1 MHz (estimate) |
 |---|---|
-| tank loss (4kT/R_p) | -131.9 |
-| pair, white, at f0 | -123.1 |
-| tail at 2 f0 | -133.1 |
-| centre-tap FM (the tail's 1 MHz noise) | -119.4 |
-| VCTRL-pin FM (with the bench's 1 kohm) | -125.6 |
-| pair common-mode FM (design review DR16) | -129.4 |
-| **sum** | **-116.67** |
+| tank loss (4kT/R_p) | -132.0 |
+| pair, white, at f0 | -122.9 |
+| tail at 2 f0 | -132.2 |
+| centre-tap FM (the tail's 1 MHz noise) | -120.7 |
+| VCTRL-pin FM (with the bench's 1 kohm) | -126.1 |
+| pair common-mode FM (design review DR16) | -128.8 |
+| **sum** | **-117.30** |
 
-The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 173.7 dB from
-the estimate, f0 of the pnoise bench and the top bench's power at tt: **an estimate**, like the
-phase noise it rests on.
+The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 174.5 dB from
+the estimate, f0 of that point (2.1705 GHz) and the top bench's power at tt (9.03 mW): **an
+estimate**, like the phase noise it rests on.
 
 **Across the control voltage.** The estimate at the five control voltages of code 1, the code that
 covers the carrier at tt (extracted, `make review-pn-vctrl`, with the supply leads, run with the benches and circuits of commit ebd5612); the slope is the
@@ -219,20 +223,26 @@ The steepest point (VCTRL = 0.6 V, 183 MHz/V) gives -116.7 dBc/Hz and the flatte
 112 MHz/V) -116.9 dBc/Hz; the highest estimate in the code, -116.3 dBc/Hz, is at 0.8 V, where the
 centre-tap term is largest.
 
-**Where a PLL locks, at every corner and crossing** (extracted core with the supply leads,
-`make review-pn-corners` and `make review-pn-crossings` with J=2, benches and circuits of commit
-db5c69e). At each corner the covering code is the tune bench's, and VCTRL is the control voltage
-that the search found for the carrier (each point's own run lands within 1.1 MHz of it). The
-estimates are in dBc/Hz at 1 MHz. The specification's row is judged at tt only, and the stretch
-row `pn_every_corner` prints the worst of the three points at every locked corner.
+**Where a PLL locks, at every corner** (extracted, pnoise bench of the CI run of commit 79ed562,
+printed by `docs/datasheet_figures.py`). At each corner the covering code is the tune bench's, and
+VCTRL is the control voltage that the search found for the carrier; f is what that point's own run
+gave. The estimates are in dBc/Hz at 1 MHz. The specification's row is judged at tt only, and the
+stretch row `pn_every_corner` prints the worst of the three points at every locked corner.
+
+| Corner | code | 2110 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | 2140 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | 2170 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | worst (dBc/Hz) |
+|---|---|---|---|---|---|
+| tt | 1 | 0.400, 2.1094, -118.31 | 0.568, 2.1400, -117.67 | 0.738, 2.1705, -117.30 | -117.30 |
+| ss | 0 | 0.379, 2.1100, -119.68 | 0.523, 2.1406, -119.18 | 0.659, 2.1704, -118.77 | -118.77 |
+| ss_hot | 0 | 0.301, 2.1094, -116.96 | 0.421, 2.1401, -116.88 | 0.540, 2.1704, -116.97 | -116.88 |
+| ss_lowrc | 2 | 0.409, 2.1099, -119.37 | 0.584, 2.1400, -118.73 | 0.756, 2.1702, -118.21 | -118.21 |
+| ff | 2 | 0.412, 2.1099, -116.81 | 0.597, 2.1401, -116.24 | 0.793, 2.1707, -116.04 | -116.04 |
+
+**At the crossings** (`review/crossings.toml`; extracted, `make review-pn-crossings` with J=2 on
+commit db5c69e, whose fixed MIMs were 16.75 um against 16.8 um now and whose benches stepped at
+2 ps; at the five corners that run read within 0.05 dB of the CI run above):
 
 | Corner | code | 2110 MHz: VCTRL (V), estimate | 2140 MHz: VCTRL (V), estimate | 2170 MHz: VCTRL (V), estimate | worst (dBc/Hz) | centre tap at the worst |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.384, -118.34 | 0.549, -117.70 | 0.717, -117.28 | -117.28 | -120.7 |
-| ss | 0 | 0.359, -119.72 | 0.500, -119.23 | 0.639, -118.78 | -118.78 | -125.9 |
-| ss_hot | 0 | 0.284, -117.00 | 0.405, -116.90 | 0.521, -116.93 | -116.90 | -135.8 |
-| ss_lowrc | 2 | 0.391, -119.41 | 0.565, -118.77 | 0.737, -118.23 | -118.23 | -121.6 |
-| ff | 2 | 0.392, -116.86 | 0.578, -116.26 | 0.771, -116.00 | -116.00 | -118.2 |
 | x_ss_1v32 | 0 | 0.423, -118.73 | 0.580, -118.05 | 0.739, -117.44 | -117.44 | -121.1 |
 | x_ff_1v08 | 2 | 0.240, -118.33 | 0.406, -117.73 | 0.569, -117.33 | -117.33 | -121.4 |
 | x_ss_lowrc_hot | 3 | 0.450, -118.70 | 0.613, -118.36 | 0.797, -118.49 | -118.36 | -123.8 |
@@ -300,26 +310,38 @@ The largest is 1.75 V, the buffer pair's gate-bulk at the fast, cold crossing (1
 and C, tank 3433 mVpp at code 0, VCTRL VDD - 0.2 V). These are peaks of each cycle in steady
 oscillation, not DC levels.
 
+The circuit has not changed since that run; the benches now step at 4 ps. The CI run of commit
+79ed562 gives the same worst device at every locked corner, within 0.001 V (`device_voltage`
+row, printed by `docs/datasheet_figures.py`):
+
+| Corner | Largest (V) | Device and terminals | Point |
+|---|---|---|---|
+| tt | 1.506 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss | 1.312 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss_hot | 1.268 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss_lowrc | 1.460 | \|VGS\| of XM2 in pair | code 0, vc 1 |
+| ff | 1.685 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+
 ## Enable, disable and the reference
 
 **Start-up.** From EN rising to 90 % of the settled tank amplitude, at the start-up row's four
-points of each corner (extracted, top bench of the CI run of commit 2949232; the limit is 50 ns):
+points of each corner (extracted, top bench of the CI run of commit 79ed562; the limit is 50 ns):
 
 | Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V |
 |---|---|---|---|---|
-| tt | 23.9 | 23.6 | 25.0 | 24.8 |
-| ss | 23.0 | 21.2 | 29.6 | 28.9 |
-| ss_hot | 27.6 | 25.3 | 35.4 | 31.9 |
-| ss_lowrc | 20.4 | 19.6 | 22.3 | 21.5 |
-| ff | 15.5 | 15.2 | 15.8 | 16.0 |
+| tt | 23.5 | 23.3 | 25.0 | 24.8 |
+| ss | 22.7 | 20.9 | 35.5 | 35.3 |
+| ss_hot | 27.3 | 25.0 | 36.5 | 33.2 |
+| ss_lowrc | 20.1 | 19.4 | 22.2 | 21.7 |
+| ff | 15.2 | 15.0 | 15.7 | 15.9 |
 
 The tail comes up through a fast enable path (the reference's own current charges the tail gate),
 then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF, 15 pF); under mismatch (10 fixed-seed
-samples at tt) the slowest start-up was 30.6 ns (sample 1, whose tail comes up slower: i90 31.3 ns;
-the other nine 22.3 to 24.5 ns), and at 1.0 V, ss, 0 C 27.2 ns (the specification's stretch row).
-The samples are drawn over the extracted netlist, so a new layout draws a new set: the first drawn
-core's run gave 24.2 ns at most, and the same draws as this run without the supply leads give
-30.6 ns for sample 1 (`signoff sim` in a working copy with the core's supply ports on the pins).
+samples at tt, CI run of commit 79ed562) the slowest start-up was 25.0 ns (sample 5, whose tail comes up
+slowest: i90 32.4 ns; the other nine 22.6 to 24.2 ns), and at 1.0 V, ss, 0 C 27.3 ns (the
+specification's stretch row). The samples are drawn over the extracted netlist, so a new layout
+draws a new set: the first drawn core's run gave 24.2 ns at most, and the CI run of commit 2949232
+30.6 ns (its sample 1).
 
 **Enable conditions** (design review DR23, `docs/enable.md`, band 3, VCTRL 0.2 V). The reference
 must lead EN by **at least 300 ns** (from the start of its 10 ns rise to the enable edge): shown at
@@ -347,9 +369,13 @@ edge of every sign-off run (`idd_off_ua`).
 With EN low the reference diode keeps conducting, so almost all of the disabled current is the
 reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 30 uA of it through
 the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
+That run predates the bank's off-level dividers (design review DR33), which draw 11 to 24 uA over
+the corners for each band bit that is off, enabled or not. At the design centre
+(code 1, one bit off) the CI run of commit 79ed562 reads 116.2 uA before the first enable at tt,
+103.8 at ss, 108.8 at ss_hot, 104.9 at ss_lowrc and 153.4 at ff.
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
-disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 2949232, `iref_on_v` and
+disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 79ed562, `iref_on_v` and
 `iref_off_v`):
 
 | | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
@@ -428,7 +454,7 @@ a model card:
 N1 vdd vss en iref vctrl b0 b1 outp outn resvane_vco_fit
 ```
 
-`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 2949232 (generated by `make
+`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 79ed562 (generated by `make
 model-cards` from that run's model bench; each file says so). Without a card, `.model NAME
 resvane_vco` gives the defaults, which are tt's fit. The tuning coefficients and the output and
 reference levels come from the fit; the enable times, the supply currents and the supply pushing

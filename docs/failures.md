@@ -180,6 +180,12 @@ unless a line says otherwise. Newest last.
   out 72 times too wide, caught by signoff's check against the schematic). Fix: Magic's extraction
   is taken through layout/extract.toml, which has no `extracted` key; m and mult carry one
   multiplier, not two.
+- **CI over 30 minutes.** Symptom: the CI run of commit 8de0fc5 took 3086 s, a top run 200 s with
+  eight at once. Cause: this machine runs a top run alone in 130 s (48 s on the machine of the
+  earlier CI runs), the pnoise bench now runs at five corners, and every transient stepped at
+  2 ps, about 240 points a cycle. Fix: 4 ps steps in every transient bench (about 120 points a
+  cycle; the trapezoidal rule's frequency error grows from ~0.006 % to ~0.02 %): 62 s a top run
+  alone, and the same deck (ss, code 3) 0.44 MHz higher; CI 1275 s (commit 79ed562).
 
 ## The drawn core against its budgets
 

@@ -1,6 +1,7 @@
 # Resvane: build, plane, tests and sign-off.
-#   make          netlist the xschem top (build/xschem/resvane_vco.spice) and compile the Verilog-A
-#                 model (build/model/resvane_vco.osdi, OpenVAF)
+#   make          netlist the xschem top (build/xschem/resvane_vco.spice) and the divider
+#                 (build/xschem/resvane_div2.spice), and compile the Verilog-A model
+#                 (build/model/resvane_vco.osdi, OpenVAF)
 #   make layout   draw the core in Magic (build/layout/resvane_core.mag and .gds)
 #   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
@@ -19,13 +20,14 @@
 # estimate across VCTRL, and where the PLL locks at every corner and crossing).
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
+XSCHEM_DIV = build/xschem/resvane_div2.spice
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout/resvane_core.mag
 
 MODEL_OSDI = build/model/resvane_vco.osdi
 
-all: $(XSCHEM_NET) $(MODEL_OSDI)
+all: $(XSCHEM_NET) $(XSCHEM_DIV) $(MODEL_OSDI)
 
 # The Verilog-A model, compiled by OpenVAF (a missing openvaf fails the build).
 $(MODEL_OSDI): model/resvane_vco.va
@@ -51,6 +53,12 @@ $(EXTRACTED): $(LAYOUT) layout/merge_parallel.py layout/extract.toml $(wildcard 
 
 # xschem needs a .xschem folder in HOME (CI runs with an empty HOME).
 $(XSCHEM_NET): xschem/resvane_vco.sch xschem/resvane_core.sym xschem/resvane_ind.sym xschem/xschemrc
+	mkdir -p build/xschem "$(HOME)/.xschem"
+	rm -f $@
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
+	test -s $@
+
+$(XSCHEM_DIV): xschem/resvane_div2.sch xschem/resvane_div2.sym xschem/xschemrc
 	mkdir -p build/xschem "$(HOME)/.xschem"
 	rm -f $@
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<

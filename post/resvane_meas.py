@@ -659,6 +659,34 @@ def mos_devices(circuit_dir, core="resvane_core"):
     return devices
 
 
+def subckt_mos_devices(path, name):
+    """The MOS devices of one flat subcircuit in a SPICE file, as mos_devices() gives them: nets
+    lower case under their own names (ports and inner nets alike), block = the subcircuit's name.
+    Raises MeasError for a missing file or subcircuit, a MOS device without four nets, an
+    instance of any other subcircuit, or no MOS device at all."""
+    subs = read_subckts(path)
+    if name.lower() not in subs:
+        raise MeasError(f"{path}: no .subckt {name}")
+    devices = []
+    for tok in subs[name.lower()][1]:
+        if tok[0][0].lower() not in "xm":
+            continue
+        nets, model = _nets_and_model(tok)
+        if PASSIVE_MODEL.match(model):
+            continue
+        if not MOS_MODEL.match(model):
+            raise MeasError(f"{name}: {tok[0]} is an instance of {model}, neither a kit MOS "
+                            f"device nor a kit resistor or capacitor")
+        if len(nets) != 4:
+            raise MeasError(f"{name}: MOS device {tok[0]} has {len(nets)} nets, not 4")
+        dev = {"block": name.lower(), "name": tok[0]}
+        dev.update({k: n.lower() for k, n in zip(TERMINALS, nets)})
+        devices.append(dev)
+    if not devices:
+        raise MeasError(f"{path}: no MOS device in {name}")
+    return devices
+
+
 def device_voltages(t, volts, devices, ta, tb, ground="vss"):
     """Largest |V_GS|, |V_GD|, |V_GB| and |V_DS| of each block's devices over the samples in
     [ta, tb]: V_XY = v(X) - v(Y) at each sample, the net `ground` at 0 V (None: no such net),

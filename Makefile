@@ -110,6 +110,7 @@ vdd_of = $(patsubst $(1):%,%,$(filter $(1):%,$(CORNER_VDD)))
 SIM = signoff sim signoff/resvane.toml
 REVIEW_NOTE = echo "review: signoff sim ended non-zero (a row missed or not measured; see its table)"
 J ?= 3
+comma = ,
 
 # DR15: t90 with no kick, the kick and ten times it, band 3, VCTRL 0.2 V, at tt, ss_hot and ff.
 review-startup: all extract
@@ -227,5 +228,10 @@ review-pn-vctrl: all extract
 	RESVANE_JOBS=1 $(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
+# The divider's bench at every crossing (review/div2_crossings.toml), J runs at once.
+review-div2-crossings: all
+	signoff sim review/div2_crossings.toml div2 --corner $(subst $(eval) ,$(comma),$(crossings)) --samples 0 \
+	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
+
 .PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings model-loop model-cards
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings model-loop model-cards

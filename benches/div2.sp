@@ -42,7 +42,7 @@ XMLQP vddl qp slq 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=
 XMLQN vddl qn slq 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMLQT slq nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 
-.save v(vddd) v(en) v(iref) v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) i(vddd)
+.save v(vddd) v(en) v(iref) v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) i(vddd) i(viref)
 .save v(xdut.nr) v(xdut.nb) v(xdut.nbs) v(xdut.cgp) v(xdut.cgn) v(xdut.enb) v(xdut.enq)
 .save v(xdut.enp)
 .save v(xdut.smt) v(xdut.smh) v(xdut.emt) v(xdut.emh) v(xdut.sst) v(xdut.ssh) v(xdut.est)
@@ -64,7 +64,8 @@ foreach f 1.5e9 3.0e9 2.14e9
   let en = v(en)
   let ckg = v(xdut.cgp)-v(xdut.cgn)
   let ckin = v(ckp)-v(ckn)
-  wrdata div2_{$f}.dat en vi vq ivddd ckin ckg
+  let iiref = i(viref)
+  wrdata div2_{$f}.dat en vi vq ivddd ckin ckg iiref
 end
 
 * device nets, at 2.14 GHz only

@@ -35,7 +35,12 @@ def main():
     # dividing at each frequency
     ok = {}
     for key, (_, fin) in RUNS.items():
-        t, en, vi, vq, _ = runs[key]
+        t, en, vi, vq, _, clock, _ = runs[key]
+        tw = t[-1] - window
+        rise, k = window_rises(t, clock, tw)
+        if rise.size < 2:
+            raise rm.MeasError(f"div2_{RUNS[key][0]}.dat: the clock at the pins has no whole cycle")
+        rm.emit(f"clk_pin_{key}_mvpp", float(rm.cycle_ptp(t, clock, k).mean()) * 1e3)
         ok[key] = True
         for name, x in (("I", vi), ("Q", vq)):
             good, why = divides(t, x, fin, t[-1] - window, floor)
@@ -46,7 +51,7 @@ def main():
 
     # figures at the main frequency
     fin = RUNS[MAIN][1]
-    t, en, vi, vq, ivdd = runs[MAIN]
+    t, en, vi, vq, ivdd, _, iref = runs[MAIN]
     tw = t[-1] - window
     if not ok[MAIN]:
         rm.note(f"swing, quad_err_deg, t_div_ns, i_supply_ma: not dividing at {fin / 1e9:g} GHz")
@@ -77,6 +82,7 @@ def main():
     # reference pin and device voltages, main frequency
     tv, volts = read_nets(folder / "div2v.dat", devices, t[-1], tw)
     rm.emit("iref_v", rm.mean_over(tv, volts["iref"], tw, tv[-1]))
+    rm.emit("iref_ua", rm.mean_over(t, iref, tw, t[-1]) * 1e6)
     stress = rm.device_voltages(tv, volts, devices, tw, tv[-1], ground=None)[CELL]
     for key in TERMS:
         rm.emit(f"{key}_max_v", stress[key][0])
@@ -87,12 +93,13 @@ def main():
 
 def read_run(path, window):
     cols = rm.read_wrdata(path)
-    t, en, vi, vq, ivdd = rm.need_columns(cols, ["time", "en", "vi", "vq", "ivddd"], path)
+    names = ["time", "en", "vi", "vq", "ivddd", "ckin", "iiref"]
+    t, *rest = rm.need_columns(cols, names, path)
     t = rm.check_time(t, path)
     if t[-1] - t[0] < 2 * window:
         raise rm.MeasError(f"{path}: run of {(t[-1] - t[0]) * 1e9:.4g} ns is shorter than twice "
                            f"the {window * 1e9:g} ns window")
-    return t, en, vi, vq, ivdd
+    return (t, *rest)
 
 
 def read_nets(path, devices, t_end, tw):

@@ -17,6 +17,8 @@ VDD = 1.2
 AMP = 0.5
 I_SUPPLY = 1.3e-3
 IREF = 0.6
+I_REF = 98.7e-6
+CLOCK = 0.35
 WRONG = 1.3  # free-running output frequency before lock, times f_in/2
 CYCLES_BEFORE_LOCK = 3
 
@@ -39,7 +41,9 @@ def run_columns(t, fin, skew_deg=0.0, ratio=2.0, amp_i=AMP, amp_q=AMP, swap=Fals
         vi, vq = vq, vi
     en = np.clip((t - T_EN) / 100e-12 + 0.5, 0, 1) * VDD
     ivdd = I_SUPPLY * (1 + 0.2 * np.sin(2 * math.pi * fin * t))
-    return {"time": t, "en": en, "vi": vi, "vq": vq, "ivddd": ivdd}
+    clock = CLOCK / 2 * np.sin(2 * math.pi * fin * t)
+    iref = np.full(t.size, I_REF)
+    return {"time": t, "en": en, "vi": vi, "vq": vq, "ivddd": ivdd, "ckin": clock, "iiref": iref}
 
 
 def write_case(folder, write_wrdata, time_scale, main=None, others=None, nets=None, drop=None):
@@ -79,6 +83,9 @@ def test_known_answers(tmp_path, write_wrdata, time_scale, run_post):
     assert f["quad_err_deg"] < 0.02
     assert f["i_supply_ma"] == pytest.approx(I_SUPPLY * 1e3, rel=1e-3)
     assert f["iref_v"] == pytest.approx(IREF, abs=1e-6)
+    assert f["iref_ua"] == pytest.approx(I_REF * 1e6, abs=1e-4)
+    for key in ("1g5", "2g14", "3g0"):
+        assert f[f"clk_pin_{key}_mvpp"] == pytest.approx(CLOCK * 1e3, rel=1e-3)
     assert f["vmax_v"] == pytest.approx(1.5, abs=1e-3)
     assert "# vmax_v: |VGB| of XMCT" in r.notes
 
@@ -141,8 +148,8 @@ def test_supply_sign_wrong(tmp_path, write_wrdata, time_scale, run_post):
     assert r.rc == 0 and "i_supply_ma" not in r.fig
 
 
-@pytest.mark.parametrize("drop", [("2.14e9", "vq"), ("1.5e9", "en"), ("nets", "cgp"),
-                                  ("nets", "iref")])
+@pytest.mark.parametrize("drop", [("2.14e9", "vq"), ("1.5e9", "en"), ("3.0e9", "ckin"),
+                                  ("2.14e9", "iiref"), ("nets", "cgp"), ("nets", "iref")])
 def test_missing_trace_fails(tmp_path, write_wrdata, time_scale, run_post, drop):
     r = figures(tmp_path, write_wrdata, time_scale, run_post, drop=drop)
     assert r.rc != 0 and r.stdout == ""

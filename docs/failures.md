@@ -349,3 +349,33 @@ in the macro's top).
   trough 0.17 V above VSS at ss_lowrc, the switch's gate-drain 1.75 V at the fast, cold crossing
   (the buffer's gate-bulk stays the worst, 1.750 V). A 4 um pull-up would also have mended the
   sag, but it does not fit the bank's inverter row as drawn.
+
+## Divide-by-two (resvane_div2)
+
+Figures are schematic runs of `signoff sim signoff/resvane_div2.toml div2 --corner C`.
+
+- **Free-running at 1.5 GHz.** Symptom: with equal track and hold clock devices (16 um each) the
+  outputs ran at 0.37-0.55 of f_in/2's period ratio at 1.5 GHz at ss_hot, ss_lowrc and ff (self-
+  oscillation near 2.5 GHz of input), while 2.14 and 3.0 GHz divided. Cause: the 400 mVpp sine behind
+  460 ohm leaves about 300 mVpp differential at the clock gates, so the tail-less latches never turn
+  either pair off, and around each clock crossing the two latches form a free-running ring. Fix: the
+  hold clock devices carry twice the track current, so at the crossing the hold pair wins and the
+  latch keeps its state until the clock favours the track pair. A ratio of 1.5 still slipped at
+  ss_lowrc; 2 divides at both frequencies at every corner.
+- **Slow first periods after EN.** Symptom: the first output period came 3.5-4 ns after EN at tt, and
+  the supply current took 3 ns to rise. Cause: the pfet of the inverter that drives the enable
+  switches (2 um, standard threshold) raised their gates in about 1 ns, and the clock gates drooped
+  when the clock devices took their channel charge, recovering through 21 kohm (2.7 ns). The preset
+  difference had gone before the latches had current. Fix: a wider driver, bias resistors of a few
+  kohm, and the preset device's gate released through a weak inverter after the enable switches
+  close.
+- **Enable driver at ss_lowrc.** Symptom: t_div 4.19 ns at ss_lowrc (limit 5) with the wider clock
+  devices, against 2.8 ns at ss. Cause: the standard pfet (12 um) that drives the 144 um of enable
+  switches needed 1.5 ns at 1.08 V, 0 C. Fix: pfet_01v8_lvt (16 um, L = 0.35 um): 2.79 ns.
+- **Quadrature under mismatch.** Symptom: 3.22 deg, the worst of 10 mismatch samples at tt (limit 3),
+  sigma 1.9 deg, with 12 um and 24 um clock devices. Cause: the latch switches where the track
+  current overtakes the hold current, so a clock device's threshold offset moves the switching time
+  by its share of the offset over the clock's slope at the gate (about 0.45 deg per mV at 2.14 GHz).
+  Wider data pairs (24 um) or half as wide clock devices again gave little (2.43 and 2.52 deg). Fix:
+  the clock devices and their enable switches twice as wide with 14 um coupling MIMs: 2.58 deg in
+  that run, 1.38 deg over the seeds of the sign-off run.

@@ -16,6 +16,7 @@ or unparsable input exits non-zero with the message on stderr, and then nothing 
 | `gain.py` | `gain_b{0..3}_v{0..2}.dat`: frequency zm_re zm_im zp_re zp_im | eg_b{B}_v{K}, fres_b{B}_v{K}_ghz, excess_gain |
 | `pnoise_ingredients.py` | `pn_tran{0,p,n,vp,vn,dp,dn,cp,cn}.dat`, `pn_paircm.txt`, `pn_ac.dat`, `pn_npair.dat`, `pn_ntail.dat`, `pn_nvctrl.dat` | writes `pnoise.txt` (f0, swing, R_p, Q, densities, FM terms of the centre tap, VCTRL and the pair's common mode); prints them as pni_*, and the pushing push_i_mhz_ma, push_vdd_mhz_v |
 | `pnoise.py` | `pnoise.txt`: `name = value` lines | pn1m_est_dbc and each term (an estimate from .noise densities) |
+| `div2.py` | `div2_{1.5e9,2.14e9,3.0e9}.dat`: time en vi vq ivddd ckin iiref (vi = IP - IN, vq = QP - QN, ckin = CKP - CKN at the pins, ivddd drawn from VDDD, iiref into IREF); `div2v.dat`: time and every net of the block's MOS devices at 2.14 GHz (device list read from `circuit/resvane_div2.spice`) | clk_pin_{1g5,2g14,3g0}_mvpp, div_{1g5,2g14,3g0} (1 when every period of I and Q in the last 10 ns is within 1 % of 2/f_in, else 0); at 2.14 GHz, while dividing: swing_i_mvpp, swing_q_mvpp, swing_mvpp (the smaller), phase_q_deg (lag of Q behind I), quad_err_deg, t_div_ns (EN to the end of the first period after which all stay within 1 %, the later of I and Q), i_supply_ma; and iref_v, iref_ua, vgs/vgd/vgb/vds_max_v, vmax_v (a comment names the device and the terminals) |
 | `model_loop.py` | `model_loop.dat` of the model's example loop (`make model-loop`, not a sign-off bench) | vctrl_final_v, f_lock_ghz, f_err_ppm, locked, lock_time_ns (model, not transistors) |
 
 The `.dat` files are ngspice `wrdata` output with `set wr_singlescale` and `set wr_vecnames`: a

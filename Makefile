@@ -5,6 +5,7 @@
 #   make layout   draw the core in Magic (build/layout/resvane_core.mag and .gds)
 #   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
+#   make div2-plot   redraw docs/div2_start.png from a signoff run of the divider (DIV2_RUN)
 #   make plots    redraw the datasheet's curves (docs/tuning.png, startup.png, budget.png) from a
 #                 signoff run (RUN=build/signoff/resvane) and print its tables (datasheet_figures.py)
 #   make model-loop  the model's example loop (benches/model_loop.sp) and docs/model_loop.png
@@ -228,10 +229,16 @@ review-pn-vctrl: all extract
 	RESVANE_JOBS=1 $(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
+# The divider's start from EN for docs/div2.md (matplotlib), from a signoff run of its configuration.
+DIV2_RUN ?= build/signoff/resvane_div2
+DIV2_LABEL ?= schematic, signoff run
+div2-plot:
+	$(PYTHON) docs/plot_div2.py --run $(DIV2_RUN) --label "$(DIV2_LABEL)"
+
 # The divider's bench at every crossing (review/div2_crossings.toml), J runs at once.
 review-div2-crossings: all
 	signoff sim review/div2_crossings.toml div2 --corner $(subst $(eval) ,$(comma),$(crossings)) --samples 0 \
 	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings model-loop model-cards
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards

@@ -31,16 +31,16 @@ VIREF irs iref 0
 XDUT vddd 0 en iref ckp ckn ip in qp qn resvane_div2
 
 * next stage inputs
-* Each output drives a replica of the block's own track pair, its tail mirrored 4:1 as the next
-* stage's clock device, on the bench supply VDDL.
+* Each output drives a replica of the block's own track pair, its tail mirrored 3:1 as the next
+* stage's track clock device, on the bench supply VDDL.
 ILB vddl nlb 100u
-XMLB nlb nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB nlb nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 XMLIP vddl ip sli 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMLIN vddl in sli 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XMLIT sli nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XMLIT sli nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
 XMLQP vddl qp slq 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XMLQN vddl qn slq 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XMLQT slq nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+XMLQT slq nlb 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
 
 .save v(vddd) v(en) v(iref) v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) i(vddd) i(viref)
 .save v(xdut.nr) v(xdut.nb) v(xdut.nbs) v(xdut.cgp) v(xdut.cgn) v(xdut.enb) v(xdut.enq)

@@ -355,8 +355,8 @@ in the macro's top).
 Figures are schematic runs of `signoff sim signoff/resvane_div2.toml div2 --corner C`.
 
 - **Free-running at 1.5 GHz.** Symptom: with equal track and hold clock devices (16 um each) the
-  outputs ran at 0.37-0.55 of f_in/2's period ratio at 1.5 GHz at ss_hot, ss_lowrc and ff (self-
-  oscillation near 2.5 GHz of input), while 2.14 and 3.0 GHz divided. Cause: the 400 mVpp sine behind
+  output periods at 1.5 GHz in were 0.35 to 0.48 of 2/f_in at ss_hot, ss_lowrc and ff (the latches
+  ran free near 2.5 GHz of input), while 2.14 and 3.0 GHz divided. Cause: the 400 mVpp sine behind
   460 ohm leaves about 300 mVpp differential at the clock gates, so the tail-less latches never turn
   either pair off, and around each clock crossing the two latches form a free-running ring. Fix: the
   hold clock devices carry twice the track current, so at the crossing the hold pair wins and the
@@ -374,8 +374,9 @@ Figures are schematic runs of `signoff sim signoff/resvane_div2.toml div2 --corn
   switches needed 1.5 ns at 1.08 V, 0 C. Fix: pfet_01v8_lvt (16 um, L = 0.35 um): 2.79 ns.
 - **Quadrature under mismatch.** Symptom: 3.22 deg, the worst of 10 mismatch samples at tt (limit 3),
   sigma 1.9 deg, with 12 um and 24 um clock devices. Cause: the latch switches where the track
-  current overtakes the hold current, so a clock device's threshold offset moves the switching time
-  by its share of the offset over the clock's slope at the gate (about 0.45 deg per mV at 2.14 GHz).
-  Wider data pairs (24 um) or half as wide clock devices again gave little (2.43 and 2.52 deg). Fix:
-  the clock devices and their enable switches twice as wide with 14 um coupling MIMs: 2.58 deg in
-  that run, 1.38 deg over the seeds of the sign-off run.
+  current overtakes the hold current, so a clock device's offset moves the switching time by its
+  share of the offset over the clock's slope at the gate (a track clock device made 1 % wider moved
+  the Q phase by 0.27 deg at tt). Wider data pairs (24 um) or clock devices half as wide again (36
+  and 72 um) gave little (2.43 and 2.52 deg). Fix: the clock devices and their enable switches twice
+  as wide, with 14 um coupling MIMs: 2.58 deg in that run, 1.38 deg over the seeds of the
+  sign-off run.

@@ -1,0 +1,96 @@
+# Divide-by-two (resvane_div2)
+
+`resvane_div2` is the PLL's first divider. It takes the VCO buffer's CML output and gives two
+half-rate outputs in quadrature. It is a pair of tail-less CML latches on the divider's own supply
+(`circuit/resvane_div2.spice`). In each latch a track pair and a cross-coupled hold pair share the
+1 kohm poly loads, and each pair is switched at its common source by one clock device. The master
+tracks while CKP is high and drives I, and the slave tracks while CKN is high and drives Q. The
+slave's output returns inverted to the master's input.
+
+The clock reaches the clock devices through 14 um MIM capacitors (about 390 fF), and their gates
+are biased through 2 kohm from a diode that carries the reference current. The hold clock device
+is twice as wide as the track clock device (48 um against 24 um, lvt), so at the clock crossing the
+hold pair wins and the latch keeps its state. This keeps the divider from running free between
+the clock's peaks at 1.5 GHz, where the small sine at the gates never turns a pair fully off. By
+ratio to the bias diode the track device carries 0.3 mA and the hold device 0.6 mA at the crossing.
+The measured supply current is lower (table below) because the clock devices sit close to their
+saturation edge.
+
+The IREF pin is a low-density lvt diode (40 um, L = 0.5 um). Its current is mirrored 1:1 through a
+PMOS pair into the clock bias diode, so the pin sits near 0.6 V and a cascoded source has room at
+1.08 V. The bias chain draws 200 uA from VDDD, beside the pin's own 100 uA.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| VDDD | supply | 1.08 to 1.32 V, the divider's own pin |
+| VSSD | ground | 0 V |
+| EN | input | 1.2 V CMOS. High divides, low stops the latches and presets them |
+| IREF | input | the PLL sources 100 uA into the pin, which sits at 0.55 to 0.63 V (table below) |
+| CKP, CKN | input | the VCO buffer's OUTP and OUTN, AC-coupled inside, so any DC level is accepted |
+| IP, IN | output | master latch, 0 deg. Mean level VDDD - 0.20 V (ss_lowrc) to VDDD - 0.38 V (ff), 1 kohm loads to VDDD |
+| QP, QN | output | slave latch, lagging I by 90 deg, the same levels |
+
+## Enable and preset
+
+With EN low the enable switches under the clock devices are open and the latches draw no current.
+A small device then sinks current from IN, so IP sits above IN by 34 mV (ss_lowrc) to 86 mV (ff),
+and a matched idle device on IP (and two on QP and QN) keeps the loads equal. The preset is released
+through a weak inverter about 0.5 ns after the switches close, so the master still holds its preset
+state at its first hold phase. The disabled supply current is the bias chain and the preset, 209 uA
+(ss) to 327 uA (ff). The reference stays on while EN is low, and EN does not touch the bias, so no
+bias node has to settle after the edge.
+
+## Results
+
+Figures from `signoff run signoff/resvane_div2.toml` on commit 3f6cae7 (**schematic**, SIGNOFF OPEN
+only because the block is not drawn yet). The bench `benches/div2.sp` drives the clock pins from a
+400 mVpp differential sine behind 460 ohm a side, loads I and Q each with a replica of the block's
+track pair and its mirrored tail, and feeds IREF from a cascoded PMOS mirror on its own supply. EN
+rises at 5 ns and each run ends 25 ns later. Steady figures are taken over the last 10 ns. Swing,
+quadrature, start, current and device voltages are taken at 2.14 GHz in.
+
+| Figure | Limit | tt | ss | ss_hot | ss_lowrc | ff |
+|---|---|---|---|---|---|---|
+| divides at 1.5 GHz | 1 | 1 | 1 | 1 | 1 | 1 |
+| divides at 3.0 GHz | 1 | 1 | 1 | 1 | 1 | 1 |
+| I swing (mVpp differential) | >= 300 | 1323 | 1085 | 1180 | 827 | 1465 |
+| Q swing (mVpp differential) | >= 300 | 1323 | 1085 | 1180 | 827 | 1465 |
+| quadrature error (deg) | <= 2 at tt | 0.002 | 0.003 | 0.003 | 0.002 | 0.002 |
+| EN to dividing, t_div (ns) | <= 5 | 2.32 | 2.81 | 2.81 | 2.79 | 2.31 |
+| VDDD current (mA) | <= 2.0 at tt | 1.47 | 1.07 | 1.17 | 1.09 | 1.90 |
+| largest device voltage (V) | <= 1.8 | 1.21 | 1.09 | 1.09 | 1.09 | 1.33 |
+| clock at the pins, 2.14 GHz (mVpp) | | 324 | 332 | 333 | 319 | 309 |
+
+"Divides" means that every output period of I and Q in the window is within 1 % of 2/f_in. t_div
+runs from EN rising through VDD/2 to the end of the first output period after which every period
+stays within 1 %, the later of I and Q. The largest device voltage is across the preset
+inverter's pfet (XI2P) at every corner, VDDD plus at most 10 mV where its output dips below VSSD.
+The clock at the pins is 309 to 333 mVpp at all three frequencies, because the 460 ohm source is
+loaded by the coupling capacitors.
+
+Under mismatch (10 fixed-seed samples at tt, the same run) the quadrature error is 1.38 deg at
+worst (limit 3), with a standard deviation of the Q phase of 0.79 deg. Every sample divides at 1.5
+and 3.0 GHz, t_div is at most 3.03 ns and the supply current at most 1.55 mA. The seeds of
+`signoff sim` at tt gave a worst case of 2.58 deg (standard deviation 1.56 deg), so the margin to
+3 deg depends on the draw. The clock devices' threshold offsets set this figure, because each latch
+switches where the track current overtakes the hold current.
+
+![resvane_div2 from EN](div2_start.png)
+
+The plot shows I and Q from EN at 2.14 GHz in, at tt and ss_hot, with t_div marked (schematic,
+the same run, `make div2-plot`).
+
+## IREF
+
+| Corner | tt | ss | ss_hot | ss_lowrc | ff |
+|---|---|---|---|---|---|
+| V(IREF) (V) | 0.590 | 0.627 | 0.594 | 0.626 | 0.546 |
+| room for the source, VDDD - V(IREF) (V) | 0.610 | 0.453 | 0.486 | 0.454 | 0.774 |
+| current from the bench's cascoded source (uA) | 99.5 | 98.2 | 98.2 | 98.0 | 100.5 |
+
+Over the crossings of `review/div2_crossings.toml` (`make review-div2-crossings`, schematic, run on
+commit 3f6cae7) the pin sits at 0.545 V (ff, 1.08 V, 70 C) to 0.627 V (ss, 1.32 V, 0 C). At those
+crossings the divider also divides at 1.5 and 3.0 GHz, t_div is at most 2.79 ns, the smallest swing
+is 927 mVpp, the supply current at most 1.83 mA and the largest device voltage 1.33 V.

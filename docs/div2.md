@@ -39,8 +39,9 @@ A small device then sinks current from IN, so IP sits above IN by 34 mV (ss_lowr
 and a matched idle device on IP (and two on QP and QN) keeps the loads equal. The preset is released
 through a weak inverter about 0.5 ns after the switches close, so the master still holds its preset
 state at its first hold phase. The disabled supply current is the bias chain and the preset, 209 uA
-(ss) to 327 uA (ff). The reference stays on while EN is low, and EN does not touch the bias, so no
-bias node has to settle after the edge.
+(ss) to 327 uA (ff). The reference stays on while EN is low, and EN does not switch the bias chain. The
+clock gates' mean level still dips by about 60 mV when the clock devices first draw current and
+recovers over a few ns, while the divider already divides.
 
 ## Results
 

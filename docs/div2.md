@@ -13,8 +13,9 @@ is twice as wide as the track clock device (48 um against 24 um, lvt), so at the
 hold pair wins and the latch keeps its state. This keeps the divider from running free between
 the clock's peaks at 1.5 GHz, where the small sine at the gates never turns a pair fully off. By
 ratio to the bias diode the track device carries 0.3 mA and the hold device 0.6 mA at the crossing.
-The measured supply current is lower (table below) because the clock devices sit close to their
-saturation edge.
+The measured supply current is lower (table below), because the clock devices' drains sit on
+average only 0.11 V (ss) to 0.37 V (ff) above VSSD, where the diode has its full V_GS of 0.65 to
+0.75 V.
 
 The IREF pin is a low-density lvt diode (40 um, L = 0.5 um). Its current is mirrored 1:1 through a
 PMOS pair into the clock bias diode, so the pin sits near 0.6 V and a cascoded source has room at

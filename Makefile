@@ -4,6 +4,8 @@
 #                 (build/model/resvane_vco.osdi, OpenVAF)
 #   make layout   draw the core in Magic (build/layout/resvane_core.mag and .gds)
 #   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
+#   make layout-div2 / extract-div2  the same for the divider (build/layout_div2/,
+#                 build/extracted/resvane_div2.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
 #   make div2-plot   redraw docs/div2_start.png from a signoff run of the divider (DIV2_RUN)
 #   make plots    redraw the datasheet's curves (docs/tuning.png, startup.png, budget.png) from a
@@ -11,8 +13,10 @@
 #   make model-loop  the model's example loop (benches/model_loop.sp) and docs/model_loop.png
 #   make model-cards the model's fitted cards at every corner (model/cards/) from a signoff run (RUN)
 #   make layout-png  redraw docs/layout.png from the drawn core
-#   make supply-cuts count the supply network's via cuts in the drawn core (layout/count_cuts.py)
-#   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
+#   make div2-layout-png  redraw docs/div2_layout.png from the drawn divider
+#   make supply-cuts count the supply network's via cuts in the drawn core (layout/count_cuts.py);
+#                 make div2-supply-cuts the same for the divider
+#   make check    the test command: build, the tests, the signoff runs (core, macro, divider), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-supply (the supply network's current, DR25), review-stress (device voltages at the
 # crossings, DR27),
@@ -52,6 +56,21 @@ $(EXTRACTED): $(LAYOUT) layout/merge_parallel.py layout/extract.toml $(wildcard 
 	signoff extract layout/extract.toml resvane_core
 	$(PYTHON) layout/merge_parallel.py build/extracted/resvane_core.spice $@
 
+# The drawn divider, in its own folder (make layout empties build/layout).
+LAYOUT_DIV2 = build/layout_div2/resvane_div2.mag
+layout-div2: $(LAYOUT_DIV2)
+$(LAYOUT_DIV2): layout/div2.tcl
+	rm -rf build/layout_div2 && mkdir -p build/layout_div2
+	cd build/layout_div2 && $(MAGIC) ../../layout/div2.tcl </dev/null > magic.log 2>&1
+	test -s $@ && test -s build/layout_div2/resvane_div2.gds
+
+EXTRACTED_DIV2 = build/extracted/resvane_div2.merged.spice
+extract-div2: $(EXTRACTED_DIV2)
+$(EXTRACTED_DIV2): $(LAYOUT_DIV2) layout/merge_parallel.py layout/extract_div2.toml circuit/resvane_div2.spice
+	rm -f build/extracted/resvane_div2.spice
+	signoff extract layout/extract_div2.toml resvane_div2
+	$(PYTHON) layout/merge_parallel.py build/extracted/resvane_div2.spice $@
+
 # xschem needs a .xschem folder in HOME (CI runs with an empty HOME).
 $(XSCHEM_NET): xschem/resvane_vco.sch xschem/resvane_core.sym xschem/resvane_ind.sym xschem/xschemrc
 	mkdir -p build/xschem "$(HOME)/.xschem"
@@ -71,9 +90,10 @@ plane:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all extract
+signoff: all extract extract-div2
 	signoff run signoff/resvane_core.toml
 	signoff run signoff/resvane.toml
+	signoff run signoff/resvane_div2.toml
 
 check: test signoff
 	@echo "== signoff/pending: what is not met or not built yet"
@@ -93,9 +113,16 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout-png: $(LAYOUT)
 	$(PYTHON_KLAYOUT) docs/plot_layout.py --gds build/layout/resvane_core.gds --out docs/layout.png
 
+div2-layout-png: $(LAYOUT_DIV2)
+	$(PYTHON_KLAYOUT) docs/plot_layout.py --gds build/layout_div2/resvane_div2.gds --cell resvane_div2 \
+	  --out docs/div2_layout.png
+
 # The via cuts of the supply network, behind the supply leads and the current-density table.
 supply-cuts: $(LAYOUT)
 	$(PYTHON_KLAYOUT) layout/count_cuts.py --gds build/layout/resvane_core.gds
+
+div2-supply-cuts: $(LAYOUT_DIV2)
+	$(PYTHON_KLAYOUT) layout/count_cuts.py --block div2 --gds build/layout_div2/resvane_div2.gds
 
 clean:
 	rm -rf build
@@ -240,5 +267,5 @@ review-div2-crossings: all
 	signoff sim review/div2_crossings.toml div2 --corner $(subst $(eval) ,$(comma),$(crossings)) --samples 0 \
 	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
 
-.PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
+.PHONY: all layout extract layout-div2 extract-div2 div2-layout-png div2-supply-cuts layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
 	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards

@@ -39,9 +39,10 @@ XI2N ENP ENQ VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.12
 * holds its preset state instead of losing it before its first hold phase
 
 * master latch, tracks on CKP
-XRMP VDDD IP sky130_fd_pr__res_generic_po w=1 l=20
-* ^ ~1 kohm: 0.75-1.4 Vpp differential over the corners
-XRMN VDDD IN sky130_fd_pr__res_generic_po w=1 l=20
+XRMP VDDD IP sky130_fd_pr__res_generic_po w=1 l=14
+* ^ ~0.7 kohm: 1 kohm with the drawn outputs' wiring (~25 fF a side) no longer divided 3 GHz
+* at ss and ss_hot
+XRMN VDDD IN sky130_fd_pr__res_generic_po w=1 l=14
 * ^ matched to XRMP
 XMT1 IN QN SMT VSSD sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 * ^ track pair, inverted feedback from the slave; 16 um keeps V_GS near 0.8 V at ss, 0 C
@@ -62,9 +63,9 @@ XMEH EMH ENQ VSSD VSSD sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12
 * ^ as XMET
 
 * slave latch, tracks on CKN
-XRSP VDDD QP sky130_fd_pr__res_generic_po w=1 l=20
+XRSP VDDD QP sky130_fd_pr__res_generic_po w=1 l=14
 * ^ as XRMP
-XRSN VDDD QN sky130_fd_pr__res_generic_po w=1 l=20
+XRSN VDDD QN sky130_fd_pr__res_generic_po w=1 l=14
 * ^ as XRMP
 XST1 QN IP SST VSSD sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 * ^ as XMT1, input from the master

@@ -1,8 +1,9 @@
-"""Counts the via cuts of the core's supply network in the GDS that `make layout` writes.
+"""Counts the via cuts of the core's or the divider's supply network in the GDS that Magic writes.
 
-The cut counts behind the supply leads of circuit/resvane_vco.spice and the current-density table
-of docs/layout.md come from this script (make supply-cuts). Each array is a box (um, the core's
-frame) and a cut layer; the count is every cut of that layer inside the box, through the hierarchy.
+The cut counts behind the supply leads of circuit/resvane_vco.spice and the current-density tables
+of docs/layout.md come from this script (make supply-cuts, make div2-supply-cuts). Each array is a
+box (um, the block's frame) and a cut layer; the count is every cut of that layer inside the box,
+through the hierarchy.
 """
 
 import argparse
@@ -31,6 +32,24 @@ ARRAYS = [
     ("vss_axis_via4", "via4", -1.8, 4.5, 1.8, 9.8),
 ]
 
+# the divider (layout/div2.tcl): the master's side is listed, the slave's is its mirror image
+ARRAYS_DIV2 = [
+    ("vddd_bus_via4_left", "via4", -42.5, -28.9, -39.1, -24.9),
+    ("vddd_rail_via4_left", "via4", -42.5, 44.7, -39.1, 48.7),
+    ("vddd_load_head_via3_left", "via3", -9.7, 44.9, -8.3, 47.1),
+    ("vddd_load_head_via2_left", "via2", -9.7, 44.9, -8.3, 47.1),
+    ("vddd_load_head_via1_left", "via1", -9.7, 44.9, -8.3, 47.1),
+    ("vssd_hold_switch_via1_left", "via1", -14.9, 2.15, -8.5, 3.8),
+    ("vssd_hold_switch_via2_left", "via2", -14.9, 2.15, -8.5, 3.8),
+    ("vssd_hold_switch_via3_left", "via3", -14.9, 2.15, -8.5, 3.8),
+    ("vssd_track_switch_via1_left", "via1", -5.9, 2.15, -2.7, 3.8),
+    ("vssd_track_switch_via2_left", "via2", -5.9, 2.15, -2.7, 3.8),
+    ("vssd_track_switch_via3_left", "via3", -5.9, 2.15, -2.7, 3.8),
+    ("vssd_axis_via4", "via4", -2.5, 0.3, 2.5, 3.8),
+]
+BLOCKS = {"core": ("build/layout/resvane_core.gds", ARRAYS),
+          "div2": ("build/layout_div2/resvane_div2.gds", ARRAYS_DIV2)}
+
 
 def mirrored(arrays):
     """The arrays with each _left one followed by its mirror image about x = 0 (_right)."""
@@ -58,14 +77,16 @@ def count(gds, arrays):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", default="build/layout/resvane_core.gds")
+    ap.add_argument("--block", choices=sorted(BLOCKS), default="core")
+    ap.add_argument("--gds", help="default: the block's GDS under build/")
     args = ap.parse_args(argv)
-    rows = count(args.gds, mirrored(ARRAYS))
+    gds, arrays = BLOCKS[args.block]
+    rows = count(args.gds or gds, mirrored(arrays))
     empty = [name for name, _, n in rows if n == 0]
     for name, layer, n in rows:
         print(f"{name:28s} {layer:5s} {n:5d}")
     if empty:
-        sys.exit(f"count_cuts: no cut in {', '.join(empty)}: the layout moved, or the GDS is not the core's")
+        sys.exit(f"count_cuts: no cut in {', '.join(empty)}: the layout moved, or the GDS is not the {args.block}'s")
 
 
 if __name__ == "__main__":

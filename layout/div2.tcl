@@ -3,9 +3,9 @@
 #
 # Floorplan (um, the axis at x = 0): the master latch left of the axis, the slave right, each the
 # mirror image of the other. Per latch, bottom to top: enable switches, clock devices, track and
-# hold pairs (track column inner, hold column outer), the four output buses (metal 4, across the
-# block), the loads. The coupling MIMs sit outside the latches, the presets between them. Below
-# the latches: the VSSD rail, the NB run to the bias resistors, the reference and enable nfets,
+# hold pairs (track column inner, hold column outer), the four output buses (metal 4, between
+# two VDDD lines), the loads. The coupling MIMs sit outside the latches, and the presets between
+# them at the height of the pairs, so that their drains reach the buses directly. Below the latches: the VSSD rail, the NB run to the bias resistors, the reference and enable nfets,
 # a channel of metal-4 tracks, the PMOS row and the VDDD bus along the bottom edge.
 # Wiring rule below the latches: metal 3 runs vertically, metal 4 horizontally.
 
@@ -14,7 +14,7 @@ namespace eval ::div2 {
     variable dev        ;# device records by instance name
     variable XE 42.5    ;# half width
     variable YBOT -28.9 ;# bottom edge
-    variable YTOP 48.4  ;# top edge
+    variable YTOP 48.7  ;# top edge
 }
 
 # ---------------------------------------------------------------- drawing helpers
@@ -208,7 +208,7 @@ proc ::div2::devices {} {
     gen div2_ent   $n  {w 4 l 0.15 nf 6 guard 0}
     gen div2_enh   $n  {w 4 l 0.15 nf 12 guard 0}
     gen div2_pre   $n  {w 1 l 0.5 nf 1 guard 0}
-    gen div2_load  sky130_fd_pr__res_generic_po {w 1 l 20 guard 0}
+    gen div2_load  sky130_fd_pr__res_generic_po {w 1 l 14 guard 0}
     # reference and bias
     gen div2_refn  $nl {w 5 l 0.5 nf 8 guard 0}
     gen div2_refp  $pl {w 5 l 0.5 nf 16 guard 0}
@@ -227,22 +227,22 @@ proc ::div2::devices {} {
 }
 
 # ---------------------------------------------------------------- one latch
-# Slave in canonical coordinates (x > 0); the master is its mirror image (S = -1). Names: the
-# latch's instance prefix, its outputs (X1 on the track device 1's drain, X2), its track inputs,
-# its track and hold clock gates' buses and its presets.
+# Slave in canonical coordinates (x > 0); the master is its mirror image (S = -1). Arguments: the
+# latch's instance prefix, its outputs (X1 on the track device 1's drain, X2), the gates of its
+# track pair and of its hold pair, its track and hold clock buses, and its outer preset's gate.
 namespace eval ::div2 {
     variable xa 4.3         ;# track column
     variable xb 11.7        ;# hold column
     variable yE 4.0         ;# enable switches
     variable yC 10.0        ;# clock devices
     variable yP 16.0        ;# pairs
-    variable yR 36.0        ;# loads
+    variable yR 37.9        ;# loads (their heads 7.1 to 9.05 um from the centre)
     # metal-4 buses (y1 y2)
     variable bus
     array set bus {
         VSSD {0.3 3.8}  ENQ {4.6 5.2}  CGP {8.3 8.9}  CGN {9.3 9.9}
-        IN {19.6 20.2}  QN {20.6 21.2}  IP {21.6 22.2}  QP {22.6 23.2}
-        VDDD {45.8 48.4}
+        IN {21.2 21.7}  IP {22.8 23.3}  QN {24.4 24.9}  QP {26.0 26.5}
+        VDDD {44.7 48.7}
     }
 }
 
@@ -252,7 +252,16 @@ proc ::div2::onbus {inst which net {land 1}} {
     drop $inst $which $y1 $y2 $land
 }
 
-proc ::div2::latch {s pre x1 x2 in1 in2 ckt ckh pre1gate} {
+# a drain or load current onto an output bus: six via3 cuts, the bus widened locally
+proc ::div2::land {x net} {
+    variable bus
+    lassign $bus($net) b1 b2
+    P m4 [expr {$x - 0.7}] [expr {$b1 - 0.3}] [expr {$x + 0.7}] [expr {$b2 + 0.3}]
+    P m3 [expr {$x - 0.62}] [expr {$b1 - 0.25}] [expr {$x + 0.62}] [expr {$b2 + 0.25}]
+    V via3 [expr {$x - 0.55}] [expr {$b1 - 0.17}] [expr {$x + 0.55}] [expr {$b2 + 0.17}]
+}
+
+proc ::div2::latch {s pre x1 x2 in1 in2 hold1 hold2 ckt ckh pre1gate} {
     variable S; variable xa; variable xb; variable yE; variable yC; variable yP; variable yR
     variable bus
     set S $s
@@ -291,18 +300,17 @@ proc ::div2::latch {s pre x1 x2 in1 in2 ckt ckh pre1gate} {
     onbus ${pre}CH g $ckh
 
     # pairs: drains and gates up to the output buses (drain via2 on the device's centre strip)
-    foreach d {T1 T2 H1 H2} out [list $x1 $x2 $x1 $x2] gate [list $in1 $in2 $x2 $x1] {
+    foreach d {T1 T2 H1 H2} out [list $x1 $x2 $x1 $x2] gate [list $in1 $in2 $hold1 $hold2] {
         set c [get ${pre}$d c]
         V via2 [expr {$c - 0.14}] [expr {$yP + 0.4}] [expr {$c + 0.14}] [expr {$yP + 1.6}]
-        lassign $bus($out) b1 b2
-        P m3 [expr {$c - 0.2}] [expr {$yP + 0.35}] [expr {$c + 0.2}] $b2
-        V via3 [expr {$c - 0.17}] [expr {$b1 + 0.07}] [expr {$c + 0.17}] [expr {$b2 - 0.07}]
+        P m3 [expr {$c - 0.2}] [expr {$yP + 0.35}] [expr {$c + 0.2}] [lindex $bus($out) 1]
+        land $c $out
         onbus ${pre}$d g $gate
     }
 
     # presets between the latch and its MIM: X2's idle twin inner, X1's device outer
-    mos ${pre}P2 div2_pre 17.6 $yE 1 t
-    mos ${pre}P1 div2_pre 22.1 $yE 1 t
+    mos ${pre}P2 div2_pre 17.6 $yP 1 t
+    mos ${pre}P1 div2_pre 22.1 $yP 1 t
     foreach d {P2 P1} out [list $x2 $x1] {
         onbus ${pre}$d l VSSD
         onbus ${pre}$d r $out
@@ -311,7 +319,7 @@ proc ::div2::latch {s pre x1 x2 in1 in2 ckt ckh pre1gate} {
     if {$pre1gate eq "VSSD"} { onbus ${pre}P1 g VSSD }
 
     # loads: top heads to the VDDD rail, bottom heads down to the outputs
-    foreach d {RN RP} xl {8.7 16.2} out [list $x1 $x2] {
+    foreach d {RN RP} xl {9.0 16.2} out [list $x1 $x2] {
         box values 0 0 0 0
         if {$S < 0} {
             getcell div2_load child 0 0 parent [g [expr {-$xl}]]um [g $yR]um
@@ -319,16 +327,15 @@ proc ::div2::latch {s pre x1 x2 in1 in2 ckt ckh pre1gate} {
             getcell div2_load child 0 0 parent [g $xl]um [g $yR]um
         }
         identify ${pre}$d
-        set hb1 [expr {$yR - 12.05}]; set hb2 [expr {$yR - 10.1}]
-        set ht1 [expr {$yR + 10.1}]; set ht2 [expr {$yR + 12.05}]
+        set hb1 [expr {$yR - 9.05}]; set hb2 [expr {$yR - 7.1}]
+        set ht1 [expr {$yR + 7.1}]; set ht2 [expr {$yR + 9.05}]
         foreach {h1 h2} [list $hb1 $hb2 $ht1 $ht2] {
             V via1 [expr {$xl - 0.3}] [expr {$h1 + 0.05}] [expr {$xl + 0.3}] [expr {$h2 - 0.05}]
-            V via2 [expr {$xl - 0.3}] [expr {$h1 + 0.05}] [expr {$xl + 0.3}] [expr {$h2 - 0.05}]
+            V via2 [expr {$xl - 0.6}] [expr {$h1 + 0.05}] [expr {$xl + 0.6}] [expr {$h2 - 0.05}]
         }
-        V via3 [expr {$xl - 0.3}] [expr {$ht1 + 0.05}] [expr {$xl + 0.3}] [expr {$ht2 - 0.05}]
-        lassign $bus($out) b1 b2
-        P m3 [expr {$xl - 0.35}] $b1 [expr {$xl + 0.35}] $hb2
-        V via3 [expr {$xl - 0.3}] [expr {$b1 + 0.07}] [expr {$xl + 0.3}] [expr {$b2 - 0.07}]
+        V via3 [expr {$xl - 0.6}] [expr {$ht1 + 0.05}] [expr {$xl + 0.6}] [expr {$ht2 - 0.05}]
+        P m3 [expr {$xl - 0.35}] [lindex $bus($out) 0] [expr {$xl + 0.35}] $hb2
+        land $xl $out
     }
 
     # p-tap ladder: bottom rail (metal 1), rungs between the rows, outer spine; the inner spine
@@ -379,8 +386,8 @@ proc ::div2::build {} {
     devices
     fresh resvane_div2
 
-    latch 1  XS QN QP IP IN CGN CGP VSSD
-    latch -1 XM IN IP QN QP CGP CGN ENP
+    latch 1  XS QN QP IP IN QP QN CGN CGP VSSD
+    latch -1 XM IN IP QN QP IP IN CGP CGN ENP
     set S 1
 
     # inner tap spine on the axis
@@ -392,9 +399,20 @@ proc ::div2::build {} {
         lassign $bus($net) y1 y2
         P m4 -$x $y1 $x $y2
     }
-    foreach net {IN QN IP QP} {
+    # VDDD lines below and above the buses, so that every output bus has two neighbours; they reach
+    # the side straps through via4 pads
+    # each bus runs from its pins beside the presets to the far latch's track gates
+    foreach net {IN IP QN QP} x1 {-25.0 -25.0 -7.9 -7.9} x2 {7.9 7.9 25.0 25.0} {
         lassign $bus($net) y1 y2
+        P m4 $x1 $y1 $x2 $y2
+    }
+    foreach y1 {19.6 27.6} {
+        set y2 [expr {$y1 + 0.5}]
         P m4 -$XE $y1 $XE $y2
+        foreach s {-1 1} {
+            P m4 [expr {$s * 40.8}] [expr {$y1 - 0.45}] [expr {$s * $XE}] [expr {$y2 + 0.45}]
+            V via4 [expr {$s * ($XE - 1.6)}] [expr {$y1 - 0.38}] [expr {$s * ($XE - 0.2)}] [expr {$y2 + 0.38}]
+        }
     }
     lassign $bus(VDDD) y1 y2
     P m4 -$XE $y1 $XE $y2
@@ -432,7 +450,7 @@ proc ::div2::build {} {
     mos XI2P div2_i2p  $c2p  $y2 1 t
     P nwell -22.9 -25.9 27.3 -18.4
     TAP n -22.5 -25.45 26.9 -25.04
-    set vb1 [expr {$YBOT}]; set vb2 [expr {$YBOT + 2.4}]
+    set vb1 [expr {$YBOT}]; set vb2 [expr {$YBOT + 4.0}]
     P m4 -$XE $vb1 $XE $vb2
     foreach d {XMPD XMPO XI0P XI1P XI2P} {
         drop $d l $vb1 $vb2
@@ -497,11 +515,11 @@ proc ::div2::build {} {
     P m5 -2.5 $YBOT 2.5 3.8
     V via4 -2.3 0.5 2.3 3.6
     foreach s {-1 1} {
-        set a [expr {$s * ($XE - 2.0)}]; set b [expr {$s * $XE}]
+        set a [expr {$s * ($XE - 3.4)}]; set b [expr {$s * $XE}]
         P m5 $a $YBOT $b $YTOP
-        V via4 [expr {$s * ($XE - 1.8)}] [expr {$vb1 + 0.2}] [expr {$s * ($XE - 0.2)}] [expr {$vb2 - 0.2}]
+        V via4 [expr {$s * ($XE - 3.2)}] [expr {$vb1 + 0.2}] [expr {$s * ($XE - 0.2)}] [expr {$vb2 - 0.2}]
         lassign $bus(VDDD) t1 t2
-        V via4 [expr {$s * ($XE - 1.8)}] [expr {$t1 + 0.2}] [expr {$s * ($XE - 0.2)}] [expr {$t2 - 0.2}]
+        V via4 [expr {$s * ($XE - 3.2)}] [expr {$t1 + 0.2}] [expr {$s * ($XE - 0.2)}] [expr {$t2 - 0.2}]
     }
 
     # ---- ports, in resvane_div2's order
@@ -512,10 +530,10 @@ proc ::div2::build {} {
         IREF metal3 {-24.8 -28.9 -24.2 -27.9}
         CKP  metal4 {-39.5 8.5 -38.5 9.5}
         CKN  metal4 {38.5 8.5 39.5 9.5}
-        IP   metal4 {-42.5 21.6 -41.5 22.2}
-        IN   metal4 {-42.5 19.6 -41.5 20.2}
-        QP   metal4 {41.5 22.6 42.5 23.2}
-        QN   metal4 {41.5 20.6 42.5 21.2}
+        IP   metal4 {-25.0 22.8 -24.0 23.3}
+        IN   metal4 {-25.0 21.2 -24.0 21.7}
+        QP   metal4 {24.0 26.0 25.0 26.5}
+        QN   metal4 {24.0 24.4 25.0 24.9}
     }
     set i 1
     foreach {name layer r} $ports {

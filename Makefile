@@ -258,12 +258,12 @@ review-pn-vctrl: all extract
 
 # The divider's start from EN for docs/div2.md (matplotlib), from a signoff run of its configuration.
 DIV2_RUN ?= build/signoff/resvane_div2
-DIV2_LABEL ?= schematic, signoff run
+DIV2_LABEL ?= extracted, signoff run
 div2-plot:
 	$(PYTHON) docs/plot_div2.py --run $(DIV2_RUN) --label "$(DIV2_LABEL)"
 
 # The divider's bench at every crossing (review/div2_crossings.toml), J runs at once.
-review-div2-crossings: all
+review-div2-crossings: all extract-div2
 	signoff sim review/div2_crossings.toml div2 --corner $(subst $(eval) ,$(comma),$(crossings)) --samples 0 \
 	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
 

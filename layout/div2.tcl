@@ -47,11 +47,7 @@ proc ::div2::TAP {type x1 y1 x2 y2 {metal 1}} {
     if {$type eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
     P $d $x1 $y1 $x2 $y2
     P li $x1 $y1 $x2 $y2
-    if {[expr {$x2-$x1}] > [expr {$y2-$y1}]} {
-        P $c [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    } else {
-        P $c [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
-    }
+    P $c [expr {$x1+0.12}] [expr {$y1+0.12}] [expr {$x2-0.12}] [expr {$y2-0.12}]
     if {$metal} {
         P m1 [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
         if {[expr {$x2-$x1}] > [expr {$y2-$y1}]} {
@@ -284,7 +280,6 @@ proc ::div2::latch {s pre x1 x2 in1 in2 hold1 hold2 ckt ckh pre1gate} {
     P m2 [expr {$xb - 3.06}] [expr {$yC + 0.25}] [expr {$xb + 3.06}] [expr {$yP - 0.25}]
 
     # enable sources down to the VSSD rail (via2, via3) and to the bottom tap (via1)
-    lassign $bus(VSSD) v1 v2
     foreach col [list $xa $xb] H {1.44 2.88} {
         set a [expr {$col - $H}]; set b [expr {$col + $H - 0.25}]
         V via2 $a [expr {$yE - 1.7}] $b [expr {$yE - 0.35}]
@@ -347,8 +342,8 @@ proc ::div2::latch {s pre x1 x2 in1 in2 hold1 hold2 ckt ckh pre1gate} {
     P psd 16.0 0.8 16.41 [expr {$yP + 3.205}]
     P li 16.0 0.8 16.41 [expr {$yP + 3.205}]
 
-    # coupling MIM: its bottom plate strip faces the axis and takes the hold-side clock bus of the
-    # other latch's track device, i.e. this latch's hold bus; bias resistor under it to NB
+    # coupling MIM (CKN and CGN on the slave's side), the generator's metal-4 strip on its bottom
+    # plate facing the axis; the bias resistor under the strip, to NB
     set xm 33.0
     box values 0 0 0 0
     if {$S < 0} {
@@ -428,7 +423,6 @@ proc ::div2::build {} {
     set h2n [expr {([lindex [strips div2_i2n] end] - [lindex [strips div2_i2n] 0]) / 2.0}]
     set c2p 25.1
     mos XI2N div2_i2n [expr {$c2p - $h2n + 0.24}] $y1 0.42 b
-    lassign $bus(VSSD) v1 v2
     foreach d {XMDP XMDR XMBS XI0N XI1N XI2N} {
         drop $d l 0.5 1.4
     }
@@ -475,8 +469,8 @@ proc ::div2::build {} {
         set xc [expr {([get $d ${which}x1] + [get $d ${which}x2]) / 2.0}]
         dict lappend span $net $xc
     }
-    # vertical runs leaving the channel: IREF and EN pins, NB up to the bias run, ENQ up to the
-    # latches, ENP up to the master's preset, VDDD down to the bus
+    # vertical runs leaving the channel: IREF and EN down to their pins, NB up to the bias run,
+    # ENQ up to the latches, VDDD down to the bus
     set runs {IREF -24.5 ENDOWN  EN 28.3 ENDOWN  NB -0.5 NBUP  ENQ 0.5 ENQUP  VDDD -25.5 VDOWN}
     foreach {net xv kind} $runs {
         lassign $tr($net) t1 t2
@@ -491,11 +485,7 @@ proc ::div2::build {} {
                      P m3 [expr {$xv - 0.2}] $t1 [expr {$xv + 0.2}] $e2
                      V via3 [expr {$xv - 0.17}] [expr {$e1 + 0.07}] [expr {$xv + 0.17}] [expr {$e2 - 0.07}] }
         }
-        if {$kind ne "VDOWN"} {
-            V via3 [expr {$xv - 0.17}] [expr {$t1 + 0.07}] [expr {$xv + 0.17}] [expr {$t2 - 0.07}]
-        } else {
-            V via3 [expr {$xv - 0.17}] [expr {$t1 + 0.07}] [expr {$xv + 0.17}] [expr {$t2 - 0.07}]
-        }
+        V via3 [expr {$xv - 0.17}] [expr {$t1 + 0.07}] [expr {$xv + 0.17}] [expr {$t2 - 0.07}]
     }
     # ENP: the master's preset gate is mirrored, so its metal 3 comes straight down to the track
     set S -1

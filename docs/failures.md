@@ -380,3 +380,23 @@ Figures are schematic runs of `signoff sim signoff/resvane_div2.toml div2 --corn
   and 72 um) gave little (2.43 and 2.52 deg). Fix: the clock devices and their enable switches twice
   as wide, with 14 um coupling MIMs: 2.58 deg in that run, 1.38 deg over the seeds of the
   sign-off run.
+
+Drawn and extracted (`layout/div2.tcl`; `signoff run signoff/resvane_div2.toml` and `signoff sim
+... div2 --corner C` on the merged extraction):
+
+- **Quadrature error of the drawn block.** Symptom: 2.90 deg at tt (limit 2) and 5.44 deg over the
+  mismatch samples (limit 3), where the schematic gave 0.002 and 1.38 deg. Cause: the four output
+  buses ran side by side at a 1 um pitch across the whole block, so IP and QN, the middle ones,
+  carried 40 fF and IN and QP 34 fF. Fix: the buses shortened to the far latch's track gates, a
+  VDDD line below and above them so that every bus has two neighbours, and a 1.6 um pitch: 0.75 deg
+  at tt and 2.53 deg over the samples.
+- **3 GHz at ss and ss_hot.** Symptom: at 3.0 GHz in the drawn divider ran free at ss and ss_hot
+  (output periods 1.1 to 1.8 of 2/f_in), while tt, ss_lowrc and ff divided. The clock at the gates
+  was the schematic's (about 230 mVpp). Cause: the wiring on the outputs, about 30 fF a side at
+  first, slowed the latches below 3 GHz in the slow corners. With the output nets' wiring removed
+  from the extraction the block divided at ss and ss_hot; with it halved it divided at ss, and
+  removing the clock gates' wiring changed nothing. The layout took it from 30-40 fF to 26 fF (the
+  presets moved beside the pairs, so that their drains no longer climb past the clock buses, the
+  buses shortened, the pins beside the presets); about 10 fF of the rest is the pairs' own finger
+  strips. That was not enough. Fix: the loads from 1 kohm to 0.7 kohm (l = 20 -> 14 um). 0.85 and
+  0.8 kohm divided at ss but not at ss_hot. The swing is still 542 mVpp at ss_lowrc (limit 300).

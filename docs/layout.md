@@ -309,3 +309,111 @@ geometry, and drops the 11 shorted dummies: 42 instances, every parasitic capaci
 sign-off configurations simulate that netlist (`extracted`), which signoff checks against the
 schematic and against Magic's own capacitance. Same top run at tt: 48 s; fosc 2.0556 against 2.0562
 GHz, t90 25.45 against 25.46 ns (docs/failures.md).
+
+# The drawn divide-by-two
+
+`make layout-div2` runs `layout/div2.tcl` in Magic (batch) and draws `resvane_div2` into
+`build/layout_div2/` (its own folder, because `make layout` empties `build/layout`). Like the core's
+scripts, it draws every device with the kit's generator and wires it with explicit paint and vias.
+`make extract-div2` has signoff extract it (capacitance only, `layout/extract_div2.toml`) and merges
+its parallel fingers with `layout/merge_parallel.py` (169 transistors become 32 instances, no
+dummies). `signoff run signoff/resvane_div2.toml` checks DRC (the kit's KLayout deck and Magic's
+full rules) and LVS against `circuit/resvane_div2.spice`, and runs the divider's rows on the merged
+extraction.
+
+![The drawn divider](div2_layout.png)
+
+`docs/div2_layout.png`: the divider as drawn at commit 5b569f8 (`make div2-layout-png`), 85.0 x
+77.6 um. **Area: 6,596 um^2 (0.0066 mm^2)**, `resvane_div2.area_um2` of the sign-off run.
+
+## Floorplan
+
+The master latch is drawn left of a vertical axis and the slave right of it, each the mirror image
+of the other. In each latch the enable switches, the clock devices and the pairs are stacked in
+three rows, the track devices in the inner column and the hold devices in the outer one. A p-tap
+ladder (a rung between the rows, a spine on the axis and one outside each latch) ties the
+substrate. Above the pairs run the four output buses on metal 4 between two VDDD lines, and above
+them stand the loads. The coupling MIMs sit outside the latches, the presets between a latch and its
+MIM. Below the latches lie the VSSD rail, the NB run to the bias resistors under the MIMs, a row of
+reference and enable nfets, a channel of metal-4 tracks, the PMOS row in one n-well and the VDDD
+bus along the bottom edge. Below the latches metal 3 runs vertically and metal 4 horizontally.
+
+| y (um) | What |
+|---|---|
+| 44.7 - 48.7 | VDDD rail (metal 4), the loads' top heads |
+| 28.8 - 44.7 | loads, 0.7 kohm each (res_generic_po, 1 x 14 um) |
+| 19.6 - 28.1 | VDDD line, IN, IP, QN, QP, VDDD line (metal 4, 0.5 um wide at a 1.6 um pitch) |
+| 13.5 - 19.2 | track and hold pairs, presets beside them |
+| 7.5 - 12.5 | clock devices, track (24 um) inner and hold (48 um) outer; the MIMs (14 x 14 um, y 1.8 - 16.2) at both sides |
+| 0.3 - 6.5 | enable switches; the ENQ bus (metal 4) over them and the VSSD rail (metal 4, y 0.3 - 3.8) under them |
+| -10.9 - -3.2 | NB run to the bias resistors; reference diodes, the bias diode and its switch, the enable nfets |
+| -18.3 - -11.4 | channel: IREF, NR, NB, EN, ENB, ENQ, ENP and VDDD tracks (metal 4) |
+| -28.9 - -18.4 | PMOS row (the 1:1 PMOS mirror, the enable pfets) and the VDDD bus (the pin) along the bottom edge |
+
+Pins, labelled on metal in the top cell: VDDD (metal 4, the bottom edge), VSSD (metal 5 on the
+axis, the bottom edge), EN and IREF (metal 3, the bottom edge), CKP and CKN (metal 4, the MIMs' top
+plates at the left and right edges), IP and IN at the left ends of the I buses and QP and QN at the
+right ends of the Q buses (metal 4, beside the presets).
+
+## Matching
+
+- The clock: CGP and CGN each run on one metal-4 bus from its MIM's bottom-plate strip across both
+  latches, to the master's track device and the slave's hold device (CGP) or the master's hold device
+  and the slave's track device (CGN). The two buses are equally long and mirror images of each
+  other; the taps differ only by the 1 um between the buses.
+- The outputs: I and Q are a mirror pair (the I buses run from the left pins to the slave's track
+  gates, the Q buses from the right pins to the master's), and each bus has exactly two neighbours.
+  Without the two VDDD lines, the middle buses carried 5 to 6 fF more than the outer ones and the
+  quadrature error was 2.9 deg at tt (`docs/failures.md`).
+
+From the merged extraction of commit 5b569f8 (`make extract-div2`), total wiring capacitance of each
+net in fF:
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| CKP | 22.43 | CKN | 22.43 |
+| CGP | 43.26 | CGN | 43.55 |
+| IP | 26.03 | QP | 27.16 |
+| IN | 25.61 | QN | 26.61 |
+| SMT | 17.28 | SST | 17.29 |
+| SMH | 22.83 | SSH | 22.82 |
+
+Of CKP's 22.4 fF, 18.0 fF lies between the MIM's plates beside the device (to CGP), so it adds to
+the coupling. The clock gates carry 11.3 fF (CGP) and 12.7 fF (CGN) to VSSD, mostly the bottom plate.
+IN and IP couple by 4.75 fF, QN and QP by 5.31 fF, and an I bus to a Q bus by 1.1 to 2.2 fF. Within
+each latch the finger strips of the pairs couple every output to the common sources by about 3.3 fF
+a device.
+
+## The supply network
+
+The latches draw their current from VDDD through the loads and return it to VSSD through the enable
+switches. The highest current is at ff (1.32 V, 70 C): 1.99 mA mean and 2.06 mA peak at the VDDD pin
+(the div2 bench at 1.5, 2.14 and 3.0 GHz). The reference chain draws 0.2 mA of it, so a latch
+carries about 0.93 mA, of which its hold side takes two thirds. The DC limits are the kit's
+DCCURRENTDENSITY AVERAGE entries used for the core (above). Every segment carries at most half of its
+limit. Cut counts are read from the GDS by `make div2-supply-cuts`.
+
+| Segment | Layer | Width or cuts | Current (mA) | Limit (mA) | Margin |
+|---|---|---|---|---|---|
+| VDDD pin bus along the bottom edge | metal 4 | 4.0 um | 2.06 | 27.2 | 13x |
+| bus to a side strap (all of the current on one side) | via4 | 4 | 2.06 | 9.96 | 4.8x |
+| side strap | metal 5 | 3.4 um | 2.06 | 34.6 | 17x |
+| strap to the top rail | via4 | 4 | 2.06 | 9.96 | 4.8x |
+| top rail | metal 4 | 4.0 um | 2.06 | 27.2 | 13x |
+| rail to a load's top head | via3, via2 | 12, 12 | 0.93 | 5.76 | 6.2x |
+| head to the load | via1 | 10 | 0.93 | 2.9 | 3.1x |
+| load head | metal 1 | 0.9 um | 0.93 | 2.52 | 2.7x |
+| load's bottom head to its output bus | via3 | 4 | 0.93 | 1.92 | 2.1x |
+| output bus | metal 4 | 0.5 um | 0.93 | 3.4 | 3.7x |
+| output bus to a hold device's drain | via3 | 4 | 0.62 | 1.92 | 3.1x |
+| drain band to its metal-3 run | via2 | 3 | 0.62 | 1.44 | 2.3x |
+| hold enable switch's sources to their band | via1 | 28 | 0.62 | 8.1 | 13x |
+| band to the VSSD rail | via2, via3 | 42, 39 | 0.62 | 18.7 | 30x |
+| track enable switch's sources to their band | via1 | 16 | 0.31 | 4.6 | 15x |
+| band to the VSSD rail | via2, via3 | 18, 18 | 0.31 | 8.6 | 28x |
+| VSSD rail towards the axis, a side | metal 4 | 3.5 um | 0.93 | 23.8 | 26x |
+| rail to the axis strap | via4 | 6 | 2.06 | 14.9 | 7.2x |
+| VSSD strap down the axis to the pin | metal 5 | 5.0 um | 2.06 | 50.9 | 25x |
+
+The reference chain's 0.2 mA and the enable logic's switching current use the PMOS row's and the
+nfet row's own drops (metal 3, 0.9 um), which are left out of the table.

@@ -248,7 +248,7 @@ proc ::div2::onbus {inst which net {land 1}} {
     drop $inst $which $y1 $y2 $land
 }
 
-# a drain or load current onto an output bus: six via3 cuts, the bus widened locally
+# a drain or load current onto an output bus: a via3 array on the bus, widened locally
 proc ::div2::land {x net} {
     variable bus
     lassign $bus($net) b1 b2

@@ -1,16 +1,22 @@
 # Resvane: build, plane, tests and sign-off.
-#   make          netlist the xschem top (build/xschem/resvane_vco.spice) and compile the Verilog-A
-#                 model (build/model/resvane_vco.osdi, OpenVAF)
+#   make          netlist the xschem top (build/xschem/resvane_vco.spice) and the divider
+#                 (build/xschem/resvane_div2.spice), and compile the Verilog-A model
+#                 (build/model/resvane_vco.osdi, OpenVAF)
 #   make layout   draw the core in Magic (build/layout/resvane_core.mag and .gds)
 #   make extract  extract it and merge its parallel fingers (build/extracted/resvane_core.merged.spice)
+#   make layout-div2 / extract-div2  the same for the divider (build/layout_div2/,
+#                 build/extracted/resvane_div2.merged.spice)
 #   make plane    regenerate design/plane.txt and design/plane.png (ngspice, ~30 s)
+#   make div2-plot   redraw docs/div2_start.png from a signoff run of the divider (DIV2_RUN)
 #   make plots    redraw the datasheet's curves (docs/tuning.png, startup.png, budget.png) from a
 #                 signoff run (RUN=build/signoff/resvane) and print its tables (datasheet_figures.py)
 #   make model-loop  the model's example loop (benches/model_loop.sp) and docs/model_loop.png
 #   make model-cards the model's fitted cards at every corner (model/cards/) from a signoff run (RUN)
 #   make layout-png  redraw docs/layout.png from the drawn core
-#   make supply-cuts count the supply network's via cuts in the drawn core (layout/count_cuts.py)
-#   make check    the test command: build, the tests, both signoff runs (core, then macro), pending
+#   make div2-layout-png  redraw docs/div2_layout.png from the drawn divider
+#   make supply-cuts count the supply network's via cuts in the drawn core (layout/count_cuts.py);
+#                 make div2-supply-cuts the same for the divider
+#   make check    the test command: build, the tests, the signoff runs (core, macro, divider), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-supply (the supply network's current, DR25), review-stress (device voltages at the
 # crossings, DR27),
@@ -19,13 +25,14 @@
 # estimate across VCTRL, and where the PLL locks at every corner and crossing).
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
+XSCHEM_DIV = build/xschem/resvane_div2.spice
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout/resvane_core.mag
 
 MODEL_OSDI = build/model/resvane_vco.osdi
 
-all: $(XSCHEM_NET) $(MODEL_OSDI)
+all: $(XSCHEM_NET) $(XSCHEM_DIV) $(MODEL_OSDI)
 
 # The Verilog-A model, compiled by OpenVAF (a missing openvaf fails the build).
 $(MODEL_OSDI): model/resvane_vco.va
@@ -49,8 +56,29 @@ $(EXTRACTED): $(LAYOUT) layout/merge_parallel.py layout/extract.toml $(wildcard 
 	signoff extract layout/extract.toml resvane_core
 	$(PYTHON) layout/merge_parallel.py build/extracted/resvane_core.spice $@
 
+# The drawn divider, in its own folder (make layout empties build/layout).
+LAYOUT_DIV2 = build/layout_div2/resvane_div2.mag
+layout-div2: $(LAYOUT_DIV2)
+$(LAYOUT_DIV2): layout/div2.tcl
+	rm -rf build/layout_div2 && mkdir -p build/layout_div2
+	cd build/layout_div2 && $(MAGIC) ../../layout/div2.tcl </dev/null > magic.log 2>&1
+	test -s $@ && test -s build/layout_div2/resvane_div2.gds
+
+EXTRACTED_DIV2 = build/extracted/resvane_div2.merged.spice
+extract-div2: $(EXTRACTED_DIV2)
+$(EXTRACTED_DIV2): $(LAYOUT_DIV2) layout/merge_parallel.py layout/extract_div2.toml circuit/resvane_div2.spice
+	rm -f build/extracted/resvane_div2.spice
+	signoff extract layout/extract_div2.toml resvane_div2
+	$(PYTHON) layout/merge_parallel.py build/extracted/resvane_div2.spice $@
+
 # xschem needs a .xschem folder in HOME (CI runs with an empty HOME).
 $(XSCHEM_NET): xschem/resvane_vco.sch xschem/resvane_core.sym xschem/resvane_ind.sym xschem/xschemrc
+	mkdir -p build/xschem "$(HOME)/.xschem"
+	rm -f $@
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
+	test -s $@
+
+$(XSCHEM_DIV): xschem/resvane_div2.sch xschem/resvane_div2.sym xschem/xschemrc
 	mkdir -p build/xschem "$(HOME)/.xschem"
 	rm -f $@
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
@@ -62,9 +90,10 @@ plane:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all extract
+signoff: all extract extract-div2
 	signoff run signoff/resvane_core.toml
 	signoff run signoff/resvane.toml
+	signoff run signoff/resvane_div2.toml
 
 check: test signoff
 	@echo "== signoff/pending: what is not met or not built yet"
@@ -84,9 +113,16 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout-png: $(LAYOUT)
 	$(PYTHON_KLAYOUT) docs/plot_layout.py --gds build/layout/resvane_core.gds --out docs/layout.png
 
+div2-layout-png: $(LAYOUT_DIV2)
+	$(PYTHON_KLAYOUT) docs/plot_layout.py --gds build/layout_div2/resvane_div2.gds --cell resvane_div2 \
+	  --out docs/div2_layout.png
+
 # The via cuts of the supply network, behind the supply leads and the current-density table.
 supply-cuts: $(LAYOUT)
 	$(PYTHON_KLAYOUT) layout/count_cuts.py --gds build/layout/resvane_core.gds
+
+div2-supply-cuts: $(LAYOUT_DIV2)
+	$(PYTHON_KLAYOUT) layout/count_cuts.py --block div2 --gds build/layout_div2/resvane_div2.gds
 
 clean:
 	rm -rf build
@@ -102,6 +138,7 @@ vdd_of = $(patsubst $(1):%,%,$(filter $(1):%,$(CORNER_VDD)))
 SIM = signoff sim signoff/resvane.toml
 REVIEW_NOTE = echo "review: signoff sim ended non-zero (a row missed or not measured; see its table)"
 J ?= 3
+comma = ,
 
 # DR15: t90 with no kick, the kick and ten times it, band 3, VCTRL 0.2 V, at tt, ss_hot and ff.
 review-startup: all extract
@@ -219,5 +256,16 @@ review-pn-vctrl: all extract
 	RESVANE_JOBS=1 $(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
-.PHONY: all layout extract layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings model-loop model-cards
+# The divider's start from EN for docs/div2.md (matplotlib), from a signoff run of its configuration.
+DIV2_RUN ?= build/signoff/resvane_div2
+DIV2_LABEL ?= extracted, signoff run
+div2-plot:
+	$(PYTHON) docs/plot_div2.py --run $(DIV2_RUN) --label "$(DIV2_LABEL)"
+
+# The divider's bench at every crossing (review/div2_crossings.toml), J runs at once.
+review-div2-crossings: all extract-div2
+	signoff sim review/div2_crossings.toml div2 --corner $(subst $(eval) ,$(comma),$(crossings)) --samples 0 \
+	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
+
+.PHONY: all layout extract layout-div2 extract-div2 div2-layout-png div2-supply-cuts layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards

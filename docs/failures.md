@@ -361,3 +361,54 @@ in the macro's top).
   rectify, and the level they pump up slowly opens the switch. Fix: the high_po divider is back.
   An on bit needs its own low-resistance pull-down (an nfet from MID to VSS driven by the bit),
   with or without the light divider.
+
+## Divide-by-two (resvane_div2)
+
+Figures are schematic runs of `signoff sim signoff/resvane_div2.toml div2 --corner C`.
+
+- **Free-running at 1.5 GHz.** Symptom: with equal track and hold clock devices (16 um each) the
+  output periods at 1.5 GHz in were 0.35 to 0.48 of 2/f_in at ss_hot, ss_lowrc and ff (the latches
+  ran free near 2.5 GHz of input), while 2.14 and 3.0 GHz divided. Cause: the 400 mVpp sine behind
+  460 ohm leaves about 300 mVpp differential at the clock gates, so the tail-less latches never turn
+  either pair off, and around each clock crossing the two latches form a free-running ring. Fix: the
+  hold clock devices carry twice the track current, so at the crossing the hold pair wins and the
+  latch keeps its state until the clock favours the track pair. A ratio of 1.5 still slipped at
+  ss_lowrc; 2 divides at both frequencies at every corner.
+- **Slow first periods after EN.** Symptom: the first output period came 3.5-4 ns after EN at tt, and
+  the supply current took 3 ns to rise. Cause: the pfet of the inverter that drives the enable
+  switches (2 um, standard threshold) raised their gates in about 1 ns, and the clock gates drooped
+  when the clock devices took their channel charge, recovering through 21 kohm (2.7 ns). The preset
+  difference had gone before the latches had current. Fix: a wider driver, bias resistors of a few
+  kohm, and the preset device's gate released through a weak inverter after the enable switches
+  close.
+- **Enable driver at ss_lowrc.** Symptom: t_div 4.19 ns at ss_lowrc (limit 5) with the wider clock
+  devices, against 2.8 ns at ss. Cause: the standard pfet (12 um) that drives the 144 um of enable
+  switches needed 1.5 ns at 1.08 V, 0 C. Fix: pfet_01v8_lvt (16 um, L = 0.35 um): 2.79 ns.
+- **Quadrature under mismatch.** Symptom: 3.22 deg, the worst of 10 mismatch samples at tt (limit 3),
+  sigma 1.9 deg, with 12 um and 24 um clock devices. Cause: the latch switches where the track
+  current overtakes the hold current, so a clock device's offset moves the switching time by its
+  share of the offset over the clock's slope at the gate (a track clock device made 1 % wider moved
+  the Q phase by 0.27 deg at tt). Wider data pairs (24 um) or clock devices half as wide again (36
+  and 72 um) gave little (2.43 and 2.52 deg). Fix: the clock devices and their enable switches twice
+  as wide, with 14 um coupling MIMs: 2.58 deg in that run, 1.38 deg over the seeds of the
+  sign-off run.
+
+Drawn and extracted (`layout/div2.tcl`; `signoff run signoff/resvane_div2.toml` and `signoff sim
+... div2 --corner C` on the merged extraction):
+
+- **Quadrature error of the drawn block.** Symptom: 2.90 deg at tt (limit 2) and 5.44 deg over the
+  mismatch samples (limit 3), where the schematic gave 0.002 and 1.38 deg. Cause: the four output
+  buses ran side by side at a 1 um pitch across the whole block, so IP and QN, the middle ones,
+  carried 40 fF and IN and QP 34 fF. Fix: the buses shortened to the far latch's track gates, a
+  VDDD line below and above them so that every bus has two neighbours, and a 1.6 um pitch: 0.75 deg
+  at tt and 2.53 deg over the samples.
+- **3 GHz at ss and ss_hot.** Symptom: at 3.0 GHz in the drawn divider ran free at ss and ss_hot
+  (output periods 1.1 to 1.8 of 2/f_in), while tt, ss_lowrc and ff divided. The clock at the gates
+  was the schematic's (about 230 mVpp). Cause: the wiring on the outputs, about 30 fF a side at
+  first, slowed the latches below 3 GHz in the slow corners. With the output nets' wiring removed
+  from the extraction the block divided at ss and ss_hot; with it halved it divided at ss, and
+  removing the clock gates' wiring changed nothing. The layout took it from 30-40 fF to 26 fF (the
+  presets moved beside the pairs, so that their drains no longer climb past the clock buses, the
+  buses shortened, the pins beside the presets); about 10 fF of the rest is the pairs' own finger
+  strips. That was not enough. Fix: the loads from 1 kohm to 0.7 kohm (l = 20 -> 14 um). 0.85 and
+  0.8 kohm divided at ss but not at ss_hot. The swing is still 542 mVpp at ss_lowrc (limit 300).

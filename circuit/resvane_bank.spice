@@ -4,15 +4,17 @@
 * Each inner node is held through a kit poly resistor at the inverse of its bit: 0 V when on (switch
 * fully on), about 0.7 VDD when off, from a divider on the bit inverter's output. Off, the inner node
 * swings with the tank about that level, and its peak stays within 1.8 V of the switch's gate at
-* ff, 1.32 V, 0 C. The minimum pull-up sags at ss, 0 C (0.56 V out of 1.08 V), so the off level is
-* only ~0.37 VDD there and the trough dips ~0.15 V below VSS at ss_lowrc. The MIM top plate (c0)
+* ff, 1.32 V, 0 C, and its trough above VSS at ss_lowrc. The MIM top plate (c0)
 * faces the tank; the bottom plate (c1, metal 3) faces the switch, so its capacitance to substrate
 * loads the inner node, not the tank.
 .subckt resvane_bank TP TN B0 B1 VDD VSS
-* Inverters for the off level of each bit, minimum size.
-XI0P B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Inverters for the off level of each bit. Pull-up 4 um (two fingers, drain in the middle): it holds
+* its output at ~0.97 V of 1.08 V against the divider's ~18 uA at ss, 0 C, where a 1 um one sags to
+* 0.56 V and leaves MID at ~0.37 VDD. The pull-down stays minimum, since an on bit's divider draws
+* nothing.
+XI0P B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XI0N B0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XI1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XI1N B1N B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Bit 0: 0.31 pF MIM on each side (154 um2 at 2 fF/um2): ~0.15 pF differential, one band step of
 * about 50 MHz at 2.14 GHz (tune bench, tt). Switch 65 um at minimum L: R_on ~ 21 ohm at tt keeps the

@@ -125,7 +125,7 @@ tank_device tank_rdiva sky130_fd_pr__res_high_po_0p35 {w 0.35 l 14.7 guard 0}
 tank_device tank_rdivb sky130_fd_pr__res_high_po_0p35 {w 0.35 l 19 nx 2 guard 0}
 # Bit inverters.
 tank_device tank_invn sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1}
-tank_device tank_invp sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1}
+tank_device tank_invp sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 2 guard 1}
 
 # ---------------------------------------------------------------------------------------------
 # Block cell
@@ -341,15 +341,20 @@ proc tank_build {} {
     tank_mpaint li [expr {-$tank_xr1+0.65}] 10.0 -3.6 10.6
 
     # ---- bit inverters ----
+    # pfets: two fingers, drain in the middle; XI1P is XI0P's mirror image
     set yn $tank_yinv
-    set yp [expr {$yn-0.295}]
+    set yp $yn
     tank_place tank_invn XI0N -1.2 $yn
-    tank_place tank_invp XI0P -3.9 $yp
+    tank_place tank_invp XI0P -4.05 $yp
     tank_place tank_invn XI1N 1.2 $yn
-    tank_place tank_invp XI1P 3.9 $yp
-    # gates: bit 0 to the B0 line, bit 1 to the B1 line
-    tank_paint metal1 -4.045 [expr {$yn+0.41}] [expr {$tank_xb0+0.16}] [expr {$yn+0.64}]
-    tank_paint metal1 1.055 [expr {$yn+0.41}] 4.045 [expr {$yn+0.64}]
+    tank_place tank_invp XI1P 4.05 $yp h
+    # pfet fingers joined at the top pad
+    tank_mpaint poly -4.365 [expr {$yp+1.10}] -3.645 [expr {$yp+1.485}]
+    # gates: bit 0 to the B0 line, bit 1 to the B1 line; up beside each pfet to its top pad
+    tank_paint metal1 -3.3 [expr {$yn+0.41}] [expr {$tank_xb0+0.16}] [expr {$yn+0.64}]
+    tank_paint metal1 1.055 [expr {$yn+0.41}] 3.3 [expr {$yn+0.64}]
+    tank_mpaint metal1 -3.3 [expr {$yn+0.41}] -3.0 [expr {$yp+1.435}]
+    tank_mpaint metal1 -3.955 [expr {$yp+1.205}] -3.0 [expr {$yp+1.435}]
     foreach xb [list $tank_xb0 $tank_xb1] {
         tank_paint metal1 [expr {$xb-0.16}] [expr {$yn+0.41}] [expr {$xb+0.16}] [expr {$yn+0.72}]
         tank_paint via1 [expr {$xb-0.13}] [expr {$yn+0.43}] [expr {$xb+0.13}] [expr {$yn+0.69}]
@@ -360,14 +365,14 @@ proc tank_build {} {
     foreach x {-1.2 1.2} {
         tank_paint metal1 [expr {$x-0.145}] [expr {$yn-0.70}] [expr {$x+0.145}] [expr {$yn-0.41}]
     }
-    foreach x {-3.9 3.9} {
-        tank_paint metal1 [expr {$x-0.145}] [expr {$yp-0.995}] [expr {$x+0.145}] [expr {$yp-0.705}]
-    }
-    # outputs: drains together, down under the resistor heads and out to the dividers (met1)
-    tank_paint metal1 -3.795 [expr {$yn-0.2}] -1.305 $yn
-    tank_paint metal1 -2.71 0.85 -2.39 $yn
-    tank_paint metal1 1.305 [expr {$yn-0.2}] 3.795 $yn
-    tank_paint metal1 2.39 0.85 2.71 $yn
+    tank_mpaint metal1 -4.75 [expr {$yp-1.435}] -4.145 [expr {$yp-1.205}]
+    # outputs: drains together (the pfet's over met2), down under the resistor heads and out to
+    # the dividers (met1)
+    tank_mpaint metal1 -2.71 [expr {$yn-0.2}] -1.305 $yn
+    tank_mpaint metal1 -2.71 0.85 -2.39 $yn
+    tank_mvia via1 -4.18 [expr {$yn-0.2}] -3.92 [expr {$yn+0.06}]
+    tank_mvia via1 -2.68 [expr {$yn-0.2}] -2.42 [expr {$yn+0.06}]
+    tank_mpaint metal2 -4.24 [expr {$yn-0.26}] -2.36 [expr {$yn+0.12}]
     tank_mpaint metal1 -11.95 0.85 -2.39 1.05
 
     # ---- off-level dividers, bit 0 left and bit 1 right: B0N/B1N - upper segment - MID0/MID1 -
@@ -397,14 +402,11 @@ proc tank_build {} {
     tank_via via1 -1.9 [expr {$yn+0.905}] -0.5 [expr {$yn+1.165}]
     tank_via via2 -1.9 [expr {$yn+0.895}] -0.5 [expr {$yn+1.175}]
     # pfet sources to their n-well rings, rings to the VDD line (met2)
-    tank_paint li -4.78 [expr {$yp-0.1}] -4.035 [expr {$yp+0.1}]
-    tank_paint li 4.035 [expr {$yp-0.1}] 4.78 [expr {$yp+0.1}]
-    foreach x {-3.9 3.9} {
-        tank_via mcon [expr {$x-0.4}] [expr {$yp+1.245}] [expr {$x+0.4}] [expr {$yp+1.415}]
-        tank_paint metal1 [expr {$x-0.46}] [expr {$yp+1.185}] [expr {$x+0.46}] 5.36
-        tank_paint via1 [expr {$x-0.4}] 4.97 [expr {$x+0.4}] 5.23
-    }
-    tank_paint metal2 -5.2 4.9 4.36 5.3
+    tank_mpaint li -5.185 [expr {$yp-0.1}] -4.445 [expr {$yp+0.1}]
+    tank_mpaint li -3.655 [expr {$yp-0.1}] -2.915 [expr {$yp+0.1}]
+    tank_mvia mcon -4.45 [expr {$yp+1.745}] -3.65 [expr {$yp+1.915}]
+    tank_mvia via1 -4.45 [expr {$yp+1.68}] -3.65 [expr {$yp+1.94}]
+    tank_paint metal2 -5.2 4.9 4.6 5.3
     tank_via via2 -5.1 4.96 -4.5 5.24
     tank_paint metal3 -5.2 0 -4.4 5.28
 

@@ -9,9 +9,9 @@
 * loads the inner node, not the tank.
 .subckt resvane_bank TP TN B0 B1 VDD VSS
 * Inverters for the off level of each bit. Pull-up 4 um (two fingers, drain in the middle): it holds
-* its output at ~0.97 V of 1.08 V against the divider's ~18 uA at ss, 0 C, where a 1 um one sags to
-* 0.56 V and leaves MID at ~0.37 VDD. The pull-down stays minimum, since an on bit's divider draws
-* nothing.
+* its output at 0.98 V of 1.08 V against the divider's ~18 uA at ss_lowrc, 0 C, where a 1 um one
+* sagged to 0.56 V and left MID at ~0.37 VDD. The pull-down stays minimum, since an on bit's divider
+* draws nothing.
 XI0P B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XI0N B0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1P B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

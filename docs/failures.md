@@ -344,13 +344,17 @@ in the macro's top).
   bench's design centre read 2.1545 GHz at tt (2.14 GHz +- 15 MHz) and ss_hot's cover margin fell
   from +23.6 to +20.6 MHz. Cause: the smaller MIMs took ~25 fF off each tank node (the buffer's load per side 49-56 -> 28 fF). Fix: the fixed
   MIMs 16.75 -> 16.8 um: 2.151 GHz, and every corner's cover margin +21 MHz or more.
-- **Off bank level sags at the slow, cold corners (not mended).** Symptom: at ss_lowrc (code 0,
-  VCTRL VDD - 0.2 V) the off switch's inner nodes swing from -0.15 to 1.06 V about 0.40 V, where
-  0.7 VDD (0.76 V) was meant; at ss they touch 0.02 V. Cause: the bit inverter's pfet (1 um, minimum
-  L) holds its output at only 0.56 V of 1.08 V at ss, 0 C against the divider's 18 uA (high_po,
-  17 + 2 x 22 kohm). Fix, not made: a 4 um pull-up (0.97 V out, 0.65 VDD at the tap, dc run at ss,
-  0 C), which does not fit the bank's inverter row as drawn; the ff peak then rises ~0.09 V, to
-  ~1.70 V on the switch's gate-drain at the fast, cold crossing.
+- **Off bank level sagged at the slow, cold corners.** Symptom: at ss_lowrc (code 0, VCTRL
+  VDD - 0.2 V) the off switch's inner nodes swung from -0.15 to 1.06 V about 0.40 V, where 0.7 VDD
+  (0.76 V) was meant; at ss they touched 0.02 V. Cause: the bit inverter's pfet (1 um, minimum L)
+  held its output at only 0.56 V of 1.08 V at ss, 0 C against the divider's 18 uA (high_po,
+  17 + 2 x 22 kohm). Fix: a 4 um pull-up (two 2 um fingers), with the bank's inverter row redrawn
+  so that it fits. Top bench on the extracted core of commit 82d01f9, 1.08 V: at ss_lowrc, code 0,
+  VCTRL VDD - 0.2 V, the inverter output is 0.977 V and the off nodes' trough 0.139 V above VSS
+  (peak 1.332 V, t90 19.4 ns); at ss, code 0, VCTRL VDD - 0.2 V, the trough is 0.243 V (t90
+  20.9 ns); at ss, code 3, VCTRL 0.2 V the envelope settles (t90 35.6 ns, 1496 mVpp). At the fast,
+  cold crossing (x_ff_1v32_cold, codes 0 and 3, both VCTRL ends) the off switch's gate-drain reaches
+  1.693 V and the worst device stays the buffer's gate-bulk at 1.750 V.
 - **A light divider held the off level but loosened the on bits (tried, withdrawn).** Symptom: with
   the divider in xhigh_po (107 + 2 x 109 kohm, 0.67 VDD, ~4 uA) the off nodes' trough rose to
   0.17 V above VSS at ss_lowrc and the fast, cold crossing stayed at 1.75 V, but at ss, code 3,
@@ -358,6 +362,5 @@ in the macro's top).
   window, 1299 against 1496 mVpp) and start-up at 1.0 V took 70.9 ns (CI run of commit 8de0fc5).
   Cause: an on bit's inner nodes reach VSS only through the divider, 72 kohm where the high_po
   divider gave 12 kohm; the tank's common mode drives them below VSS, the switch's junctions
-  rectify, and the level they pump up slowly opens the switch. Fix: the high_po divider is back.
-  An on bit needs its own low-resistance pull-down (an nfet from MID to VSS driven by the bit),
-  with or without the light divider.
+  rectify, and the level they pump up slowly opens the switch. Fix: the high_po divider is back,
+  and the off level is held by a stronger pull-up instead (note above).

@@ -152,7 +152,7 @@ proc tank_build {} {
     set tank_ys0    24.2     ;# bank switches: bit 0, bit 1 a, bit 1 b
     set tank_ys1a   17.0
     set tank_ys1b    9.8
-    set tank_yinv    3.3     ;# bit inverters (nfet centre)
+    set tank_yinv    3.3     ;# bit inverters (both devices' centre)
     set tank_xv    -58.6     ;# varactor stack centre (left)
     set tank_yv    {26.0 33.2 40.4 47.6}
     set tank_ycf    30.7     ;# bottom edge of the fixed MIMs (their plates reach the cross wires)

@@ -227,7 +227,8 @@ DC segments at that current (a side means one of two equal halves):
 | axis stack onto the strap | via4 | 4 | 0.98 | 10.0 | 10x |
 
 The tail's VSS carries the enable logic's switching current only, and the tank's VDD the bit
-inverters' leakage; their thin runs are left out of the table.
+inverters' current into their off-level dividers (about 20 uA for each bit that is off); their
+thin runs are left out of the table.
 
 The tank's AC-carrying runs, by estimate, at ff: the whole tank current is the coil's, V/(wL), with
 the largest swing of the top bench at ff (3124 mVpp at 2.329 GHz, band 0, VCTRL 1.12 V) and 2.565 nH

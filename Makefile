@@ -256,7 +256,7 @@ review-pn-vctrl: all extract
 	RESVANE_JOBS=1 $(SIM) pnoise --corner tt --samples 0 --at band=1 --at vc=0,0.25,0.5,0.75,1 -j $(J) \
 	  --out build/review/pn_vctrl || $(REVIEW_NOTE)
 
-# The divider's start from EN for docs/div2.md (matplotlib), from a signoff run of its configuration.
+# The divider's start from EN for the datasheet (docs/datasheet.md, matplotlib), from a signoff run of its configuration.
 DIV2_RUN ?= build/signoff/resvane_div2
 DIV2_LABEL ?= extracted, signoff run
 div2-plot:

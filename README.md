@@ -18,6 +18,12 @@ simulations. **The datasheet is [`docs/datasheet.md`](docs/datasheet.md)**: pins
 curves, the figure of merit, Kvco per band, pushing, device voltages, enable and disable, the IREF
 pin, and how to use the model. `signoff/pending` lists all that is open.
 
+Beside the VCO, `resvane_div2` is the PLL's first divider: a drawn CML divide-by-two with I and Q
+outputs at half the carrier, on its own supply, with an enable that presets it and an IREF pin
+that leaves a cascoded source its room (`circuit/resvane_div2.spice`, `layout/div2.tcl`, its bench
+`benches/div2.sp` and its own configuration `signoff/resvane_div2.toml`; its section of the
+datasheet). The VCO's benches still load the buffer with the bench load `benches/lib/cml_div2.spice`.
+
 ## Block diagram
 
 ```
@@ -57,8 +63,9 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 
 The same table as the datasheet's ([`docs/datasheet.md`](docs/datasheet.md), which also gives every
 corner's figures at the design centre). Worst over the corners each row names, from the CI run of
-`.ci/run` on a clean clone of commit 79ed562 (`spec/table.md` of `signoff run
-signoff/resvane.toml`; both configurations ended SIGNOFF PASS). **Extracted**: the drawn core
+`.ci/run` on a clean clone of commit 84c8c12 (`spec/table.md` of `signoff run
+signoff/resvane.toml`; the core's and the macro's configurations ended SIGNOFF PASS, the divider's
+SIGNOFF OPEN on the one row listed in `signoff/pending`). **Extracted**: the drawn core
 extracted (capacitance only, parallel fingers merged) with the lumped coil and its leads, and the
 supply leads of the drawn supply network in the macro's top; signoff
 labels these rows "met on the schematic" because the coil, which the specification keeps outside
@@ -74,21 +81,34 @@ of the commit that landed it.
 | main: divider input swing while dividing | >= 400 mVpp | 588 mVpp | ss | extracted | top |
 | startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 36.5 ns | ss_hot, code 3, 0.2 V | extracted | top |
 | startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 25.0 ns | tt, sample 5 | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.3 ns | ss, 1.0 V | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.4 ns | ss, 1.0 V | extracted | top |
 | excess_gain_tt | >= 2 | 3.55 | tt | extracted | gain |
 | excess_gain | >= 1.5 | 1.81 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.8 MHz | ss_lowrc | extracted | tune |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +21.3 MHz | ss_lowrc | extracted | tune |
 | kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
 | swing: smallest tank swing | >= 600 mVpp | 1536 mVpp | ss | extracted | tune |
 | pn: phase-noise **estimate** at 1 MHz, the worst of 2.11, 2.14 and 2.17 GHz | <= -110 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
 | pn_stretch (estimate) | -115 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.03 mW | tt | extracted | top |
+| power: the macro's own pin | <= 11 mW | 9.04 mW | tt | extracted | top |
 | model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
 | pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.0 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
 | device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.685 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
 | excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.81 | ss_hot | extracted | gain |
-| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 4.99 mV | ss_hot | extracted | top |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.00 mV | ss_hot | extracted | top |
+
+The divide-by-two (`signoff/resvane_div2.toml`, the project's own rows on the extracted divider,
+same CI run; its section of the datasheet gives every corner):
+
+| Row | Limit | Figure | Where | From | Bench |
+|---|---|---|---|---|---|
+| divides at 1.5 and at 3.0 GHz in | every corner | both | every corner | extracted | div2 |
+| I and Q swing into the next stage's input | >= 300 mVpp | 542 mVpp | ss_lowrc | extracted | div2 |
+| quadrature error at 2.14 GHz in | <= 2 deg at tt | 0.74 deg | tt | extracted | div2 |
+| quadrature error, 10 fixed-seed mismatch samples | <= 3 deg | **4.63 deg, missed** (`signoff/pending`) | tt, sample 2 | extracted | div2 |
+| EN to dividing | <= 5 ns | 4.20 ns | ss_lowrc | extracted | div2 |
+| VDDD current | <= 2.0 mA at tt | 1.50 mA | tt | extracted | div2 |
+| largest device voltage | <= 1.8 V | 1.33 V | ff | extracted | div2 |
 
 Terms of the phase-noise estimate at tt's worst carrier point (2.17 GHz, code 1), extracted
 (dBc/Hz): tank -132.0, pair -122.9, tail (at 2 f0) -132.2, centre-tap FM -120.7, VCTRL FM (with the
@@ -163,18 +183,19 @@ of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 
 ## CI time
 
-CI (`.ci/run`) runs `make check`: the build (the xschem netlist and the Verilog-A model), the
-tests, the core's layout and extraction, then `signoff run` on `signoff/resvane_core.toml` and on
-`signoff/resvane.toml`, whole, and prints `signoff/pending`. Measured in the run of `.ci/run` on a
-clean clone of commit 79ed562, 8 cores, one ngspice thread a run, with an empty HOME and a copy of
-the shared folder beside the clone, in the machine's own environment (pip installed numpy and
-pytest into its `python3`): **1275 s** in all (21 min 15 s), while another job ran up to two
-ngspice runs of the divide-by-two's bench on the same machine. The tests took 159 s (315 passed),
-the core's configuration about 60 s, the macro's spec check 932 s and its two planted faults
-140 s. Seconds per run are from each run folder's file times (for the pnoise and model benches,
-their command's: transistor runs, at most three or two ngspice runs at once).
+CI (`.ci/run`) runs `make check`: the build (the xschem netlists and the Verilog-A model), the
+tests, the core's and the divider's layout and extraction, then `signoff run` on
+`signoff/resvane_core.toml`, `signoff/resvane.toml` and `signoff/resvane_div2.toml`, whole, and
+prints `signoff/pending`. Measured in the run of `.ci/run` on a clean clone of commit 84c8c12, 8
+cores, one ngspice thread a run, nothing else running, with an empty HOME and a copy of the shared
+folder beside the clone, in the machine's own environment (pip installed numpy and pytest into its
+`python3`): **1232 s** in all (20 min 32 s). The tests took 189 s (339 passed), the core's
+configuration about 70 s, the macro's spec check 782 s and its two planted faults 118 s, the
+divider's configuration about 110 s (its spec check 51 s, its planted fault 34 s). Seconds per run
+are from each run folder's file times (for the pnoise and model benches, their command's:
+transistor runs, at most three or two ngspice runs at once).
 
-The benches step at 4 ps from this commit on; at 2 ps a top run alone took 130 s on this machine
+The benches step at 4 ps since commit 79ed562; at 2 ps a top run alone took 130 s on this machine
 and 62 s at 4 ps, and the CI run of commit 8de0fc5 (2 ps, the pnoise bench at five corners) took
 3086 s. This machine is slower than the one that ran the CI of commit 2949232 (759 s, a top run
 47.9 s at 2 ps with eight at once). Every bench simulates the extracted core with its fingers
@@ -182,8 +203,9 @@ merged (`layout/merge_parallel.py`).
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 4 ps steps | 57.3 / 68.2 | 2044 |
-| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 5.8 / 8.4 | 31 |
-| tune | 5 (one per corner) | 20 points x 20 ns | 207.9 / 209.1 | 1014 |
-| pnoise | 5 (one per corner) | a search of about 14 runs x 20 ns, then 3 points of 9 x 20 ns, one `.ac` and three `.noise` each | 374.4 / 452.3 | 1886 |
-| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 405.1 / 417.5 | 1798 |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 4 ps steps | 56.9 / 74.1 | 2011 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 5.5 / 7.1 | 28 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 194.7 / 198.2 | 959 |
+| pnoise | 5 (one per corner) | a search of about 14 runs x 20 ns, then 3 points of 9 x 20 ns, one `.ac` and three `.noise` each | 302.5 / 313.2 | 1450 |
+| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 307.8 / 317.2 | 1413 |
+| div2, `resvane_div2.toml` | 15 (5 corners, 10 mismatch samples at tt) | 30 ns at 1.5, 3.0 and 2.14 GHz each, at 2 ps steps | 22.2 / 31.6 | 340 |

@@ -10,7 +10,7 @@ buffer drives the PLL's divide-by-two.
 **Where the figures come from.** Every figure below says whether it comes from the **extracted**
 core (the drawn core, capacitance only, with the lumped coil and its leads, and the supply leads in
 the macro's top), the **schematic**, or
-the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 79ed562 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
+the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 84c8c12 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
 from `.noise` densities at the operating point and nudged transients (ngspice has no periodic noise
 analysis); it is labelled so wherever it appears. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C
 high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). All
@@ -28,7 +28,7 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
 | B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band) |
-| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 588 (ss) to 824 (ff) mVpp differential at the divider's input at the design centre (extracted; top bench, CI run of commit 79ed562) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
+| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 588 (ss) to 824 (ff) mVpp differential at the divider's input at the design centre (extracted; top bench, CI run of commit 84c8c12) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
 
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
 the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
@@ -74,7 +74,7 @@ ss_hot in the lowest band and the tank still covers the carrier (`design/plane.t
 
 ## Results
 
-Worst over the corners each row names, from the CI run of commit 79ed562 (`spec/table.md` of
+Worst over the corners each row names, from the CI run of commit 84c8c12 (`spec/table.md` of
 `signoff run signoff/resvane.toml`). **Extracted**: the drawn core extracted, with the lumped coil
 (signoff's table says "met on the schematic" for these rows because the coil, which the
 specification keeps outside the core, has no layout). **Model**: the Verilog-A model against those
@@ -86,41 +86,41 @@ transistor runs.
 | main: divider input swing while dividing | >= 400 mVpp | 588 mVpp | ss | extracted | top |
 | startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 36.5 ns | ss_hot, code 3, 0.2 V | extracted | top |
 | startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 25.0 ns | tt, sample 5 | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.3 ns | ss, 1.0 V | extracted | top |
+| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.4 ns | ss, 1.0 V | extracted | top |
 | excess_gain_tt | >= 2 | 3.55 | tt | extracted | gain |
 | excess_gain | >= 1.5 | 1.81 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +20.8 MHz | ss_lowrc | extracted | tune |
+| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +21.3 MHz | ss_lowrc | extracted | tune |
 | kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
 | swing: smallest tank swing | >= 600 mVpp | 1536 mVpp | ss | extracted | tune |
 | pn: phase-noise **estimate** at 1 MHz, the worst of 2.11, 2.14 and 2.17 GHz | <= -110 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
 | pn_stretch (estimate) | -115 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.03 mW | tt | extracted | top |
+| power: the macro's own pin | <= 11 mW | 9.04 mW | tt | extracted | top |
 | model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
 | model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
 | pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.0 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
 | device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.685 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
 | excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.81 | ss_hot | extracted | gain |
-| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 4.99 mV | ss_hot | extracted | top |
+| supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.00 mV | ss_hot | extracted | top |
 
 At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
-commit 79ed562, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
+commit 84c8c12, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
 draws 11.2 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
 lead, the reference's at the IREF pin; the rest of the VDD pin's current is the buffer and its bias
 leg (with the logic's leakage).
 
 | Figure | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
 |---|---|---|---|---|---|
-| f (GHz) | 2.1509 | 2.0812 | 2.0970 | 2.1824 | 2.2049 |
-| tank (mVpp) | 2366 | 1896 | 1577 | 2705 | 2816 |
+| f (GHz) | 2.1511 | 2.0818 | 2.0973 | 2.1834 | 2.2050 |
+| tank (mVpp) | 2366 | 1897 | 1577 | 2705 | 2816 |
 | divider input (mVpp) | 752 | 588 | 595 | 613 | 824 |
-| power (mW) | 9.03 | 6.77 | 7.05 | 6.68 | 11.24 |
+| power (mW) | 9.04 | 6.78 | 7.05 | 6.69 | 11.24 |
 | tail (mA) | 6.62 | 5.56 | 5.78 | 5.47 | 7.42 |
-| buffer and bias leg (mA) | 0.81 | 0.62 | 0.65 | 0.62 | 0.99 |
-| supply drop, VDD and VSS leads (mV) | 3.73 | 3.94 | 4.99 | 2.06 | 3.54 |
+| buffer and bias leg (mA) | 0.82 | 0.62 | 0.66 | 0.63 | 0.99 |
+| supply drop, VDD and VSS leads (mV) | 3.74 | 3.94 | 5.00 | 2.07 | 3.54 |
 | IREF pin (mA) | 0.097 | 0.092 | 0.094 | 0.092 | 0.099 |
 | IREF enabled (V) | 0.434 | 0.214 | 0.274 | 0.214 | 0.668 |
 | IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
-| VDD disabled (uA) | 116.2 | 103.8 | 108.8 | 104.9 | 153.4 |
+| VDD disabled (uA) | 118.5 | 109.2 | 111.2 | 114.1 | 155.4 |
 | t90 (ns) | 23.5 | 23.4 | 27.8 | 20.3 | 14.9 |
 
 
@@ -128,20 +128,20 @@ leg (with the logic's leakage).
 
 ![Tuning curves](tuning.png)
 
-Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 79ed562, drawn by
+Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 84c8c12, drawn by
 `make plots`). Each code is monotone in VCTRL at every corner, and at every corner one code spans
 2.11-2.17 GHz.
 
 ![Start-up](startup.png)
 
-Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 79ed562): at the design centre at tt,
+Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 84c8c12): at the design centre at tt,
 and at the slowest start-up point (ss_hot, code 3, VCTRL 0.2 V). The lower panels show the tail's
 current (1 ns mean) ramping up through the fast enable path.
 
 ![Budgets](budget.png)
 
 Phase-noise estimate by term and power by part at tt (`docs/budget.png`, extracted, pnoise and top
-benches of the CI run of commit 79ed562). The phase-noise terms are an estimate.
+benches of the CI run of commit 84c8c12). The phase-noise terms are an estimate.
 
 ![Layout](layout.png)
 
@@ -150,48 +150,48 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm
 
 ## Tuning: bands and Kvco per band
 
-Extracted, tune bench of the CI run of commit 79ed562 (printed by `docs/datasheet_figures.py`): the frequency at both
+Extracted, tune bench of the CI run of commit 84c8c12 (printed by `docs/datasheet_figures.py`): the frequency at both
 ends of the control window and the largest slope between neighbouring points of the five, per code.
 The Kvco row of the specification is at most 370 MHz/V.
 
 | Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |
 |---|---|---|---|---|---|
-| tt | 0 | 2.1309 | 2.2712 | 188 | no |
-| tt | 1 | 2.0754 | 2.2089 | 182 | yes |
-| tt | 2 | 2.0244 | 2.1515 | 177 | no |
+| tt | 0 | 2.1312 | 2.2715 | 188 | no |
+| tt | 1 | 2.0756 | 2.2091 | 182 | yes |
+| tt | 2 | 2.0245 | 2.1515 | 177 | no |
 | tt | 3 | 1.9759 | 2.0964 | 171 | no |
-| ss | 0 | 2.0758 | 2.2133 | 217 | yes |
-| ss | 1 | 2.0123 | 2.1461 | 215 | no |
-| ss | 2 | 1.9519 | 2.0826 | 214 | no |
-| ss | 3 | 1.8936 | 2.0210 | 215 | no |
-| ss_hot | 0 | 2.0852 | 2.2304 | 257 | yes |
-| ss_hot | 1 | 2.0111 | 2.1539 | 261 | no |
-| ss_hot | 2 | 1.9408 | 2.0808 | 264 | no |
-| ss_hot | 3 | 1.8770 | 2.0106 | 259 | no |
-| ss_lowrc | 0 | 2.1698 | 2.2905 | 185 | no |
-| ss_lowrc | 1 | 2.1211 | 2.2381 | 179 | no |
-| ss_lowrc | 2 | 2.0767 | 2.1908 | 175 | yes |
+| ss | 0 | 2.0769 | 2.2146 | 217 | yes |
+| ss | 1 | 2.0130 | 2.1469 | 215 | no |
+| ss | 2 | 1.9522 | 2.0830 | 214 | no |
+| ss | 3 | 1.8937 | 2.0210 | 215 | no |
+| ss_hot | 0 | 2.0857 | 2.2310 | 257 | yes |
+| ss_hot | 1 | 2.0114 | 2.1543 | 261 | no |
+| ss_hot | 2 | 1.9410 | 2.0810 | 264 | no |
+| ss_hot | 3 | 1.8770 | 2.0107 | 259 | no |
+| ss_lowrc | 0 | 2.1712 | 2.2921 | 185 | no |
+| ss_lowrc | 1 | 2.1220 | 2.2391 | 180 | no |
+| ss_lowrc | 2 | 2.0772 | 2.1913 | 176 | yes |
 | ss_lowrc | 3 | 2.0337 | 2.1439 | 170 | no |
-| ff | 0 | 2.1749 | 2.3246 | 174 | no |
-| ff | 1 | 2.1234 | 2.2650 | 168 | no |
+| ff | 0 | 2.1751 | 2.3248 | 174 | no |
+| ff | 1 | 2.1235 | 2.2651 | 168 | no |
 | ff | 2 | 2.0765 | 2.2107 | 162 | yes |
-| ff | 3 | 2.0317 | 2.1584 | 156 | no |
+| ff | 3 | 2.0317 | 2.1583 | 156 | no |
 
 ## Pushing
 
-From the pnoise bench at tt (extracted, the CI run of commit 79ed562), at its worst carrier point (code 1,
-VCTRL = 0.738 V, 2.1705 GHz):
+From the pnoise bench at tt (extracted, the CI run of commit 84c8c12), at its worst carrier point (code 1,
+VCTRL = 0.736 V, 2.1705 GHz):
 
 - tail-current pushing -22.4 MHz/mA: the shift for a current injected at the centre tap at
   constant mirror bias (+-0.2 mA);
-- supply pushing -100.7 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
+- supply pushing -101.3 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
   source.
 
 ## Phase noise and figure of merit (estimates)
 
-At tt the pnoise bench's worst carrier point is 2.17 GHz (code 1, VCTRL = 0.738 V; extracted, pnoise
-bench of the CI run of commit 79ed562). There the phase-noise **estimate** at 1 MHz is
--117.30 dBc/Hz (limit -110, stretch -115), with these terms:
+At tt the pnoise bench's worst carrier point is 2.17 GHz (code 1, VCTRL = 0.736 V; extracted, pnoise
+bench of the CI run of commit 84c8c12). There the phase-noise **estimate** at 1 MHz is
+-117.29 dBc/Hz (limit -110, stretch -115), with these terms:
 
 | Term | dBc/Hz at 1 MHz (estimate) |
 |---|---|
@@ -201,10 +201,10 @@ bench of the CI run of commit 79ed562). There the phase-noise **estimate** at 1 
 | centre-tap FM (the tail's 1 MHz noise) | -120.7 |
 | VCTRL-pin FM (with the bench's 1 kohm) | -126.1 |
 | pair common-mode FM (design review DR16) | -128.8 |
-| **sum** | **-117.30** |
+| **sum** | **-117.29** |
 
 The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 174.5 dB from
-the estimate, f0 of that point (2.1705 GHz) and the top bench's power at tt (9.03 mW): **an
+the estimate, f0 of that point (2.1705 GHz) and the top bench's power at tt (9.04 mW): **an
 estimate**, like the phase noise it rests on.
 
 **Across the control voltage.** The estimate at the five control voltages of code 1, the code that
@@ -223,7 +223,7 @@ The steepest point (VCTRL = 0.6 V, 183 MHz/V) gives -116.7 dBc/Hz and the flatte
 112 MHz/V) -116.9 dBc/Hz; the highest estimate in the code, -116.3 dBc/Hz, is at 0.8 V, where the
 centre-tap term is largest.
 
-**Where a PLL locks, at every corner** (extracted, pnoise bench of the CI run of commit 79ed562,
+**Where a PLL locks, at every corner** (extracted, pnoise bench of the CI run of commit 84c8c12,
 printed by `docs/datasheet_figures.py`). At each corner the covering code is the tune bench's, and
 VCTRL is the control voltage that the search found for the carrier; f is what that point's own run
 gave. The estimates are in dBc/Hz at 1 MHz. The specification's row is judged at tt only, and the
@@ -231,10 +231,10 @@ stretch row `pn_every_corner` prints the worst of the three points at every lock
 
 | Corner | code | 2110 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | 2140 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | 2170 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | worst (dBc/Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 0.400, 2.1094, -118.31 | 0.568, 2.1400, -117.67 | 0.738, 2.1705, -117.30 | -117.30 |
-| ss | 0 | 0.379, 2.1100, -119.68 | 0.523, 2.1406, -119.18 | 0.659, 2.1704, -118.77 | -118.77 |
-| ss_hot | 0 | 0.301, 2.1094, -116.96 | 0.421, 2.1401, -116.88 | 0.540, 2.1704, -116.97 | -116.88 |
-| ss_lowrc | 2 | 0.409, 2.1099, -119.37 | 0.584, 2.1400, -118.73 | 0.756, 2.1702, -118.21 | -118.21 |
+| tt | 1 | 0.400, 2.1096, -118.31 | 0.567, 2.1400, -117.67 | 0.736, 2.1705, -117.29 | -117.29 |
+| ss | 0 | 0.370, 2.1094, -119.70 | 0.514, 2.1399, -119.19 | 0.652, 2.1702, -118.76 | -118.76 |
+| ss_hot | 0 | 0.299, 2.1094, -116.96 | 0.419, 2.1401, -116.88 | 0.540, 2.1710, -116.96 | -116.88 |
+| ss_lowrc | 2 | 0.406, 2.1099, -119.36 | 0.581, 2.1400, -118.73 | 0.754, 2.1702, -118.20 | -118.20 |
 | ff | 2 | 0.412, 2.1099, -116.81 | 0.597, 2.1401, -116.24 | 0.793, 2.1707, -116.04 | -116.04 |
 
 **At the crossings** (`review/crossings.toml`; extracted, `make review-pn-crossings` with J=2 on
@@ -310,35 +310,41 @@ The largest is 1.75 V, the buffer pair's gate-bulk at the fast, cold crossing (1
 and C, tank 3433 mVpp at code 0, VCTRL VDD - 0.2 V). These are peaks of each cycle in steady
 oscillation, not DC levels.
 
-The circuit has not changed since that run; the benches now step at 4 ps. The CI run of commit
-79ed562 gives the same worst device at every locked corner, within 0.001 V (`device_voltage`
-row, printed by `docs/datasheet_figures.py`):
+Since that run the bank's inverters have 4 um pull-ups (design review DR33), and the benches step
+at 4 ps. The CI run of commit 84c8c12 gives the same worst device at every locked corner, within
+0.001 V (`device_voltage` row, printed by `docs/datasheet_figures.py`):
 
 | Corner | Largest (V) | Device and terminals | Point |
 |---|---|---|---|
 | tt | 1.506 | \|VGB\| of XM1 in buf | code 0, vc 1 |
 | ss | 1.312 | \|VGB\| of XM1 in buf | code 0, vc 1 |
 | ss_hot | 1.268 | \|VGB\| of XM1 in buf | code 0, vc 1 |
-| ss_lowrc | 1.460 | \|VGS\| of XM2 in pair | code 0, vc 1 |
+| ss_lowrc | 1.461 | \|VGS\| of XM2 in pair | code 0, vc 1 |
 | ff | 1.685 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+
+At the fast, cold crossing the buffer's gate-bulk stays the largest, 1.750 V, and the off bank
+switch's gate-drain rose from 1.61 to 1.69 V, as its off level now holds; at x_ss_1v32_lowrc the
+largest is 1.717 V (top bench, `signoff sim` on the extracted core of commit 82d01f9, the bank's
+change alone: the fast, cold crossing at codes 0 and 3 and x_ss_1v32_lowrc at code 0, each at both
+VCTRL ends).
 
 ## Enable, disable and the reference
 
 **Start-up.** From EN rising to 90 % of the settled tank amplitude, at the start-up row's four
-points of each corner (extracted, top bench of the CI run of commit 79ed562; the limit is 50 ns):
+points of each corner (extracted, top bench of the CI run of commit 84c8c12; the limit is 50 ns):
 
 | Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V |
 |---|---|---|---|---|
-| tt | 23.5 | 23.3 | 25.0 | 24.8 |
-| ss | 22.7 | 20.9 | 35.5 | 35.3 |
+| tt | 23.6 | 23.3 | 25.0 | 24.8 |
+| ss | 22.7 | 20.9 | 35.6 | 35.4 |
 | ss_hot | 27.3 | 25.0 | 36.5 | 33.2 |
 | ss_lowrc | 20.1 | 19.4 | 22.2 | 21.7 |
 | ff | 15.2 | 15.0 | 15.7 | 15.9 |
 
 The tail comes up through a fast enable path (the reference's own current charges the tail gate),
 then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF, 15 pF); under mismatch (10 fixed-seed
-samples at tt, CI run of commit 79ed562) the slowest start-up was 25.0 ns (sample 5, whose tail comes up
-slowest: i90 32.4 ns; the other nine 22.6 to 24.2 ns), and at 1.0 V, ss, 0 C 27.3 ns (the
+samples at tt, CI run of commit 84c8c12) the slowest start-up was 25.0 ns (sample 5, whose tail comes up
+slowest: i90 32.4 ns; the other nine 22.6 to 24.2 ns), and at 1.0 V, ss, 0 C 27.4 ns (the
 specification's stretch row). The samples are drawn over the extracted netlist, so a new layout
 draws a new set: the first drawn core's run gave 24.2 ns at most, and the CI run of commit 2949232
 30.6 ns (its sample 1).
@@ -369,13 +375,13 @@ edge of every sign-off run (`idd_off_ua`).
 With EN low the reference diode keeps conducting, so almost all of the disabled current is the
 reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 30 uA of it through
 the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
-That run predates the bank's off-level dividers (design review DR33), which draw 11 to 24 uA over
-the corners for each band bit that is off, enabled or not. At the design centre
-(code 1, one bit off) the CI run of commit 79ed562 reads 116.2 uA before the first enable at tt,
-103.8 at ss, 108.8 at ss_hot, 104.9 at ss_lowrc and 153.4 at ff.
+That run predates the bank's off-level dividers (design review DR33), which draw 17 to 24 uA over
+the corners for each band bit that is off, enabled or not. At the design centre (code 1, one bit
+off) the CI run of commit 84c8c12 reads 118.5 uA before the first enable at tt, 109.2 at ss, 111.2
+at ss_hot, 114.1 at ss_lowrc and 155.4 at ff.
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
-disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 79ed562, `iref_on_v` and
+disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 84c8c12, `iref_on_v` and
 `iref_off_v`):
 
 | | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
@@ -454,7 +460,7 @@ a model card:
 N1 vdd vss en iref vctrl b0 b1 outp outn resvane_vco_fit
 ```
 
-`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 79ed562 (generated by `make
+`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 84c8c12 (generated by `make
 model-cards` from that run's model bench; each file says so). Without a card, `.model NAME
 resvane_vco` gives the defaults, which are tt's fit. The tuning coefficients and the output and
 reference levels come from the fit; the enable times, the supply currents and the supply pushing
@@ -469,6 +475,123 @@ a 2.14 GHz reference. The loop's components are sized by equations in the deck f
 crossover and 60 degrees of phase margin from the model's Kvco at the lock point. Run by `make model-loop` on commit c2e4846 (the model, not the transistors), it locks at 2.140000 GHz (-0.15 ppm) 1054 ns after the enable edge, with VCTRL settled at 0.556 V, after pulling in on the beat note from 2.115 GHz.
 
 ![Example loop](model_loop.png)
+
+
+## Divide-by-two (resvane_div2)
+
+`resvane_div2` is the PLL's first divider. It takes the VCO buffer's CML output and gives two
+half-rate outputs in quadrature. It is a pair of tail-less CML latches on the divider's own supply
+(`circuit/resvane_div2.spice`), drawn by `layout/div2.tcl` (`docs/layout.md`). In each latch a
+track pair and a cross-coupled hold pair share the 0.7 kohm poly loads, and each pair is switched at its common source by one clock device. The master
+tracks while CKP is high and drives I, and the slave tracks while CKN is high and drives Q. The
+slave's output returns inverted to the master's input.
+
+The clock reaches the clock devices through 14 um MIM capacitors (about 390 fF), and their gates
+are biased through 2 kohm from a diode that carries the reference current. The hold clock device
+is twice as wide as the track clock device (48 um against 24 um, lvt), so at the clock crossing the
+hold pair wins and the latch keeps its state. This keeps the divider from running free between
+the clock's peaks at 1.5 GHz, where the small sine at the gates never turns a pair fully off. By
+ratio to the bias diode the track device carries 0.3 mA and the hold device 0.6 mA at the crossing.
+The measured supply current is lower (table below), because the clock devices' drains sit on
+average only 0.11 V (ss) to 0.37 V (ff) above VSSD, where the diode has its full V_GS of 0.65 to
+0.75 V.
+
+The IREF pin is a low-density lvt diode (40 um, L = 0.5 um). Its current is mirrored 1:1 through a
+PMOS pair into the clock bias diode, so the pin sits near 0.6 V and a cascoded source has room at
+1.08 V. The bias chain draws 200 uA from VDDD, beside the pin's own 100 uA.
+
+### Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| VDDD | supply | 1.08 to 1.32 V, the divider's own pin |
+| VSSD | ground | 0 V |
+| EN | input | 1.2 V CMOS. High divides, low stops the latches and presets them |
+| IREF | input | the PLL sources 100 uA into the pin, which sits at 0.55 to 0.63 V (table below) |
+| CKP, CKN | input | the VCO buffer's OUTP and OUTN, AC-coupled inside, so any DC level is accepted |
+| IP, IN | output | master latch, 0 deg, 0.7 kohm loads to VDDD. Mean level about VDDD - 0.14 V (ss_lowrc) to VDDD - 0.27 V (ff), scaled from the 1 kohm loads' measured levels |
+| QP, QN | output | slave latch, lagging I by 90 deg, the same levels |
+
+### Enable and preset
+
+With EN low the enable switches under the clock devices are open and the latches draw no current.
+A small device then sinks current from IN, so IP sits above IN by 24 mV (ss_lowrc) to 60 mV (ff),
+and a matched idle device on IP (and two on QP and QN) keeps the loads equal. The preset is released
+through a weak inverter about 0.5 ns after the switches close, so the master still holds its preset
+state at its first hold phase. The disabled supply current is the bias chain and the preset, 208 uA
+(ss_lowrc) to 327 uA (ff). The reference stays on while EN is low, and EN does not switch the bias chain. The
+clock gates' mean level still dips by about 60 mV when the clock devices first draw current and
+recovers over a few ns, while the divider already divides.
+
+### Results
+
+Figures from `signoff run signoff/resvane_div2.toml` in the CI run of commit 84c8c12 (**extracted**: the drawn
+block's merged extraction, capacitance only, DRC and LVS clean). The bench `benches/div2.sp` drives
+the clock pins from a 400 mVpp differential sine behind 460 ohm a side, loads I and Q each with a
+replica of the block's track pair and its mirrored tail, and feeds IREF from a cascoded PMOS mirror
+on its own supply. EN rises at 5 ns and each run ends 25 ns later. Steady figures are taken over the
+last 10 ns. Swing, quadrature, start, current and device voltages are taken at 2.14 GHz in.
+
+| Figure | Limit | tt | ss | ss_hot | ss_lowrc | ff |
+|---|---|---|---|---|---|---|
+| divides at 1.5 GHz | 1 | 1 | 1 | 1 | 1 | 1 |
+| divides at 3.0 GHz | 1 | 1 | 1 | 1 | 1 | 1 |
+| I swing (mVpp differential) | >= 300 | 929 | 744 | 826 | 542 | 1062 |
+| Q swing (mVpp differential) | >= 300 | 926 | 742 | 822 | 542 | 1059 |
+| quadrature error (deg) | <= 2 at tt | 0.74 | 0.75 | 0.73 | 0.61 | 0.69 |
+| EN to dividing, t_div (ns) | <= 5 | 2.81 | 3.99 | 4.00 | 4.20 | 3.02 |
+| VDDD current (mA) | <= 2.0 at tt | 1.50 | 1.08 | 1.20 | 1.09 | 2.00 |
+| largest device voltage (V) | <= 1.8 | 1.21 | 1.09 | 1.09 | 1.09 | 1.33 |
+| clock at the pins, 2.14 GHz (mVpp) | | 314 | 316 | 320 | 309 | 307 |
+| clock at the pins, 3.0 GHz (mVpp) | | 293 | 283 | 281 | 284 | 294 |
+
+"Divides" means that every output period of I and Q in the window is within 1 % of 2/f_in. t_div
+runs from EN rising through VDD/2 to the end of the first output period after which every period
+stays within 1 %, the later of I and Q. The largest device voltage is across the preset
+inverter's pfet (XI2P) at every corner, VDDD plus at most 10 mV where its output dips below VSSD.
+The clock at the pins falls at 3.0 GHz, because the 460 ohm source is loaded by the coupling
+capacitors. Q lags I by 0.6 to 0.75 deg more than 90 deg at every corner: the slave's drains climb
+further to their buses, so the Q outputs carry about 1 fF more wiring than the I outputs.
+
+The drawn block is slower than the schematic. With 1 kohm loads the outputs' wiring (26 fF a side)
+stopped the divider at 3.0 GHz at ss and ss_hot, so the loads are 0.7 kohm (`docs/failures.md`).
+That costs swing (542 mVpp at ss_lowrc, 827 mVpp on the schematic with 1 kohm), and t_div rose from
+2.8 ns to 4.0 to 4.2 ns at the slow corners.
+
+Under mismatch (10 fixed-seed samples at tt, the same run) the quadrature error is 4.63 deg at
+worst (limit 3, open in `signoff/pending`), with a standard deviation of the Q phase of 1.7 deg
+around 90.78 deg. Two samples exceed 3 deg (4.63 and 3.29). The draw follows the extracted
+netlist's instance numbering: the same circuit one layout revision earlier gave 2.53 deg at worst,
+and the schematic run of commit 3f6cae7 gave 1.38 deg (standard deviation 0.79 deg); the seeds of
+`signoff sim` on the schematic gave 2.58 deg (standard deviation 1.56 deg). The clock devices'
+threshold offsets set this figure, because each latch switches where the track current overtakes
+the hold current, and the wiring does not change it.
+
+![resvane_div2 from EN](div2_start.png)
+
+The plot shows I and Q from EN at 2.14 GHz in, at tt and ss_hot, with t_div marked (extracted,
+the same run, `make div2-plot`).
+
+### IREF
+
+From the sign-off run above (extracted).
+
+| Corner | tt | ss | ss_hot | ss_lowrc | ff |
+|---|---|---|---|---|---|
+| V(IREF) (V) | 0.590 | 0.627 | 0.594 | 0.627 | 0.545 |
+| room for the source, VDDD - V(IREF) (V) | 0.610 | 0.453 | 0.486 | 0.453 | 0.775 |
+| current from the bench's cascoded source (uA) | 99.5 | 98.2 | 98.2 | 98.0 | 100.5 |
+
+Over the crossings of `review/div2_crossings.toml` (`make review-div2-crossings`, **extracted**,
+run on commit 5b569f8) the pin sits at 0.544 V (ff, 1.08 V, 70 C) to 0.628 V (ss, 1.32 V, 0 C). At
+those crossings the divider also divides at 1.5 and 3.0 GHz, t_div is at most 4.20 ns (ss, low R
+and C, 70 C), the smallest swing is 615 mVpp (the same crossing), the quadrature error at most
+0.83 deg, the supply current at most 1.95 mA and the largest device voltage 1.33 V.
+
+![The drawn divider](div2_layout.png)
+
+The drawn divider (`docs/div2_layout.png`, `make div2-layout-png`): 85.0 x 77.6 um, 0.0066 mm^2;
+its floorplan and supply network are in `docs/layout.md`.
 
 
 ## What was not run, and what is an estimate

@@ -41,4 +41,6 @@ those rows now show them extracted.
 | DR30 | `.ci/run` stops at set-up where `python3` is the distribution's own and pip refuses to install | Where pip refuses, `.ci/run` makes a virtual environment in `build/venv` (with the distribution's venv package from apt if missing), installs numpy and pytest there and runs everything after it with that Python | run: `.ci/run` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (README, CI time) | handled |
 | DR32 | The drop was budgeted at ff, where the current is highest but the resistance least; at ss_hot the kit's high resistor corner and 70 C raise via resistance far more | The leads are the kit's resistor models, so they follow the resistor corner and temperature; the drop is budgeted at ss_hot (at most 10 mV in VDD and VSS together) with excess gain at least 1.8 there; the current-density check stays at the highest current. At ss_hot the drop is 5.02 mV at the design centre and excess gain 1.803 | run: `signoff run signoff/resvane.toml` (`supply_drop` stretch row and the excess-gain row at ss_hot) | handled |
 | DR33 | Lowering the buffer's gate bias would take its tail's headroom at ss; the off bank nodes need a level that keeps the peak within 1.8 V at ff cold and the trough above VSS at ss_lowrc | The buffer's gates stay at VDD and the coupling ratio sets their peak (4.6 um MIMs, about half the swing); the divider input stays at 549 mVpp or more at ss (budget 500). The off level comes from a high_po divider on each bit's inverter (0.72 VDD at tt and ff), whose pull-up is 4 um so that it holds 0.98 V of 1.08 V at ss_lowrc, 0 C; the minimum pull-up sagged to 0.56 V there and let the off nodes dip 0.15 V below VSS. Extracted core of commit 82d01f9, 1.08 V, code 0, VCTRL VDD - 0.2 V: the off nodes' trough is 0.139 V above VSS at ss_lowrc and 0.243 V at ss. At ss, code 3, VCTRL 0.2 V the envelope settles (t90 35.6 ns). The off switch's gate-drain reaches 1.693 V at x_ff_1v32_cold and 1.618 V at x_ss_1v32_lowrc, and the worst device stays the buffer's gate-bulk at 1.750 V (x_ff_1v32_cold). A light xhigh_po divider had mended the trough but left the on bits' nodes 72 kohm from VSS, so the envelope at ss, code 3 did not settle, and it was withdrawn (docs/failures.md) | run: top at ss (`div_in_mvpp`); top at ss_lowrc and at ss with `--at vdd=1.08 --at band=0 --at vc=1` (trough of xbank_a0p, a0n, a1p, a1n less vss in `topv.dat`); top at ss with `--at band=3 --at vc=0` (`t90_ns`) and in CI (`startup`); top at the crossing x_ff_1v32_cold (codes 0 and 3, both VCTRL ends) and at x_ss_1v32_lowrc (code 0, both VCTRL ends), `signoff sim review/crossings.toml top` as in `make review-stress` | handled |
+| DR34 | The divider starts symmetric, so which output leads after EN is left to rounding, a bench `.ic` seed breaks the kick-only rule, and a 3 ns bias node behind EN eats the 5 ns budget | `resvane_div2`: the enable switches sit under the clock devices and the bias stays on; with EN low a small device sinks current from IN (IP 24-60 mV above IN) and matched idle devices sit on IP, QP and QN; the preset lets go through a weak inverter ~0.5 ns after the switches close. `benches/div2.sp` seeds nothing and times EN to the first output period after which every period stays within 1 % of 2/f_in: 2.81 ns at tt to 4.20 ns at ss_lowrc on the extracted block. The VCO's top bench still loads the buffer with the unseeded bench load (`signoff/pending`, div2_vco_load) | run: `signoff run signoff/resvane_div2.toml` (row `start`, every corner), `make review-div2-crossings`; tests: `test_post_div2.py::test_start_time`, `::test_wrong_ratio` | handled for the block; the VCO's benches open |
+| DR35 | The divider's IREF pin as an NMOS diode sits ~0.8 V up at ss, 0 C, leaving a cascoded source too little room at 1.08 V | The pin is a low-density lvt diode (40 um, L 0.5 um) re-mirrored 1:1 through a PMOS pair into the clock bias: V(IREF) 0.545 V (ff) to 0.627 V (ss) on the extracted block, 0.453 V of room at 1.08 V; the bench feeds it from a cascoded PMOS mirror on its own supply (98.0-100.5 uA delivered) | run: `signoff run signoff/resvane_div2.toml` (`iref_v`, every corner), `make review-div2-crossings` (0.544-0.628 V) | handled |
 | DR36 | The phase-noise estimate at the corners was read at code 1 and VCTRL = VDD/2, not where a PLL locks there | The pnoise bench finds the covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz at each corner by transistor runs, takes the estimate at each and prints the worst with its point (`pn1m_est_dbc`, `pn_f2110_dbc` and the rest); a point it cannot measure fails the run. Extracted: worst -116.04 dBc/Hz over the five locked corners (ff, 2.17 GHz; CI run of commit 79ed562), -115.9 over the crossings (x_ff_1v32_cold, 2.17 GHz; review run of commit db5c69e), every one better than -112 (datasheet) | run: `make review-pn-corners`, `make review-pn-crossings`, and pnoise at the five corners in CI (`pn_every_corner` stretch row); tests: `test_pnoise_bench.py` (search, worst point, run measurement, rendering, pair devices) | handled |

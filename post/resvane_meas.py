@@ -598,6 +598,23 @@ def _nets_and_model(tok):
     return head[:-1], head[-1]
 
 
+def _mos_nets(owner, tok):
+    """The four nets of a kit MOS device inside subcircuit `owner`, or None for an element that
+    carries no MOS (R, C, L, kit resistors and capacitors). Any other instance, or a MOS device
+    without four nets, is a MeasError."""
+    if tok[0][0].lower() not in "xm":
+        return None
+    nets, model = _nets_and_model(tok)
+    if PASSIVE_MODEL.match(model):
+        return None
+    if not MOS_MODEL.match(model):
+        raise MeasError(f"{owner}: {tok[0]} is an instance of {model}, neither a kit MOS device "
+                        f"nor a kit resistor or capacitor")
+    if len(nets) != 4:
+        raise MeasError(f"{owner}: MOS device {tok[0]} has {len(nets)} nets, not 4")
+    return nets
+
+
 def mos_devices(circuit_dir, core="resvane_core"):
     """The MOS devices of the core, from its schematic files: circuit_dir/CORE.spice instantiates
     each block as X<BLOCK> of a subcircuit kept in circuit_dir/<subcircuit>.spice.
@@ -640,17 +657,9 @@ def mos_devices(circuit_dir, core="resvane_core"):
             return portmap.get(n, f"{inst}_{n}")
 
         for btok in belements:
-            kind = btok[0][0].lower()
-            if kind not in "xm":
+            bnets = _mos_nets(model, btok)
+            if bnets is None:
                 continue
-            bnets, bmodel = _nets_and_model(btok)
-            if PASSIVE_MODEL.match(bmodel):
-                continue
-            if not MOS_MODEL.match(bmodel):
-                raise MeasError(f"{model}: {btok[0]} is an instance of {bmodel}, neither a kit "
-                                f"MOS device nor a kit resistor or capacitor")
-            if len(bnets) != 4:
-                raise MeasError(f"{model}: MOS device {btok[0]} has {len(bnets)} nets, not 4")
             dev = {"block": block, "name": btok[0]}
             dev.update({k: net(n) for k, n in zip(TERMINALS, bnets)})
             devices.append(dev)
@@ -669,16 +678,9 @@ def subckt_mos_devices(path, name):
         raise MeasError(f"{path}: no .subckt {name}")
     devices = []
     for tok in subs[name.lower()][1]:
-        if tok[0][0].lower() not in "xm":
+        nets = _mos_nets(name, tok)
+        if nets is None:
             continue
-        nets, model = _nets_and_model(tok)
-        if PASSIVE_MODEL.match(model):
-            continue
-        if not MOS_MODEL.match(model):
-            raise MeasError(f"{name}: {tok[0]} is an instance of {model}, neither a kit MOS "
-                            f"device nor a kit resistor or capacitor")
-        if len(nets) != 4:
-            raise MeasError(f"{name}: MOS device {tok[0]} has {len(nets)} nets, not 4")
         dev = {"block": name.lower(), "name": tok[0]}
         dev.update({k: n.lower() for k, n in zip(TERMINALS, nets)})
         devices.append(dev)

@@ -72,17 +72,13 @@ $(EXTRACTED_DIV2): $(LAYOUT_DIV2) layout/merge_parallel.py layout/extract_div2.t
 	$(PYTHON) layout/merge_parallel.py build/extracted/resvane_div2.spice $@
 
 # xschem needs a .xschem folder in HOME (CI runs with an empty HOME).
-$(XSCHEM_NET): xschem/resvane_vco.sch xschem/resvane_core.sym xschem/resvane_ind.sym xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	mkdir -p build/xschem "$(HOME)/.xschem"
 	rm -f $@
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
 	test -s $@
-
-$(XSCHEM_DIV): xschem/resvane_div2.sch xschem/resvane_div2.sym xschem/xschemrc
-	mkdir -p build/xschem "$(HOME)/.xschem"
-	rm -f $@
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
-	test -s $@
+$(XSCHEM_NET): xschem/resvane_core.sym xschem/resvane_ind.sym
+$(XSCHEM_DIV): xschem/resvane_div2.sym
 
 plane:
 	$(PYTHON) design/plane.py --work build/plane

@@ -377,7 +377,7 @@ reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 
 the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
 That run predates the bank's off-level dividers (design review DR33), which draw 17 to 24 uA over
 the corners for each band bit that is off, enabled or not. At the design centre (code 1, one bit
-off) the CI run of commit 84c8c12 reads 118.5 uA before the first enable at tt, 109.2 at ss, 111.2
+off) the CI run of commit 84c8c12 (extracted) reads 118.5 uA before the first enable at tt, 109.2 at ss, 111.2
 at ss_hot, 114.1 at ss_lowrc and 155.4 at ff.
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;

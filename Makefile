@@ -20,7 +20,8 @@
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-supply (the supply network's current, DR25), review-stress (device voltages at the
 # crossings, DR27),
-# review-enable (DR23), review-crossings, review-mismatch, review-kvco9 (DR19), review-disable
+# review-enable (DR23), review-powerup (start-up after a supply ramp), review-crossings,
+# review-mismatch, review-kvco9 (DR19), review-disable
 # (DR21), review-iref-sink (DR24), review-pn-vctrl, review-pn-corners and review-pn-crossings (the
 # estimate across VCTRL, and where the PLL locks at every corner and crossing).
 PYTHON ?= python3
@@ -159,6 +160,14 @@ review-enable-lead-%: all extract
 	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=305e-9 -j $(J) --out build/review/enable_lead300/$* || $(REVIEW_NOTE)
 
+# Start-up after a power-up (top bench, tramp): the start-up row's four points after a 10 ns and a
+# 1 us supply ramp, every corner, with the bench's 1 kohm bit drive and simple mirror sink (the
+# sign-off row startup_powerup runs the standard-cell bit drive and the cascoded sink).
+review-powerup: $(addprefix review-powerup-,$(corners))
+review-powerup-%: all extract
+	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=0,3 --at vc=0,1 \
+	  --at tramp=1e-8,1e-6 --at bdrive=0 --at sink=0 -j $(J) --out build/review/powerup/$* || $(REVIEW_NOTE)
+
 # The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.
 review-crossings: all extract
 	for c in x_ss_1v32 x_ff_1v08 x_ss_lowrc_hot x_ff_highrc x_tt_0c x_tt_70c; do \
@@ -264,4 +273,4 @@ review-div2-crossings: all extract-div2
 	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-div2 extract-div2 div2-layout-png div2-supply-cuts layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-powerup review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards

@@ -294,19 +294,16 @@ def half_cycle_envelope(t, x):
 # top: start-up
 # ---------------------------------------------------------------------------------------------
 
-def startup_t90(t, tank, t_en, window, floor_pp, settle_tol=0.02, frac=0.9):
-    """Start-up time from the enable edge t_en to 90 % of the settled tank amplitude.
+def settled_amplitude(t, tank, window, floor_pp, settle_tol=0.02):
+    """Settled differential amplitude of tank at the end of a run.
 
-    Envelope e(t): per-half-cycle peaks of |tank| (half_cycle_envelope), linear between them.
-    Settled amplitude A = mean of e over the last `window` seconds. The run counts as settled
-    only if every envelope point of that window lies within A*(1 +- settle_tol) and the
-    differential peak-to-peak 2A is at least floor_pp (V). Then t90 = t_c - t_en, with t_c the
-    first time after t_en where e(t) reaches frac*A (linear between envelope points).
-    Returns (t90 in s, None) or (None, reason).
+    Envelope e(t): per-half-cycle peaks of |tank| (half_cycle_envelope). Settled amplitude
+    A = mean of e over the last `window` seconds. The run counts as settled only if every
+    envelope point of that window lies within A*(1 +- settle_tol) and the differential
+    peak-to-peak 2A is at least floor_pp (V). Returns (A in V, None) or (None, reason).
     """
     tp, ep = half_cycle_envelope(t, tank)
-    tw = t[-1] - window
-    w = tp >= tw
+    w = tp >= t[-1] - window
     if np.count_nonzero(w) < 4:
         return None, "fewer than 4 half cycles of tank in the last window"
     amp = float(np.mean(ep[w]))
@@ -318,8 +315,21 @@ def startup_t90(t, tank, t_en, window, floor_pp, settle_tol=0.02, frac=0.9):
         return None, (f"not settled: envelope moves {100 * dev.min():+.2f} % / "
                       f"{100 * dev.max():+.2f} % about its mean in the last window "
                       f"(limit +-{100 * settle_tol:g} %)")
-    if t_en >= tw:
+    return amp, None
+
+
+def startup_t90(t, tank, t_en, window, floor_pp, settle_tol=0.02, frac=0.9):
+    """Start-up time from the enable edge t_en to 90 % of the settled tank amplitude A of the
+    same run (settled_amplitude): t90 = t_c - t_en, with t_c the first time after t_en where the
+    envelope reaches frac*A (linear between envelope points). Returns (t90 in s, None) or
+    (None, reason).
+    """
+    amp, why = settled_amplitude(t, tank, window, floor_pp, settle_tol)
+    if amp is None:
+        return None, why
+    if t_en >= t[-1] - window:
         return None, "the enable edge lies inside the last window"
+    tp, ep = half_cycle_envelope(t, tank)
     return rise_time(tp, ep, t_en, frac * amp, f"{100 * frac:g} % of the settled amplitude")
 
 
@@ -333,6 +343,24 @@ def rise_time(t, y, t_edge, target, what):
     i = int(after[0])
     if i == 0 or y[i - 1] >= target:
         return None, f"already at {what} at the edge"
+    tc = t[i - 1] + (target - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1])
+    return max(tc - t_edge, 0.0), None
+
+
+def hold_time(t, y, t_edge, target, what):
+    """Time from t_edge until y reaches target for good: the last point after t_edge where y
+    comes up through target, after which it never falls below it again up to the end of the
+    record (linear between the sample before and that point). Returns (time in s, None) or
+    (None, reason): y ends below target, or it never was below target after the edge."""
+    after = t >= t_edge
+    if not np.any(after):
+        return None, "no sample after the edge"
+    if y[-1] < target:
+        return None, f"ends below {what}"
+    below = np.flatnonzero(after & (y < target))
+    if below.size == 0:
+        return None, f"already at {what} at the edge"
+    i = int(below[-1]) + 1
     tc = t[i - 1] + (target - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1])
     return max(tc - t_edge, 0.0), None
 

@@ -54,9 +54,21 @@ Printed only when EN falls after its first rise (the deck's toff > 0):
                turn-off; printed only if settled there (as idd_off_ua)
 fosc_ghz, div_in_mvpp, power_mw, supply_drop_mv and the three currents need an oscillation:
 tank_mvpp at least --floor-mvpp (default 200 mVpp), the same floor that t90 needs.
+
+A power-up run (--tramp, default $SIGNOFF_TRAMP, positive) prints only these, from top.dat (the
+power-up) and topref.dat (time and tank of the steady reference run, the macro started at its DC
+operating point with EN high):
+  tank_ref_mvpp  the reference's settled amplitude over its last --window-ns (settled_amplitude,
+                 the floor and the 2 % test of t90), differential peak to peak
+  t90_pu_ns      the enable edge of the power-up to the time from which the tank envelope stays at
+                 or above 90 % of that amplitude up to the end of the run (resvane_meas.hold_time)
+  pu_end_pct     the power-up's mean envelope over its last --window-ns, in % of that amplitude
 """
 
+import os
 from pathlib import Path
+
+import numpy as np
 
 import resvane_meas as rm
 
@@ -80,11 +92,22 @@ def main():
                     help="least differential tank swing that counts as oscillating, mVpp")
     ap.add_argument("--circuit", default=str(CIRCUIT),
                     help="folder of the schematic (resvane_core.spice and its blocks)")
+    ap.add_argument("--tramp", type=float,
+                    help="the deck's supply ramp in s (default $SIGNOFF_TRAMP, else 0); positive "
+                         "for a power-up run")
     args = ap.parse_args()
     folder = rm.run_dir(args)
     vdd_nominal = rm.supply(args)
     if not (args.window_ns > 0 and args.floor_mvpp > 0):
         raise rm.MeasError("--window-ns and --floor-mvpp must be positive")
+    tramp = args.tramp
+    if tramp is None:
+        tramp = rm._env_float("SIGNOFF_TRAMP") if os.environ.get("SIGNOFF_TRAMP") else 0.0
+    if tramp < 0:
+        raise rm.MeasError(f"supply ramp {tramp} s is negative")
+    if tramp > 0:
+        powerup_figures(folder, vdd_nominal, args.window_ns * 1e-9, args.floor_mvpp * 1e-3)
+        return
     path = folder / "top.dat"
     cols = rm.read_wrdata(path)
     t, en, tank, divin, divout, ivdd, vdd, vddc, vssc, itail, iiref = rm.need_columns(
@@ -169,6 +192,46 @@ def main():
     rm.emit("iref_on_v", rm.mean_over(tv, volts[IREF], tw, tv[-1]))
     device_figures(rm.device_voltages(tv, volts, devices, tw, tv[-1], ground=None))
     disabled_figures(t, en, ivdd, itail, en_rise, vdd_nominal, window)
+
+
+def powerup_figures(folder, vdd_nominal, window, floor_pp):
+    """tank_ref_mvpp, t90_pu_ns and pu_end_pct of a power-up run and its steady reference."""
+    path = folder / "topref.dat"
+    cols = rm.read_wrdata(path)
+    t_ref, tank_ref = rm.need_columns(cols, ["time", "tank"], path)
+    t_ref = rm.check_time(t_ref, path)
+    path = folder / "top.dat"
+    cols = rm.read_wrdata(path)
+    t, en, tank = rm.need_columns(cols, ["time", "en", "tank"], path)
+    t = rm.check_time(t, path)
+    for name, tt in (("topref.dat", t_ref), ("top.dat", t)):
+        if tt[-1] - tt[0] < window:
+            raise rm.MeasError(f"{folder / name}: run of {(tt[-1] - tt[0]) * 1e9:.4g} ns is "
+                               f"shorter than the {window * 1e9:g} ns window")
+    amp, why = rm.settled_amplitude(t_ref, tank_ref, window, floor_pp)
+    if amp is None:
+        rm.note(f"tank_ref_mvpp, t90_pu_ns, pu_end_pct: the steady reference is {why}")
+        return
+    rm.emit("tank_ref_mvpp", 2 * amp * 1e3)
+    tp, ep = rm.half_cycle_envelope(t, tank)
+    w = tp >= t[-1] - window
+    if np.count_nonzero(w) < 4:
+        rm.note("pu_end_pct: fewer than 4 half cycles of tank in the last window")
+    else:
+        rm.emit("pu_end_pct", 100 * float(np.mean(ep[w])) / amp)
+    en_rise, _ = rm.crossings(t, en, "rise", level=vdd_nominal / 2)
+    if en_rise.size == 0:
+        rm.note(f"t90_pu_ns: en never rises through VDD/2 = {vdd_nominal / 2:g} V")
+        return
+    t_edge = float(en_rise[-1])
+    if t_edge >= t[-1] - window:
+        rm.note("t90_pu_ns: the enable edge lies inside the last window")
+        return
+    t90, why = rm.hold_time(tp, ep, t_edge, 0.9 * amp, "90 % of the steady amplitude")
+    if t90 is None:
+        rm.note(f"t90_pu_ns: the envelope {why}")
+    else:
+        rm.emit("t90_pu_ns", t90 * 1e9)
 
 
 def read_topv(path, devices, t_end, tw):

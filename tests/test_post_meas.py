@@ -76,6 +76,40 @@ def test_startup_t90_direct(time_scale):
     assert rm.startup_t90(t, x, 10e-9, 30e-9, 2.0)[0] is None
 
 
+def test_settled_amplitude(time_scale):
+    t = time_scale(120e-9, 4e-12, seed=9)
+    x = 0.8 * np.sin(2 * math.pi * 2.1e9 * t)
+    amp, why = rm.settled_amplitude(t, x, 30e-9, 0.2)
+    assert why is None and amp == pytest.approx(0.8, rel=1e-4)
+    # a 6 % droop over the window (+-3 % about its mean) is not settled; under the floor neither
+    droop = 1 - 0.06 * np.clip((t - 90e-9) / 30e-9, 0, 1)
+    assert rm.settled_amplitude(t, x * droop, 30e-9, 0.2)[0] is None
+    assert rm.settled_amplitude(t, x * (1 - 0.02 * np.clip((t - 90e-9) / 30e-9, 0, 1)), 30e-9,
+                                0.2)[0] == pytest.approx(0.8 * 0.99, rel=2e-3)
+    assert rm.settled_amplitude(t, x, 30e-9, 2.0)[0] is None
+
+
+def test_hold_time_takes_the_last_crossing(time_scale):
+    t = time_scale(100e-9, 50e-12, seed=4)
+    # up to 1.0 by 20 ns, down to 0.5 at 40 ns, back up to 1.0 at 60 ns: 0.9 is crossed up at
+    # 18 ns and for good at 40 + 0.8 * 20 = 56 ns
+    y = np.interp(t, [0, 20e-9, 40e-9, 60e-9, 100e-9], [0, 1, 0.5, 1, 1])
+    ht, why = rm.hold_time(t, y, 0.0, 0.9, "x")
+    assert why is None and ht == pytest.approx(56e-9, rel=1e-6)
+    assert rm.rise_time(t, y, 0.0, 0.9, "x")[0] == pytest.approx(18e-9, rel=1e-6)
+    # from a later edge it is shorter by as much; a level under the dip holds from the first rise
+    assert rm.hold_time(t, y, 5e-9, 0.9, "x")[0] == pytest.approx(51e-9, rel=1e-6)
+    assert rm.hold_time(t, y, 0.0, 0.4, "x")[0] == pytest.approx(8e-9, rel=1e-6)
+
+
+def test_hold_time_without_a_hold(time_scale):
+    t = time_scale(100e-9, 50e-12, seed=4)
+    y = np.interp(t, [0, 20e-9, 100e-9], [0, 1, 0.8])
+    assert "ends below" in rm.hold_time(t, y, 0.0, 0.9, "x")[1]
+    assert "already" in rm.hold_time(t, y + 1, 0.0, 0.9, "x")[1]
+    assert rm.hold_time(t, y, 200e-9, 0.5, "x")[0] is None
+
+
 @pytest.mark.parametrize("f,margin", [
     ([2080, 2110, 2140, 2170, 2200], 30.0),
     ([2200, 2170, 2140, 2110, 2080], 30.0),  # falling with VCTRL is monotone too

@@ -677,3 +677,121 @@ def test_turn_off_current_that_stays_gives_no_toff(tmp_path, write_wrdata, time_
     assert r.rc == 0, r.stderr
     assert "toff_ns" not in r.fig
     assert any(n.startswith("# toff_ns:") for n in r.notes)
+
+
+# power-up runs: top.dat of the power-up (EN at 310 ns) and topref.dat of the steady reference
+PU_EDGE = 310e-9
+PU_END = PU_EDGE + 145e-9
+A_REF = 0.8  # the reference's differential peak: 1600 mVpp
+PU_TAU = 8e-9
+
+
+def _pu_rise(t, end=0.96):
+    return np.where(t > PU_EDGE, end * (1.0 - np.exp(-(t - PU_EDGE) / PU_TAU)), 0.0)
+
+
+def _pu_dip(t):
+    # down to 85 % between 340 and 345 ns, back by 355 ns
+    return np.interp(t, [0, 340e-9, 345e-9, 355e-9, 1], [1, 1, 0.85, 1, 1])
+
+
+def write_powerup(path, write_wrdata, time_scale, envelope=_pu_rise, ref_amp=A_REF,
+                  ref_envelope=None, en_falls=False, drop=None):
+    t = time_scale(PU_END, 5e-12, seed=11)
+    en = VDD * np.clip((t - PU_EDGE + 1e-9) / 2e-9, 0.0, 1.0)
+    cols = {"time": t, "en": VDD - en if en_falls else en,
+            "tank": A_REF * envelope(t) * np.sin(2 * math.pi * F0 * t + 0.2)}
+    write_wrdata(path / "top.dat", cols)
+    tr = time_scale(150e-9, 5e-12, seed=12)
+    ref = {"time": tr, "tank": ref_amp * (1.0 if ref_envelope is None else ref_envelope(tr))
+           * np.sin(2 * math.pi * 1.9e9 * tr)}
+    if drop:
+        del ref[drop]
+    write_wrdata(path / "topref.dat", ref)
+
+
+def _first_for_good(envelope, level):
+    """Where the analytic envelope last comes up through level (fine grid)."""
+    t = np.linspace(PU_EDGE, PU_END, 2_000_001)
+    e = envelope(t)
+    i = np.flatnonzero(e < level)[-1] + 1
+    return t[i] - PU_EDGE
+
+
+def test_powerup_known(tmp_path, write_wrdata, time_scale, run_post):
+    write_powerup(tmp_path, write_wrdata, time_scale)
+    r = run_post("top", tmp_path, vdd=VDD, extra_env={"SIGNOFF_TRAMP": "1e-08"})
+    assert r.rc == 0, r.stderr
+    assert r.fig["tank_ref_mvpp"] == pytest.approx(1600.0, rel=1e-3)
+    # 0.96 (1 - exp(-t/tau)) reaches 0.9 at tau ln 16
+    assert r.fig["t90_pu_ns"] == pytest.approx(PU_TAU * math.log(16) * 1e9, rel=0.01)
+    assert r.fig["pu_end_pct"] == pytest.approx(96.0, rel=1e-3)
+    # a power-up prints only its own figures
+    assert set(r.fig) == {"tank_ref_mvpp", "t90_pu_ns", "pu_end_pct"}
+
+
+def test_powerup_dip_after_the_first_crossing(tmp_path, write_wrdata, time_scale, run_post):
+    env = lambda t: _pu_rise(t) * _pu_dip(t)  # noqa: E731
+    write_powerup(tmp_path, write_wrdata, time_scale, envelope=env)
+    r = run_post("top", tmp_path, "--tramp", 1e-6, vdd=VDD)
+    assert r.rc == 0, r.stderr
+    # the envelope, in units of the reference, is 0.954 near 351 ns, where the dip has come back
+    # to 0.943: it passes 0.9 for good about 41.2 ns after the edge
+    expected = _first_for_good(env, 0.9)
+    assert expected == pytest.approx(41.2e-9, abs=0.3e-9)
+    assert r.fig["t90_pu_ns"] == pytest.approx(expected * 1e9, abs=0.15)
+    # the first crossing, 22 ns, is not the figure
+    assert r.fig["t90_pu_ns"] > 35
+
+
+def test_powerup_judged_against_the_reference(tmp_path, write_wrdata, time_scale, run_post):
+    # a reference twice as large: the power-up ends at 48 % of it and never holds 90 %
+    write_powerup(tmp_path, write_wrdata, time_scale, ref_amp=2 * A_REF)
+    r = run_post("top", tmp_path, vdd=VDD, extra_env={"SIGNOFF_TRAMP": "1e-08"})
+    assert r.rc == 0, r.stderr
+    assert r.fig["tank_ref_mvpp"] == pytest.approx(3200.0, rel=1e-3)
+    assert r.fig["pu_end_pct"] == pytest.approx(48.0, rel=1e-3)
+    assert "t90_pu_ns" not in r.fig
+    assert any(n.startswith("# t90_pu_ns:") and "ends below" in n for n in r.notes)
+    # a smaller reference (0.75 of it): 90 % of that is reached sooner
+    write_powerup(tmp_path, write_wrdata, time_scale, ref_amp=0.75 * A_REF)
+    r = run_post("top", tmp_path, vdd=VDD, extra_env={"SIGNOFF_TRAMP": "1e-08"})
+    assert r.fig["t90_pu_ns"] == pytest.approx(-PU_TAU * math.log(1 - 0.675 / 0.96) * 1e9,
+                                               rel=0.01)
+
+
+def test_powerup_needs_a_rising_edge(tmp_path, write_wrdata, time_scale, run_post):
+    write_powerup(tmp_path, write_wrdata, time_scale, en_falls=True)
+    r = run_post("top", tmp_path, vdd=VDD, extra_env={"SIGNOFF_TRAMP": "1e-08"})
+    assert r.rc == 0, r.stderr
+    assert "t90_pu_ns" not in r.fig
+    assert any(n.startswith("# t90_pu_ns:") for n in r.notes)
+
+
+def test_powerup_unsettled_reference_gives_nothing(tmp_path, write_wrdata, time_scale, run_post):
+    write_powerup(tmp_path, write_wrdata, time_scale,
+                  ref_envelope=lambda t: np.exp(-t / 100e-9))
+    r = run_post("top", tmp_path, vdd=VDD, extra_env={"SIGNOFF_TRAMP": "1e-08"})
+    assert r.rc == 0, r.stderr
+    assert r.fig == {}
+    assert any("not settled" in n for n in r.notes)
+
+
+@pytest.mark.parametrize("fault", ["missing_ref", "garbled_ref", "no_tank", "short_ref",
+                                   "bad_tramp", "negative_tramp"])
+def test_powerup_bad_input_fails(tmp_path, write_wrdata, time_scale, run_post, fault):
+    write_powerup(tmp_path, write_wrdata, time_scale, drop="tank" if fault == "no_tank" else None)
+    p = tmp_path / "topref.dat"
+    lines = p.read_text().splitlines(keepends=True)
+    if fault == "missing_ref":
+        p.unlink()
+    elif fault == "garbled_ref":
+        lines[300] = lines[300].replace("e", "x", 1)
+        p.write_text("".join(lines))
+    elif fault == "short_ref":
+        p.write_text("".join(lines[:1000]))  # about 5 ns, shorter than the window
+    tramp = {"bad_tramp": "ten ns", "negative_tramp": "-1e-08"}.get(fault, "1e-08")
+    r = run_post("top", tmp_path, vdd=VDD, extra_env={"SIGNOFF_TRAMP": tramp})
+    assert r.rc != 0
+    assert "error" in r.stderr
+    assert r.stdout == ""

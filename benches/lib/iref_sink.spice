@@ -4,8 +4,11 @@
 * reference's current is drawn from the macro's supply pin.
 * Parameter ton: negative (the default) for a reference that is on from the start; otherwise the time
 * at which its current starts a 10 ns rise from zero (enable-condition runs, design review DR23).
-.subckt iref_sink VDDR VSS IOUT ton=-1
-IREF0 VDDR ND pwl(0 {ton < 0 ? 100u : 0} {ton < 0 ? 1 : ton+1p} {ton < 0 ? 100u : 0} {ton < 0 ? 1.01 : ton+10n} 100u)
+* Parameter ramp: when positive, the current rises with a supply ramp instead, from zero at t = 0 to
+* 100 uA at t = ramp (power-up runs); ton is then not used.
+.subckt iref_sink VDDR VSS IOUT ton=-1 ramp=0
+IREF0 VDDR ND pwl(0 {ramp > 0 ? 0 : ton < 0 ? 100u : 0} {ramp > 0 ? ramp : ton < 0 ? 1 : ton+1p}
++ {ramp > 0 ? 100u : ton < 0 ? 100u : 0} {ramp > 0 ? ramp+1p : ton < 0 ? 1.01 : ton+10n} 100u)
 * Diode and output: 4 fingers of 5 um at L = 1 um. From a DC sweep of IOUT (signoff sim, the five
 * corners): 98.5-98.9 uA at 0.6 V, 98 % of that only from 0.39-0.40 V up, 94.2-94.5 uA at 0.27 V.
 * The macro's enabled IREF pin sits 0.215 V above VSS at ss and ss_lowrc (0 C), 0.275 V at ss_hot,

@@ -11,7 +11,7 @@ or unparsable input exits non-zero with the message on stderr, and then nothing 
 
 | Script | Reads | Prints |
 |---|---|---|
-| `top.py` | `top.dat`: time en tank divin divout ivdd vdd vddc vssc itail iiref (vdd the macro's VDD pin, vddc and vssc the core's own supply nodes); `topv.dat`: time and every net of the core's MOS devices, vdd and vss among them as the core's own nodes (device list read from `circuit/`) | fosc_ghz, tank_mvpp, div_in_mvpp (only while divout runs at fosc/2 within 1 %), t90_ns (only when the run ends settled: envelope within ±2 % over the last 30 ns and ≥ 200 mVpp), i90_ns, power_mw, supply_drop_mv (the VDD wiring's drop plus the VSS wiring's rise, not printed if either is negative), i_tail_ma, i_ref_ma, i_buf_ma, iref_on_v, idd_off_ua, the largest device voltages of each block (vgs/vgd/vgb/vds_max_<block>_v, vmax_<block>_v, vmax_v); with EN falling again (toff > 0): toff_ns, idd_dis_ua |
+| `top.py` | `top.dat`: time en tank divin divout ivdd vdd vddc vssc itail iiref (vdd the macro's VDD pin, vddc and vssc the core's own supply nodes); `topv.dat`: time and every net of the core's MOS devices, vdd and vss among them as the core's own nodes (device list read from `circuit/`) | fosc_ghz, tank_mvpp, div_in_mvpp (only while divout runs at fosc/2 within 1 %), t90_ns (only when the run ends settled: envelope within ±2 % over the last 30 ns and ≥ 200 mVpp), i90_ns, power_mw, supply_drop_mv (the VDD wiring's drop plus the VSS wiring's rise, not printed if either is negative), i_tail_ma, i_ref_ma, i_buf_ma, iref_on_v, idd_off_ua, the largest device voltages of each block (vgs/vgd/vgb/vds_max_<block>_v, vmax_<block>_v, vmax_v); with EN falling again (toff > 0): toff_ns, idd_dis_ua; a power-up (tramp > 0, read from `$SIGNOFF_TRAMP` or `--tramp`) reads `top.dat` and `topref.dat` (time tank of the steady reference run) and prints only tank_ref_mvpp, t90_pu_ns (from the enable edge until the envelope stays at or above 90 % of the reference's settled amplitude) and pu_end_pct |
 | `tune.py` | `tune_b{0..3}_v{0..4}.dat`: time tank | f_b{B}_v{K}_ghz, swing_b{B}_v{K}_mvpp, cover_mhz, kvco_mhz_v, swing_mvpp |
 | `gain.py` | `gain_b{0..3}_v{0..2}.dat`: frequency zm_re zm_im zp_re zp_im | eg_b{B}_v{K}, fres_b{B}_v{K}_ghz, excess_gain |
 | `pnoise_ingredients.py` | `pn_tran{0,p,n,vp,vn,dp,dn,cp,cn}.dat`, `pn_paircm.txt`, `pn_ac.dat`, `pn_npair.dat`, `pn_ntail.dat`, `pn_nvctrl.dat` | writes `pnoise.txt` (f0, swing, R_p, Q, densities, FM terms of the centre tap, VCTRL and the pair's common mode); prints them as pni_*, and the pushing push_i_mhz_ma, push_vdd_mhz_v |

@@ -7,8 +7,9 @@
 # The left half carries TP, the right half TN; every tank-side shape on the left is painted with
 # its mirror image on the right (tank_mpaint, mirrored instances), so TP and TN see equal
 # capacitance. Floorplan, centre outwards: pair and bank switches on the axis (pair on top,
-# switches and bit inverters below it), bias resistors beside the switches, MIMs (fixed MIM,
-# bit-0 MIM, two bit-1 MIMs), varactor stack outermost. TP/TN bars on met4 + met5 along the top.
+# switches and bit inverters below it), the inner-node pull-downs beside the switches, bias
+# resistors beside them, MIMs (fixed MIM, bit-0 MIM, two bit-1 MIMs), varactor stack outermost.
+# TP/TN bars on met4 + met5 along the top.
 
 # Side of each fixed MIM (XCF1/XCF2), um. Re-sized after extraction to re-centre the tank;
 # the floorplan leaves room for 14.8 .. 22.2 um (+-20 %).
@@ -114,6 +115,8 @@ tank_device tank_pair_row sky130_fd_pr__nfet_01v8 {w 5.14 l 0.15 nf 38 guard 1}
 tank_device tank_var_row sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 15 guard 1}
 # Bank switch: 13 fingers of 5 um (bit 0 = one, bit 1 = two in parallel).
 tank_device tank_sw sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 13 guard 1}
+# Inner-node pull-down, one 1 um finger beside each switch on each side (bit 1 gets two a node).
+tank_device tank_pd sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 botc 0}
 # Bank MIM unit, 12.4 um x 12.4 um.
 tank_device tank_capb sky130_fd_pr__cap_mim_m3_1 {w 12.4 l 12.4}
 # Fixed MIM.
@@ -303,6 +306,23 @@ proc tank_build {} {
     # B lines (met3) from the switch gates down to the inverters and the bottom edge
     tank_paint metal3 [expr {$tank_xb0-0.17}] 0 [expr {$tank_xb0+0.17}] [expr {$tank_ys0+2.99}]
     tank_paint metal3 [expr {$tank_xb1-0.17}] 0 [expr {$tank_xb1+0.17}] [expr {$tank_ys1a+2.99}]
+
+    # ---- inner-node pull-downs, between each switch's ring and the bias resistors ----
+    # Turned so that the gate contact faces the switch. The drain rises on met1 to its node's band,
+    # which lies below the switch's centre for P and above it for N, so the two vias are not mirror
+    # images. The gate drops to the switch's lower gate bar and the source joins its ring on li.
+    foreach {inst yc} [list XPD0 $tank_ys0 XPD1A $tank_ys1a XPD1B $tank_ys1b] {
+        set yd [expr {$yc-1.3}]
+        tank_place tank_pd ${inst}P -5.0 $yd 90
+        tank_place tank_pd ${inst}N 5.0 $yd 90h
+        tank_mpaint metal1 -5.34 [expr {$yd+0.105}] -4.96 [expr {$yc+0.91}]
+        tank_via via1 -5.28 [expr {$yc-0.85}] -5.02 [expr {$yc-0.59}]
+        tank_via via1 5.02 [expr {$yc+0.59}] 5.28 [expr {$yc+0.85}]
+        tank_mpaint metal1 -4.495 [expr {$yc-2.95}] -4.265 [expr {$yd-0.145}]
+        tank_mpaint metal1 -4.495 [expr {$yc-2.95}] -3.0 [expr {$yc-2.66}]
+        tank_mpaint li -5.2 [expr {$yc-2.1}] -4.9 [expr {$yd-0.22}]
+        tank_mpaint li -5.2 [expr {$yc-2.1}] -3.7 [expr {$yc-1.9}]
+    }
 
     # ---- bias resistors (20 kohm each) ----
     tank_place tank_res XR0P [expr {-$tank_xr0}] $tank_yr

@@ -44,6 +44,13 @@ unless a line says otherwise. Newest last.
   still leaves its symmetric state by numerical rounding, ~10 uV of tank imbalance at 5-10 ns, next to
   the kick's ~27 uV. Fix: no `.ic` in any bench; in the top bench the divider's reference rises 20 ns
   after the enable edge (10 ns after the kick), so the kick alone seeds the tank.
+- **An on bit's switch starved at enable.** Symptom: at ss, code 3, VCTRL 0.2 V start-up took 55 ns
+  (limit 50). Cause: at enable the tank's common mode steps from ~0.1 V to ~0.8 V, and through the
+  MIMs it lifts an on bit's inner nodes to ~0.45 V above VSS. With its gate at ~1.08 V the switch has
+  little drive left, the bank's Q collapses, and the 20 kohm bias resistors drain the nodes only over
+  tens of ns. Fix: an nfet pull-down on each inner node, gated by the bit (1 um on bit 0, two 1 um
+  fingers on bit 1), holds the nodes within ~40 mV of VSS through the step: 24 ns at that point, and
+  every corner met.
 
 ## Tail and phase noise
 

@@ -23,7 +23,7 @@ One vertical symmetry axis at x = 0; y from the core's bottom edge (um).
 | y | What | Block |
 |---|---|---|
 | 153 | TP (left) and TN (right) on metal 5 for the coil, 16 um wide; CT on metal 4 on the axis | top edge |
-| 93 - 153 | the tank side, 132 x 60: the pair on the axis (top), the bank switches and bit inverters below it, bias resistors beside them, the fixed MIMs and the bank MIMs, the varactors outermost; the TP/TN bars (metal 5 over metal 4) along the top | resvane_tank |
+| 93 - 153 | the tank side, 132 x 60: the pair on the axis (top), the bank switches and bit inverters below it, the switches' inner-node pull-downs and the bias resistors beside them, the fixed MIMs and the bank MIMs, the varactors outermost; the TP/TN bars (metal 5 over metal 4) along the top | resvane_tank |
 | 86.7 - 93 | channel: the tank's VDD (the bit inverters; metal 3 to the left VDD strap), B0/B1 (metal 3, then metal 4 down over the tail) | top |
 | 33 - 86.7 | the tail, 108.6 x 53.7: the tail row (72 fingers in two strips, diode and buffer leg on the axis), the gate filter's 48 MOS capacitors in one n-well, the filter and delay resistors, switches and logic | resvane_tail |
 | 28.7 - 33 | channel: IBUF, IREF (metal 3, left to the edge), TP/TN metal-4 jogs onto the buffer's coupling MIMs | top |

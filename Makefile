@@ -19,11 +19,10 @@
 #   make check    the test command: build, the tests, the signoff runs (core, macro, divider), pending
 # Review runs outside CI (signoff sim; results recorded in docs/): review-startup (DR15),
 # review-supply (the supply network's current, DR25), review-stress (device voltages at the
-# crossings, DR27),
-# review-enable (DR23), review-powerup (start-up after a supply ramp), review-crossings,
-# review-mismatch, review-kvco9 (DR19), review-disable
-# (DR21), review-iref-sink (DR24), review-pn-vctrl, review-pn-corners and review-pn-crossings (the
-# estimate across VCTRL, and where the PLL locks at every corner and crossing).
+# crossings, DR27), review-enable (DR23), review-powerup (start-up after a supply ramp),
+# review-startup-1v0, review-crossings, review-mismatch, review-kvco9 (DR19), review-disable (DR21),
+# review-iref-sink (DR24), review-pn-vctrl, review-pn-corners and review-pn-crossings (the estimate
+# across VCTRL, and where the PLL locks at every corner and crossing).
 PYTHON ?= python3
 XSCHEM_NET = build/xschem/resvane_vco.spice
 XSCHEM_DIV = build/xschem/resvane_div2.spice
@@ -168,6 +167,12 @@ review-powerup-%: all extract
 	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=0,3 --at vc=0,1 \
 	  --at tramp=1e-8,1e-6 --at bdrive=0 --at sink=0 -j $(J) --out build/review/powerup/$* || $(REVIEW_NOTE)
 
+# The stretch start-up at 1.0 V, ss, 0 C at the start-up row's four points (the row startup_1v0
+# runs the design centre alone).
+review-startup-1v0: all extract
+	$(SIM) top --corner ss --samples 0 --at vdd=1.0 --at band=0,3 --at vc=0,1 -j $(J) \
+	  --out build/review/startup_1v0 || $(REVIEW_NOTE)
+
 # The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.
 review-crossings: all extract
 	for c in x_ss_1v32 x_ff_1v08 x_ss_lowrc_hot x_ff_highrc x_tt_0c x_tt_70c; do \
@@ -273,4 +278,4 @@ review-div2-crossings: all extract-div2
 	  -j $(J) --out build/review/div2_crossings || $(REVIEW_NOTE)
 
 .PHONY: all layout extract layout-div2 extract-div2 div2-layout-png div2-supply-cuts layout-png supply-cuts plane plots test signoff check clean review-startup review-enable review-crossings \
-	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-powerup review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards
+	review-mismatch review-kvco9 review-supply review-stress review-enable-lead review-powerup review-startup-1v0 review-disable review-pn-vctrl review-iref-sink review-pn-corners review-pn-crossings review-div2-crossings div2-plot model-loop model-cards

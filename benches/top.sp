@@ -98,7 +98,7 @@ XSINKC vddr 0 isink1 iref_sink_cascode ton={sink==1?tref:1} ramp={run==2?tramp:0
 * xdut.xcore.<net>; signoff sim does not map schematic paths such as xdut.xcore.xtail.tg onto them.
 .save v(vctrl) v(b0) v(b1) v(xdut.ct) v(xdut.xcore.ibuf)
 .save v(xdut.xcore.xtail_tg) v(xdut.xcore.xtail_f) v(xdut.xcore.xtail_a) v(xdut.xcore.xtail_an)
-.save v(xdut.xcore.xtail_enb) v(xdut.xcore.xtail_enf) v(xdut.xcore.xtail_d) v(xdut.xcore.xtail_dn)
+.save v(xdut.xcore.xtail_enb) v(xdut.xcore.xtail_rd4) v(xdut.xcore.xtail_d) v(xdut.xcore.xtail_dn)
 .save v(xdut.xcore.xtail_nx) v(xdut.xcore.xbank_b0n) v(xdut.xcore.xbank_b1n) v(xdut.xcore.xbank_a0p)
 .save v(xdut.xcore.xbank_a0n) v(xdut.xcore.xbank_a1p) v(xdut.xcore.xbank_a1n) v(xdut.xcore.xbuf_enb)
 .save v(xdut.xcore.xbuf_cs) v(xdut.xcore.xbuf_gp) v(xdut.xcore.xbuf_gn)
@@ -146,7 +146,7 @@ let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 let ct = v(xdut.ct)
 set portnets = ( vdd vss en iref vctrl b0 b1 tp tn ct outp outn )
-set tailnets = ( ibuf xtail_tg xtail_f xtail_a xtail_an xtail_enb xtail_enf xtail_d xtail_dn xtail_nx )
+set tailnets = ( ibuf xtail_tg xtail_f xtail_a xtail_an xtail_enb xtail_rd4 xtail_d xtail_dn xtail_nx )
 set banknets = ( xbank_b0n xbank_b1n xbank_a0p xbank_a0n xbank_a1p xbank_a1n )
 set bufnets = ( xbuf_enb xbuf_cs xbuf_gp xbuf_gn )
 set corenets = ( $tailnets $banknets $bufnets )

@@ -15,9 +15,14 @@
 * Why it does not slow the enable: CF is never discharged. While EN is low the diode keeps
 * conducting (the IREF node stays defined) and F sits at the bias; only the tail gate TG is pulled
 * to VDD. When EN rises, TG is first tied straight to the diode (fast path S1; the sink's 100 uA
-* charges the ~1.8 pF gate, the tail at half current ~10 ns after EN at tt), and 24-35 ns later (ff to
-* ss), when TG is near the bias, S1 opens and S2 ties TG to the filtered node F; the charge TG brings
-* is small against CF.
+* charges the ~1.8 pF gate, the tail at half current ~10 ns after EN at tt). S2, which ties TG to
+* the filtered node F, closes while S1 still holds TG, and S1 opens 30 to 57 ns after EN (ff to ss,
+* extracted), when TG is at the bias; the charge TG brings is small against CF.
+* The handover must not step the tail current. S2's gate draws ~0.2 pC of channel charge; a fast
+* edge would put it on TG and IREF (~2.5 pF) as a ~16 mV step and drop the tank's amplitude by 6 to
+* 9 % for several ns. Its gate therefore rises slowly, from rd4, four segments down the delay
+* resistor RD (~50 kohm into the gate's ~0.3 pF), while S1 still ties TG to the diode, which takes
+* that charge up; S1 opens only later, when D crosses DN's threshold.
 * Devices: pfet_01v8_lvt at L = 0.35 um for the mirror. pfet_01v8 carries about 4 uA/um at
 * L = 0.5 um and |V_GS| = 1.2 V (tt), too little for ~6 mA within the ~0.35 V of V_SD left above the
 * tank's common mode at 1.08 V; the low-threshold device carries ~15 uA/um at |V_GS| ~ 0.72 V (tt).
@@ -92,19 +97,20 @@ XRF51 rf50 F VSS sky130_fd_pr__res_high_po_0p35 l=11.76
 XCF VDD F VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48
 * Enable pull-up: on when EN is low; 2 um holds TG at VDD.
 XMP TG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S1, the fast path IREF-TG, a transmission gate on while A = EN and not ENF (the first ~30 ns).
+* S1, the fast path IREF-TG, a transmission gate on while A = EN and DN (the first 30 to 57 ns).
 * TG moves between VDD and the bias (0.24 V at ss to 0.70 V at ff), where a minimum switch is off:
 * a 10 um nfet (V_GS ~ 0.75 V over IREF) and a low-threshold pfet (|V_GS| = V(TG) > |V_T| ~ 0.4 V).
 XS1N IREF A TG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=16.16 ps=16.16
 XS1P IREF AN TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* S2, the filtered path F-TG, an nfet switch on while ENF (V_GS = VDD - V(F): 0.87 V at ss, 0.65 V
-* at ff). It carries no DC current, but its channel's thermal noise lands on the tail gate unfiltered
+* S2, the filtered path F-TG, an nfet switch on while EN is high, its gate on rd4 (V_GS = VDD - V(F)
+* once settled: 0.87 V at ss, 0.65 V at ff). It carries no DC current, but its channel's thermal noise
+* lands on the tail gate unfiltered
 * (4kT R_on): 120 um at L = 0.25 um. A low-threshold nfet, because at ff the bias F sits at 0.67 V
 * and the standard device's threshold with its body effect left it barely on: 88 % of the tail's
 * 1 MHz noise, 3.9e-20 A^2/Hz in all, against 7.1e-21 with this one (docs/failures.md). A pfet
 * beside it leaked ~1 uA at ff, 70 C from the pulled-up TG into F while disabled. When off, the gate
 * sits 0.67 V or more below both sides, so the low threshold adds no leakage.
-XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
+XS2N F rd4 TG VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=34.8 as=34.8 pd=151 ps=151
 * S3 re-ties F to the diode while EN is low: a reference that rose while the macro was disabled then
 * charges CF through S3 (~1 kohm) rather than through RF (646 kohm, tau ~10 us), so F is at the bias
 * when S2 later ties the tail gate to it. The sink's 100 uA alone has to move CF by up to ~0.8 V, so
@@ -115,9 +121,9 @@ XS2N F ENF TG VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.25 nf=12 ad=34.8 as=34.8
 * during the fast path too, so the charge the tail gate brings at enable stays off CF.
 XS3N F ENB IREF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=48 ps=48
 XS3P F EN IREF VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=48 ps=48
-* The delayed enable ENF: EN charges D through RD (173 kohm) into CD (~0.25 pF of nfet gate); the
-* inverter's threshold is crossed 24-35 ns after EN rises (ff to ss). When EN falls, XDD empties D at
-* once, so ENF falls with EN and S2 never ties F to a gate being pulled up.
+* The delayed enable: EN charges D through RD (173 kohm) into CD (~0.25 pF of nfet gate), and S2's
+* gate on rd4. When EN falls, XDD empties D and XDS empties rd4 at once, so S2 opens with EN and
+* never ties F to a gate being pulled up.
 * RD as drawn, 14 segments of res_high_po_0p35 (0.35 um x 11.43 um), 173 kohm at tt in ngspice;
 * typed out by: python3 circuit/res_chain.py RD EN D VSS 14 11.43
 XRD1 EN rd1 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
@@ -136,14 +142,13 @@ XRD13 rd12 rd13 VSS sky130_fd_pr__res_high_po_0p35 l=11.43
 XRD14 rd13 D VSS sky130_fd_pr__res_high_po_0p35 l=11.43
 XCD VSS D VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDD D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDS rd4 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Logic, minimum inverters (n 0.5 um, p 1 um, L = 0.15 um): ENB = not EN, DN = not D,
-* ENF = not DN, AN = not (EN and DN), A = not AN.
+* AN = not (EN and DN), A = not AN.
 XI0P ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1P DN D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1N DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XI2P ENF DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI2N ENF DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * NAND(EN, DN): two series nfets of 1 um (twice the inverter's 0.5 um), two parallel pfets of 1 um.
 XNAP1 AN EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNAP2 AN DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

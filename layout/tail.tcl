@@ -12,7 +12,7 @@
 #   - two rows of 20 gate-filter MOS capacitors sharing an n-tap VDD bus; the filter node F strapped
 #     above and below; one n-well with an n-tap ring around all PMOS devices of the block;
 #   - bottom band (p-substrate): the 600 kohm filter resistor folded in 51 series segments, the
-#     enable switches, the delay RD/CD/XDD and the logic (its PMOS in an n-well island), and the
+#     enable switches, the delay RD/CD/XDD/XDS and the logic (its PMOS in an n-well island), and the
 #     160 kohm delay resistor folded in 14 segments.
 # Pins on met3: CT at the top edge on x = 0; VDD at both sides of the top band; VSS at both sides of
 # the bottom edge; IREF, IBUF and EN at the bottom edge.
@@ -339,14 +339,14 @@ proc ::rtail::build {} {
     set xs [expr {14.2 + $dx}]
     set ys 5.115
     place tail_s2n XS2N $xs $ys 90
-    # logic NMOS (gates contacted above), XDD and CD
+    # logic NMOS (gates contacted above), XDS, XDD and CD
     set cI3 [expr {20.6+$dx}]; set cNB [expr {21.8+$dx}]; set cNA [expr {23.0+$dx}]
-    set cI2 [expr {24.2+$dx}]; set cI1 [expr {25.4+$dx}]; set cI0 [expr {26.6+$dx}]
+    set cDS [expr {24.2+$dx}]; set cI1 [expr {25.4+$dx}]; set cI0 [expr {26.6+$dx}]
     set cDD [expr {27.8+$dx}]; set cCD [expr {31.9+$dx}]
     place tail_nl XI3N $cI3 8.405
     place tail_nw XNAN2 $cNB 8.155
     place tail_nw XNAN1 $cNA 8.155
-    place tail_nl XI2N $cI2 8.405
+    place tail_nw XDS $cDS 8.155
     place tail_nl XI1N $cI1 8.405
     place tail_nl XI0N $cI0 8.405
     place tail_nw XDD $cDD 8.155
@@ -359,30 +359,29 @@ proc ::rtail::build {} {
     place tail_pl XI3P $cI3 11.65
     place tail_pl XNAP2 $cNB 11.65
     place tail_pl XNAP1 $cNA 11.65
-    place tail_pl XI2P $cI2 11.65
     place tail_pl XI1P $cI1 11.65
     place tail_pl XI0P $cI0 11.65
 
     # ---- supplies of the small devices
-    foreach {x yb} [list [expr {$cI3-0.22}] 8.0 [expr {$cNB-0.22}] 7.5 [expr {$cI2-0.22}] 8.0 \
+    foreach {x yb} [list [expr {$cI3-0.22}] 8.0 [expr {$cNB-0.22}] 7.5 [expr {$cDS-0.22}] 7.5 \
             [expr {$cI1-0.22}] 8.0 [expr {$cI0-0.22}] 8.0 [expr {$cDD-0.22}] 7.5 \
             [expr {$cCD-2.645}] 2.5 [expr {$cCD+2.645}] 2.5] {
         strip $x 0.7 [expr {$yb+0.05}]
     }
     foreach {x yt} [list [expr {$cI3-0.22}] 12.33 [expr {$cNB-0.22}] 12.33 [expr {$cNA-0.22}] 12.33 \
-            [expr {$cI2-0.22}] 12.33 [expr {$cI1-0.22}] 12.33 [expr {$cI0-0.22}] 12.33 \
+            [expr {$cI1-0.22}] 12.33 [expr {$cI0-0.22}] 12.33 \
             [expr {$cMP+0.22}] 13.33] {
         strip $x [expr {$yt-0.05}] 16.6
     }
 
     # ---- gate lines of the logic columns (NMOS pad above, PMOS pad below)
-    foreach c [list $cI3 $cNB $cNA $cI2 $cI1 $cI0] {
+    foreach c [list $cI3 $cNB $cNA $cI1 $cI0] {
         P m1 [expr {$c-0.145}] 8.66 [expr {$c+0.145}] 11.125
     }
     # inputs: a tab left of the gate line, vias in the met2 lane [c-0.6, c-0.3]
-    # I3 <- AN (track 10.6), NAN2/NAP2 <- DN (9.9), I2 <- DN (9.9),
+    # I3 <- AN (track 10.6), NAN2/NAP2 <- DN (9.9),
     # NAN1/NAP1 <- EN (track 2.4), I1 <- D (track 1.6), I0 <- EN (2.4)
-    foreach {c yt} [list $cI3 10.6 $cNB 9.9 $cI2 9.9] {
+    foreach {c yt} [list $cI3 10.6 $cNB 9.9] {
         set xl [expr {$c-0.45}]
         P m1 [expr {$xl-0.19}] [expr {$yt-0.13}] [expr {$c+0.145}] [expr {$yt+0.13}]
         V12 $xl $yt h
@@ -395,7 +394,7 @@ proc ::rtail::build {} {
         V2 $xl $yt
     }
     # outputs: met2 from the NMOS drain to the PMOS drain
-    foreach {c yn} [list $cI3 8.25 $cNA 8.0 $cI2 8.25 $cI1 8.25 $cI0 8.25] {
+    foreach {c yn} [list $cI3 8.25 $cNA 8.0 $cI1 8.25 $cI0 8.25] {
         set x [expr {$c+0.22}]
         V1 $x $yn
         V1 $x 11.83
@@ -403,7 +402,6 @@ proc ::rtail::build {} {
     }
     set xA   [expr {$cI3+0.22}]
     set xAN  [expr {$cNA+0.22}]
-    set xENF [expr {$cI2+0.22}]
     set xDN  [expr {$cI1+0.22}]
     set xENB [expr {$cI0+0.22}]
     # NAND: NX between the series NMOS, the second PMOS drain to AN
@@ -415,9 +413,15 @@ proc ::rtail::build {} {
     P m2 [expr {$xENB-0.15}] 8.63 [expr {$cDD+0.19}] 8.93
     P m2 [expr {$xENB-0.15}] 3.05 [expr {$xENB+0.15}] 8.1
     V2 $xENB 3.225
-    # ENF reaches down to its track
-    P m2 [expr {$xENF-0.15}] 3.85 [expr {$xENF+0.15}] 8.1
-    V2 $xENF 4.0
+    # ENB over the I1 column to the XDS gate on met3
+    V12 $cDS 8.78 h
+    P m3 [expr {$cDS-0.17}] 8.61 [expr {$xENB+0.17}] 8.95
+    V2 $xENB 8.78
+    # XDS drain down to the rd4 track
+    set xRD4 [expr {$cDS+0.22}]
+    V1 $xRD4 7.95
+    P m2 [expr {$xRD4-0.15}] 3.85 [expr {$xRD4+0.15}] 8.14
+    V2 $xRD4 4.0
 
     # ---- S1N and S3N
     # S1N gate bridge (A)
@@ -437,7 +441,7 @@ proc ::rtail::build {} {
     V2 4.6 9.2
     V2 $xA 9.2
     P m3 4.43 9.03 [expr {$xA+0.17}] 9.37
-    # DN: I1 output -> NAN2/NAP2, I2
+    # DN: I1 output -> NAN2/NAP2
     V2 $xDN 9.9
     P m3 [expr {$cNB-0.62}] 9.73 [expr {$xDN+0.17}] 10.07
     # AN: NAND output -> I3 gate, S1P gate
@@ -446,8 +450,12 @@ proc ::rtail::build {} {
     V2 $cS1P 10.6
     V2 $xAN 10.6
     P m3 [expr {$cS1P-0.17}] 10.43 [expr {$xAN+0.17}] 10.77
-    # ENF: I2 output -> S2N gate bars
-    P m3 [expr {$xs+5.275-0.17}] 3.83 [expr {$xENF+0.17}] 4.17
+    # rd4: RD's strap after the fourth segment from EN -> XDS drain, S2N gate bars
+    set xq4 [expr {$xq + 2.5*0.83 + 0.415}]
+    V1 $xq4 1.45
+    P m2 [expr {$xq4-0.15}] 1.26 [expr {$xq4+0.15}] 4.19
+    V2 $xq4 4.0
+    P m3 [expr {$xs+5.275-0.17}] 3.83 [expr {$xq4+0.17}] 4.17
     V12 [expr {$xs+5.275}] 4.0
     # ENB: I0 output -> S3N gate (lower strap)
     V12 [expr {$c3-1.7}] 3.225 h

@@ -336,6 +336,30 @@ def startup_table(run):
     return "\n".join(rows)
 
 
+POWERUP_RAMPS = ("1e-08", "1e-06")  # the startup_powerup row's supply ramps, as signoff names them
+
+
+def powerup_table(run):
+    """t90_pu_ns of the startup_powerup row at each corner and start-up point, after the 10 ns
+    and the 1 us ramp, and the lowest end level (pu_end_pct) over the corner's runs."""
+    pts = STARTUP_POINTS
+    rows = ["| Corner | " + " | ".join(f"code {b}, VCTRL {'0.2 V' if v == 0 else 'VDD - 0.2 V'}"
+                                     for b, v in pts) + " | end of run (% of steady) |",
+            "|---|" + "---|" * (len(pts) + 1)]
+    for n, _ in corners():
+        cells, ends = [], []
+        for b, v in pts:
+            t90 = []
+            for ramp in POWERUP_RAMPS:
+                point = f"{n}_band_{b}_bdrive_1_sink_1_tramp_{ramp}_vc_{v}"
+                figs = bench_figures(run, "top", point)
+                t90.append(need(figs, "t90_pu_ns", point))
+                ends.append(need(figs, "pu_end_pct", point))
+            cells.append(" / ".join(f"{x:.1f}" for x in t90))
+        rows.append(f"| {n} | " + " | ".join(cells) + f" | {min(ends):.1f} |")
+    return "\n".join(rows)
+
+
 def model_table(run):
     rows = ["| Corner | " + " | ".join(f"code {b} (%)" for b in range(BANDS))
             + " | largest, check points (%) | largest, fit points (%) |",
@@ -364,7 +388,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "resvane"))
     ap.add_argument("--only", choices=["tune", "top", "stress", "stress_worst", "stress_device",
-                                       "startup", "model", "fom", "pn_points"],
+                                       "startup", "powerup", "model", "fom", "pn_points"],
                     help="print one table")
     ap.add_argument("--review", action="append", default=[],
                     help="a signoff sim folder of runs at the crossings: top (make review-stress) for "
@@ -373,7 +397,8 @@ def main():
     parts = {"tune": tune_table, "top": top_table, "stress": stress_table,
              "stress_worst": stress_worst_table,
              "stress_device": lambda run: stress_device_table(run, args.review),
-             "startup": startup_table, "model": model_table, "fom": fom_line,
+             "startup": startup_table, "powerup": powerup_table, "model": model_table,
+             "fom": fom_line,
              "pn_points": lambda run: pn_points_table(run, args.review)}
     try:
         for key, fn in parts.items():

@@ -209,3 +209,30 @@ def test_pn_points_table_crossing_missing_or_twice_fails(tmp_path, monkeypatch):
     write_pnoise(tmp_path / "rb", "x_a", [-113.0, -112.5, -112.0])
     with pytest.raises(df.FigureError):
         df.pn_points_table(tmp_path / "ci", [tmp_path / "ra", tmp_path / "rb"])
+
+
+def test_powerup_table_reads_each_point_and_the_lowest_end(tmp_path):
+    corners = [n for n, _ in df.corners()]
+    for k, n in enumerate(corners):
+        for b, v in df.STARTUP_POINTS:
+            for ramp, extra in zip(df.POWERUP_RAMPS, (0.0, 0.5)):
+                d = (tmp_path / "spec" / "top"
+                     / f"{n}_band_{b}_bdrive_1_sink_1_tramp_{ramp}_vc_{v}")
+                d.mkdir(parents=True)
+                t90 = 20 + k + b + v / 10 + extra
+                end = 99.0 - b - v - extra
+                (d / "post.log").write_text(f"tank_ref_mvpp = 1600\nt90_pu_ns = {t90}\n"
+                                            f"pu_end_pct = {end}\n")
+    lines = df.powerup_table(tmp_path).splitlines()
+    assert len(lines) == 2 + len(corners)
+    # the second corner: code 3, VCTRL VDD - 0.2 V reads 24.1 after 10 ns and 24.6 after 1 us;
+    # its lowest end level is 99 - 3 - 1 - 0.5
+    row = lines[3].split(" | ")
+    assert row[0] == f"| {corners[1]}"
+    assert row[4] == "24.1 / 24.6"
+    assert row[5] == "94.5 |"
+    # a missing point fails
+    missing = tmp_path / "spec" / "top" / f"{corners[0]}_band_0_bdrive_1_sink_1_tramp_1e-06_vc_0"
+    (missing / "post.log").unlink()
+    with pytest.raises(df.FigureError):
+        df.powerup_table(tmp_path)

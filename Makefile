@@ -133,12 +133,15 @@ corners = $(foreach cv,$(CORNER_VDD),$(firstword $(subst :, ,$(cv))))
 vdd_of = $(patsubst $(1):%,%,$(filter $(1):%,$(CORNER_VDD)))
 SIM = signoff sim signoff/resvane.toml
 REVIEW_NOTE = echo "review: signoff sim ended non-zero (a row missed or not measured; see its table)"
+# The top bench's plain start (no supply ramp, the bench's bit drive and sink): without it a review
+# run of another condition also runs the points of the power-up row (startup_powerup).
+TOP_PLAIN = --at tramp=0 --at bdrive=0 --at sink=0
 J ?= 3
 comma = ,
 
 # DR15: t90 with no kick, the kick and ten times it, band 3, VCTRL 0.2 V, at tt, ss_hot and ff.
 review-startup: all extract
-	$(foreach c,tt ss_hot ff,$(SIM) top --corner $(c) --samples 0 --at vdd=$(call vdd_of,$(c)) \
+	$(foreach c,tt ss_hot ff,$(SIM) top --corner $(c) --samples 0 $(TOP_PLAIN) --at vdd=$(call vdd_of,$(c)) \
 	  --at band=3 --at vc=0 --at kick=0,1,10 -j $(J) --out build/review/startup/$(c) \
 	  || $(REVIEW_NOTE);)
 
@@ -146,17 +149,17 @@ review-startup: all extract
 # 200, 300 and 400 ns. Band 3, VCTRL 0.2 V, every corner (make -j5 review-enable runs them at once).
 review-enable: $(addprefix review-enable-,$(corners))
 review-enable-%: all extract
-	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
+	$(SIM) top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  -j $(J) --out build/review/enable_with_en/$* || $(REVIEW_NOTE); \
-	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at toff=100e-9 \
+	$(SIM) top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at toff=100e-9 \
 	  -j $(J) --out build/review/enable_relow/$* || $(REVIEW_NOTE); \
-	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
+	$(SIM) top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=205e-9,305e-9,405e-9 -j $(J) --out build/review/enable_lead/$* || $(REVIEW_NOTE)
 
 # DR23, the least lead alone: the reference rising 300 ns before EN, every corner.
 review-enable-lead: $(addprefix review-enable-lead-,$(corners))
 review-enable-lead-%: all extract
-	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
+	$(SIM) top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call vdd_of,$*) --at band=3 --at vc=0 --at tref=5e-9 \
 	  --at ten=305e-9 -j $(J) --out build/review/enable_lead300/$* || $(REVIEW_NOTE)
 
 # Start-up after a power-up (top bench, tramp): the start-up row's four points after a 10 ns and a
@@ -170,7 +173,7 @@ review-powerup-%: all extract
 # The stretch start-up at 1.0 V, ss, 0 C at the start-up row's four points (the row startup_1v0
 # runs the design centre alone).
 review-startup-1v0: all extract
-	$(SIM) top --corner ss --samples 0 --at vdd=1.0 --at band=0,3 --at vc=0,1 -j $(J) \
+	$(SIM) top --corner ss --samples 0 $(TOP_PLAIN) --at vdd=1.0 --at band=0,3 --at vc=0,1 -j $(J) \
 	  --out build/review/startup_1v0 || $(REVIEW_NOTE)
 
 # The crossings (review/crossings.toml): gain, tune and the start-up points of top, each crossing.
@@ -188,15 +191,15 @@ crossings = $(foreach cv,$(CROSSING_VDD),$(firstword $(subst :, ,$(cv))))
 crossing_vdd = $(patsubst $(1):%,%,$(filter $(1):%,$(CROSSING_VDD)))
 review-stress: $(addprefix review-stress-,$(crossings))
 review-stress-%: all extract
-	signoff sim review/crossings.toml top --corner $* --samples 0 --at vdd=$(call crossing_vdd,$*) \
+	signoff sim review/crossings.toml top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call crossing_vdd,$*) \
 	  --at band=0,3 --at vc=0,1 -j 2 --out build/review/stress/$*/start || $(REVIEW_NOTE)
-	signoff sim review/crossings.toml top --corner $* --samples 0 --at vdd=$(call crossing_vdd,$*) \
+	signoff sim review/crossings.toml top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call crossing_vdd,$*) \
 	  --at band=1 --at vc=0.5 -j 1 --out build/review/stress/$*/centre || $(REVIEW_NOTE)
 
 # The supply network's highest current (docs/layout.md): top at the fast corner and at the fast,
 # cold crossing (review/crossings.toml), both band ends at both VCTRL ends.
 review-supply: all extract
-	signoff sim review/crossings.toml top --corner ff,x_ff_1v32_cold --samples 0 --at vdd=1.32 \
+	signoff sim review/crossings.toml top --corner ff,x_ff_1v32_cold --samples 0 $(TOP_PLAIN) --at vdd=1.32 \
 	  --at band=0,3 --at vc=0,1 -j $(J) --out build/review/supply || $(REVIEW_NOTE)
 
 # Mismatch (review/mismatch.toml): 10 fixed-seed samples of gain at ss_hot and of tune at ss_lowrc.
@@ -235,7 +238,7 @@ model-cards:
 # centre, every corner: the turn-off time and the disabled supply current.
 review-disable: $(addprefix review-disable-,$(corners))
 review-disable-%: all extract
-	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=1 --at vc=0.5 --at toff=100e-9 \
+	$(SIM) top --corner $* --samples 0 $(TOP_PLAIN) --at vdd=$(call vdd_of,$*) --at band=1 --at vc=0.5 --at toff=100e-9 \
 	  -j $(J) --out build/review/disable/$* || $(REVIEW_NOTE)
 
 # The phase-noise estimate where the PLL locks (the worst of 2.11, 2.14 and 2.17 GHz in the
@@ -256,7 +259,7 @@ review-pn-crossings-%: all extract
 # every corner: the pin's level, the reference current and the tail current with each.
 review-iref-sink: $(addprefix review-iref-sink-,$(corners))
 review-iref-sink-%: all extract
-	$(SIM) top --corner $* --samples 0 --at vdd=$(call vdd_of,$*) --at band=1 --at vc=0.5 --at sink=0,1 \
+	$(SIM) top --corner $* --samples 0 --at tramp=0 --at bdrive=0 --at vdd=$(call vdd_of,$*) --at band=1 --at vc=0.5 --at sink=0,1 \
 	  -j $(J) --out build/review/iref_sink/$* || $(REVIEW_NOTE)
 
 # The phase-noise estimate across VCTRL in the code that covers the carrier at tt (code 1): the

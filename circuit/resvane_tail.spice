@@ -16,7 +16,7 @@
 * conducting (the IREF node stays defined) and F sits at the bias; only the tail gate TG is pulled
 * to VDD. When EN rises, TG is first tied straight to the diode (fast path S1; the sink's 100 uA
 * charges the ~1.8 pF gate, the tail at half current ~10 ns after EN at tt). S2, which ties TG to
-* the filtered node F, closes while S1 still holds TG, and S1 opens 30 to 57 ns after EN (ff to ss,
+* the filtered node F, closes while S1 still holds TG, and S1 opens 30 to 56 ns after EN (ff to ss,
 * extracted), when TG is at the bias; the charge TG brings is small against CF.
 * The handover must not step the tail current. S2's gate draws ~0.2 pC of channel charge; a fast
 * edge would put it on TG and IREF (~2.5 pF) as a ~16 mV step and drop the tank's amplitude by 6 to
@@ -97,7 +97,7 @@ XRF51 rf50 F VSS sky130_fd_pr__res_high_po_0p35 l=11.76
 XCF VDD F VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48
 * Enable pull-up: on when EN is low; 2 um holds TG at VDD.
 XMP TG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S1, the fast path IREF-TG, a transmission gate on while A = EN and DN (the first 30 to 57 ns).
+* S1, the fast path IREF-TG, a transmission gate on while A = EN and DN (the first 30 to 56 ns).
 * TG moves between VDD and the bias (0.24 V at ss to 0.70 V at ff), where a minimum switch is off:
 * a 10 um nfet (V_GS ~ 0.75 V over IREF) and a low-threshold pfet (|V_GS| = V(TG) > |V_T| ~ 0.4 V).
 XS1N IREF A TG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=16.16 ps=16.16

@@ -63,8 +63,19 @@ extracted; this stage's runs under build/review/startup/):
 | ss_hot | 37.57 ns | 35.40 ns | 33.59 ns | 32.91 ns | **1.81 ns** |
 | ff | 15.78 ns | 15.78 ns | 15.78 ns | 18.10 ns | 0.00 ns |
 
-The leads cost 0.3 ns at ss_hot and nothing measurable elsewhere. The finding at ss_hot stands as
-before: ten times the kick gains 1.81 ns, and with no kick t90 is 37.6 ns, 12.4 ns under the limit.
+The leads cost 0.3 ns at ss_hot and nothing measurable elsewhere.
+
+With the bank's inner-node pull-downs and the tail's slow handover (extracted, `make
+review-startup` on merge fc59909):
+
+| Corner | t90, no kick | t90, the kick | t90, ten times the kick | i90 (the kick) | 10x kick gains |
+|---|---|---|---|---|---|
+| tt | 24.31 ns | 24.22 ns | 24.20 ns | 25.46 ns | 0.02 ns |
+| ss_hot | 33.80 ns | 30.64 ns | 28.58 ns | 28.70 ns | **2.06 ns** |
+| ff | 17.07 ns | 17.07 ns | 17.07 ns | 19.98 ns | 0.00 ns |
+
+The finding at ss_hot stands: ten times the kick gains 2.06 ns, and with no kick t90 is 33.8 ns,
+16.2 ns under the limit.
 
 ## Enable conditions (DR23)
 
@@ -112,3 +123,33 @@ normal amplitude. With the low-threshold filter switch S2 the ss_hot case reads 
 1116 mVpp, against 36.41 ns and 1121 mVpp for the normal start (extracted, `make
 review-enable-lead-ss_hot` and `signoff sim ... top --corner ss_hot --at band=0,3 --at vc=0,1`). The other cases (the reference rising with EN, EN low for 1 us) were run on the
 schematic only (the table above).
+
+## Start-up after a power-up
+
+A PLL powers the macro up with its supply: VDD, the reference current and the band-bit levels rise
+together from zero, and EN follows at least 300 ns after the ramp's end. The top bench does this
+when `tramp` is positive (10 ns and 1 us in the runs here). t90 is then timed against the steady
+amplitude, that of a run started at the DC operating point with EN already high, and it is the time
+from which the envelope stays at or above 90 % of it, so a dip after the first crossing counts
+(`t90_pu_ns`, `post/top.py`). The sign-off row startup_powerup runs every corner with the band bits
+through minimum standard-cell buffers (sky130_fd_sc_hd__buf_1) and the cascoded reference sink; its
+figures are in the datasheet. `make -j5 review-powerup J=1` runs the same points with the bench's
+1 kohm bit drive and simple mirror sink (extracted, the circuits of merge fc59909), t90 after the
+10 ns / the 1 us ramp, in ns:
+
+| Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V | end of run (% of steady) |
+|---|---|---|---|---|---|
+| tt | 24.1 / 24.1 | 23.9 / 23.9 | 25.0 / 24.9 | 24.7 / 24.7 | 98.1 |
+| ss | 22.7 / 22.7 | 20.9 / 20.9 | 26.0 / 26.0 | 23.9 / 23.9 | 97.3 |
+| ss_hot | 26.4 / 26.4 | 23.7 / 23.7 | 31.4 / 31.2 | 27.8 / 27.7 | 96.3 |
+| ss_lowrc | 19.0 / 18.9 | 18.1 / 18.1 | 20.4 / 20.4 | 19.0 / 19.0 | 98.1 |
+| ff | 17.5 / 17.5 | 16.9 / 17.0 | 17.8 / 17.7 | 17.9 / 17.9 | 98.9 |
+
+Two things set these figures. At enable the tank's common mode steps up by ~0.7 V, and through the
+bank's MIMs it would lift an on bit's inner nodes ~0.45 V above VSS and starve its switch at the
+slow, cold corners; the pull-downs on the inner nodes (`circuit/resvane_bank.spice`) hold them at
+VSS. The tail gate is handed from the fast path S1 to the filter switch S2 30 to 56 ns after EN;
+S2's gate rises slowly from the fourth node of the delay resistor while S1 still holds the tail
+gate, so the handover moves the envelope by under 1 %. The last 1 to 4 % of the amplitude
+(end of run above) comes in over microseconds: S2's gate charge leaves the filter node a few mV
+above the bias, and RF (646 kohm) into CF (15 pF) takes it back with tau ~10 us.

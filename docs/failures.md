@@ -44,13 +44,38 @@ unless a line says otherwise. Newest last.
   still leaves its symmetric state by numerical rounding, ~10 uV of tank imbalance at 5-10 ns, next to
   the kick's ~27 uV. Fix: no `.ic` in any bench; in the top bench the divider's reference rises 20 ns
   after the enable edge (10 ns after the kick), so the kick alone seeds the tank.
-- **An on bit's switch starved at enable.** Symptom: at ss, code 3, VCTRL 0.2 V start-up took 55 ns
-  (limit 50). Cause: at enable the tank's common mode steps from ~0.1 V to ~0.8 V, and through the
-  MIMs it lifts an on bit's inner nodes to ~0.45 V above VSS. With its gate at ~1.08 V the switch has
-  little drive left, the bank's Q collapses, and the 20 kohm bias resistors drain the nodes only over
-  tens of ns. Fix: an nfet pull-down on each inner node, gated by the bit (1 um on bit 0, two 1 um
-  fingers on bit 1), holds the nodes within ~40 mV of VSS through the step: 24 ns at that point, and
-  every corner met.
+- **Start-up timed from the DC point and against its own run.** Symptom: after a supply ramp the
+  macro took 62.9 ns at ss, code 3, VCTRL 0.2 V (10 ns ramp, band bits through
+  sky130_fd_sc_hd__buf_1, the cascoded sink; extracted, `signoff sim` of the top bench with
+  `tramp` on commit 4e62365), while the startup row read 35.6 ns there. Cause: every start-up run
+  began at the DC operating point with EN low, where the tank sits at 0.24 V rather than the
+  ~0.1 V that leakage leaves after a power-up; t90 took the first crossing of 90 % of the same
+  145 ns run's end level, which lies a few % under the steady amplitude, so a dip below 90 % after
+  the first crossing went unseen. Fix: the top bench's power-up (`tramp`), timed against a run
+  started at the DC point with EN high, to the time from which the envelope stays above 90 %
+  (row startup_powerup).
+- **An on bit's switch starved at enable.** Symptom: in that power-up the envelope stalled near
+  1.0 to 1.1 Vpp from about 20 to 30 ns after EN. Cause: at enable the tank's common mode steps up
+  by ~0.7 V and, through the MIMs, lifts an on bit's inner nodes ~0.45 V above VSS (xbank_a1p in
+  the same run); with its gate at 1.08 V and 0 C the switch has little drive left, the bank's Q
+  collapses, and the 20 kohm bias resistors drain the nodes only over tens of ns. A minimum buffer
+  on B0 and B1 made it worse (the tank's swing moves the switch gates and their mean sags). Fix:
+  an nfet pull-down on each inner node, gated by the bit (1 um on bit 0, two 1 um fingers on bit
+  1): 25.1 ns at that point (merge 17ea6f3), every corner met, ss_hot by 3.5 ns.
+- **The tail's handover dipped the tank.** Symptom: with the pull-downs, ss_hot at code 3, VCTRL
+  0.2 V read 46.5 ns after a power-up: the envelope passed 90 % at ~31 ns and fell to 89.8 % of
+  the steady amplitude ~45 ns after EN, when S1 handed the tail gate to S2 (merge 17ea6f3). The
+  same dip, 4 to 10 %, came at every corner, from the DC point too. Cause: ENF rose in ~3 ns and
+  put S2's gate charge (~0.2 pC) on the tail gate, which S1 had just let go: TG rose 22 mV and
+  the tail current fell 8 % for several ns. Tried on the extracted netlist: a stronger ENF
+  inverter with S1 opening only after ENF (the dip 6 %: with S1 still on, the ~2.5 pF of TG and
+  IREF take the charge faster than the diode can); dummy switches on TG and F driven by DN or by
+  ENF's complement (DN slowed by tens of ns, the dip 4 to 6 %). Fix: S2's gate on rd4, four
+  segments down RD, so that it rises over tens of ns while S1 still ties TG to the diode, which
+  takes the charge up; S1 opens when D crosses DN's threshold, later; XDS empties rd4 when EN
+  falls. After a power-up the envelope now falls by at most 0.9 % once it has reached 90 %
+  (tt), and ss_hot reads 30.0 ns (extracted, `signoff sim` of the row's 40 points on merge
+  fc59909).
 
 ## Tail and phase noise
 
@@ -103,6 +128,11 @@ unless a line says otherwise. Newest last.
   of bench top never uses {tref}". Cause: tref appeared only inside the sinks' spaced ternary
   expressions (`{sink == 1 ? 1 : tref}`), which signoff's check of the deck's parameters does not
   read. Fix: both expressions written without spaces; the run is unchanged.
+- **Timestep too small in a power-up.** Symptom: the top bench after a 1 us ramp stopped at 1.32 us
+  ("Timestep too small ... trouble with node viref#branch") at ss and ss_hot. Cause: the divider's
+  reference rose 0 to 100 uA in 1 ns at 1.32 us, 20 ns after EN, where steps of up to 20 ps and the
+  absolute time leave ngspice no room to cut the step. Fix: in a power-up the divider's reference
+  rises with its own supply, as a PLL's does, and has settled long before EN.
 - **Two `signoff sim` runs of one bench at once** empty each other's run folder: run them one at a time.
 - **Parallel ngspice runs without `.spiceinit`** (development of the buffer): a run script that copied
   `.spiceinit` before every run let a second ngspice start on a half-written file, without

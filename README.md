@@ -137,11 +137,15 @@ fails only there ends `SIGNOFF OPEN`; any other failure ends `SIGNOFF FAIL` and 
 - `signoff/resvane.toml` (kind models): every row, on the extracted core with the lumped coil and
   the supply leads (a stretch row, `supply_drop`, prints the leads' drop at ss_hot), and
   the model row, on the Verilog-A model against transistor runs at the same corner (the `model`
-  command bench); includes the byte copy of the locked limits `signoff/resvane.limits.toml`. It ends
-  **SIGNOFF PASS**. Its planted faults: `tests/faults/coil_strip_width.patch` (the coil's loss
-  strips half as wide), caught by the excess-gain row; `tests/faults/model_bits_on_vctrl.patch`
-  (the core's band-bit places carrying VCTRL in the macro's top, with the coil's loss strips drawn
-  twice as long), caught by the model row at 1.44 %. No single slip in the parts simulated as
+  command bench); includes the byte copy of the locked limits `signoff/resvane.limits.toml`. Its
+  project rows add the start-up after a power-up (`startup_powerup`: every corner, codes 0 and 3 at
+  both VCTRL ends, 10 ns and 1 us supply ramps, the band bits through minimum standard-cell
+  buffers, the cascoded reference sink) and the largest device voltage. Every row is met; it ends
+  **SIGNOFF OPEN** on one planted fault. Its planted faults: `tests/faults/coil_strip_width.patch`
+  (the coil's loss strips half as wide), caught by the excess-gain row;
+  `tests/faults/model_bits_on_vctrl.patch` (the core's band-bit places carrying VCTRL in the macro's
+  top, with the coil's loss strips drawn twice as long), which moves the model row to 0.894 % at ss
+  and is no longer caught (listed in `signoff/pending`). No single slip in the parts simulated as
   written (the macro's top and the coil) was found that moves the model's figure past 1 %: the
   tries are in `docs/failures.md`.
 - `signoff/resvane_core.toml` (kind analog): DRC, LVS and extraction of the drawn core and the

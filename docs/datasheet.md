@@ -24,10 +24,10 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | the macro's own pin: tail, reference diode, buffer, logic; a metal-4 bus, 108.6 um along the core's bottom edge |
 | VSS | ground | 0 V | one substrate tap; the metal-5 strap on the axis, 15 um wide at the bottom edge |
-| EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner; turn-off and disabled current below |
+| EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner, also after a power-up; turn-off and disabled current below |
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
-| B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band) |
+| B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band); a minimum standard-cell buffer (sky130_fd_sc_hd__buf_1) on the macro's supply drives them, as the power-up start-up row is signed off; the PLL selects the band at its operating supply and temperature, and selects it again when they move (tuning below) |
 | OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 588 (ss) to 824 (ff) mVpp differential at the divider's input at the design centre (extracted; top bench, CI run of commit 84c8c12) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
 
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
@@ -153,6 +153,14 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm
 Extracted, tune bench of the CI run of commit 84c8c12 (printed by `docs/datasheet_figures.py`): the frequency at both
 ends of the control window and the largest slope between neighbouring points of the five, per code.
 The Kvco row of the specification is at most 370 MHz/V.
+
+The covering code differs between corners, and a code chosen at one supply and temperature does not
+keep 2.11 to 2.17 GHz inside the control window when supply and temperature then move across their
+ranges. The PLL therefore selects the band at its operating supply and temperature, and selects it
+again when they move. The margins here are taken with the bench's reference sink, which passes
+92.4 uA at ss_lowrc. A full 100 uA puts more current in the tail and lowers the upper ends of the
+bands at the slow corners by several MHz (7.8 MHz at the design centre at ss_lowrc with 98.2 uA,
+the IREF table below), which leaves a smaller cover margin at ss_lowrc.
 
 | Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |
 |---|---|---|---|---|---|
@@ -359,26 +367,24 @@ schematic only (`make -j5 review-enable`, before the core was drawn).
 
 **Turn-off and the disabled current** (design review DR21; extracted, `make -j3 review-disable`:
 top bench at the design centre, EN falling 100 ns after it rose and staying low for 1 us, run with the
-benches and circuits of commit c2e4846). t_off is from EN falling through VDD/2 to the tail current's 1 ns mean falling
+benches and circuits of merge fc59909). t_off is from EN falling through VDD/2 to the tail current's 1 ns mean falling
 under 10 % of its enabled mean; the disabled current is the VDD pin's mean from 400 ns after EN
-falls to the next edge (it creeps down over the first few hundred ns), and before the first enable
-edge of every sign-off run (`idd_off_ua`).
+falls to the next edge (it creeps down over the first few hundred ns).
 
-| Corner | t_off (ns) | disabled VDD current, 400 ns after EN falls (uA) | before the first enable (uA) |
-|---|---|---|---|
-| tt | 8.2 | 97.6 | 97.5 |
-| ss | 20.1 | 92.6 | 92.4 |
-| ss_hot | 14.4 | 94.7 | 94.6 |
-| ss_lowrc | 20.5 | 92.5 | 92.4 |
-| ff | 4.9 | 129.6 | 129.6 |
+| Corner | t_off (ns) | disabled VDD current, 400 ns after EN falls (uA) |
+|---|---|---|
+| tt | 6.6 | 118.5 |
+| ss | 15.1 | 109.3 |
+| ss_hot | 10.7 | 111.3 |
+| ss_lowrc | 15.1 | 114.2 |
+| ff | 4.8 | 155.4 |
 
-With EN low the reference diode keeps conducting, so almost all of the disabled current is the
-reference's own 100 uA (the bench's sink passes 92-99 uA); the rest is leakage, 30 uA of it through
-the off tail at ff. The tail gate is pulled up by a 2 um switch, which sets the turn-off time.
-That run predates the bank's off-level dividers (design review DR33), which draw 17 to 24 uA over
-the corners for each band bit that is off, enabled or not. At the design centre (code 1, one bit
-off) the CI run of commit 84c8c12 (extracted) reads 118.5 uA before the first enable at tt, 109.2 at ss, 111.2
-at ss_hot, 114.1 at ss_lowrc and 155.4 at ff.
+With EN low the reference diode keeps conducting, so most of the disabled current is the
+reference's own 100 uA (the bench's sink passes 92-99 uA). At the design centre one band bit is off,
+and its off-level divider draws 17 to 24 uA over the corners, enabled or not (design review DR33);
+the rest is leakage, the largest through the off tail at ff. The tail gate is pulled up by a 2 um
+switch, which sets the turn-off time, and S2's gate is emptied at the same edge. Before the first
+enable edge of every sign-off run the same current (`idd_off_ua`) reads IDDOFF_PLACEHOLDER
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
 disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 84c8c12, `iref_on_v` and

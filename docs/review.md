@@ -44,3 +44,4 @@ those rows now show them extracted.
 | DR34 | The divider starts symmetric, so which output leads after EN is left to rounding, a bench `.ic` seed breaks the kick-only rule, and a 3 ns bias node behind EN eats the 5 ns budget | `resvane_div2`: the enable switches sit under the clock devices and the bias stays on; with EN low a small device sinks current from IN (IP 24-60 mV above IN) and matched idle devices sit on IP, QP and QN; the preset lets go through a weak inverter ~0.5 ns after the switches close. `benches/div2.sp` seeds nothing and times EN to the first output period after which every period stays within 1 % of 2/f_in: 2.81 ns at tt to 4.20 ns at ss_lowrc on the extracted block. The VCO's top bench still loads the buffer with the unseeded bench load (`signoff/pending`, div2_vco_load) | run: `signoff run signoff/resvane_div2.toml` (row `start`, every corner), `make review-div2-crossings`; tests: `test_post_div2.py::test_start_time`, `::test_wrong_ratio` | handled for the block; the VCO's benches open |
 | DR35 | The divider's IREF pin as an NMOS diode sits ~0.8 V up at ss, 0 C, leaving a cascoded source too little room at 1.08 V | The pin is a low-density lvt diode (40 um, L 0.5 um) re-mirrored 1:1 through a PMOS pair into the clock bias: V(IREF) 0.545 V (ff) to 0.627 V (ss) on the extracted block, 0.453 V of room at 1.08 V; the bench feeds it from a cascoded PMOS mirror on its own supply (98.0-100.5 uA delivered) | run: `signoff run signoff/resvane_div2.toml` (`iref_v`, every corner), `make review-div2-crossings` (0.544-0.628 V) | handled |
 | DR36 | The phase-noise estimate at the corners was read at code 1 and VCTRL = VDD/2, not where a PLL locks there | The pnoise bench finds the covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz at each corner by transistor runs, takes the estimate at each and prints the worst with its point (`pn1m_est_dbc`, `pn_f2110_dbc` and the rest); a point it cannot measure fails the run. Extracted: worst -116.04 dBc/Hz over the five locked corners (ff, 2.17 GHz; CI run of commit 79ed562), -115.9 over the crossings (x_ff_1v32_cold, 2.17 GHz; review run of commit db5c69e), every one better than -112 (datasheet) | run: `make review-pn-corners`, `make review-pn-crossings`, and pnoise at the five corners in CI (`pn_every_corner` stretch row); tests: `test_pnoise_bench.py` (search, worst point, run measurement, rendering, pair devices) | handled |
+| Power-up | Start-up after a supply ramp took 62.9 ns at ss: on bits' inner nodes rose and starved their switches; the tail's handover dipped the tank | Inner-node pull-downs; S2's gate from rd4 | run: row startup_powerup; `make review-powerup` | handled |

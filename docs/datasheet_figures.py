@@ -199,7 +199,15 @@ def stress_worst_table(run):
 
 
 NOTE = re.compile(r"^#\s*([A-Za-z_]\w*):\s*(.+?)\s*$")
-POINT = re.compile(r"_band_(\d+(?:\.\d*)?)_vc_(\d+(?:\.\d*)?)")
+POINT = re.compile(r"_band_(\d+(?:\.\d*)?)_(?:.*_)?vc_(\d+(?:\.\d*)?)")
+RAMP = re.compile(r"_tramp_([0-9.]+(?:e[+-]?\d+)?)(?:_|$)")
+
+
+def is_powerup(point):
+    """Whether a top run's folder name is a power-up (tramp > 0), which prints only its start-up
+    figures and no device voltages."""
+    m = RAMP.search(point)
+    return bool(m) and float(m[1]) > 0
 
 
 def read_notes(path):
@@ -237,8 +245,9 @@ def point_label(point):
 
 def stress_device_rows(runs, names):
     """The largest device voltage of each corner over every top run found under the runs'
-    spec/top folders: [(corner, value, device note, point label)], in the order of `names`. Each
-    corner needs at least one run, and each run its vmax_v with the note naming the device."""
+    spec/top folders but the power-ups: [(corner, value, device note, point label)], in the order
+    of `names`. Each corner needs at least one run, and each run its vmax_v with the note naming
+    the device."""
     found = {n: [] for n in names}
     for run in runs:
         top = Path(run) / "spec" / "top"
@@ -246,7 +255,7 @@ def stress_device_rows(runs, names):
             raise FigureError(f"{top}: no top runs")
         for folder in sorted(top.iterdir()):
             corner = point_corner(folder.name, names)
-            if corner is None or not (folder / "post.log").is_file():
+            if corner is None or not (folder / "post.log").is_file() or is_powerup(folder.name):
                 continue
             figs = read_log(folder / "post.log")
             value = need(figs, "vmax_v", f"top at {folder.name}")

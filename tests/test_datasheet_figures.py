@@ -138,6 +138,21 @@ def test_stress_device_rows_pick_the_worst_run_both_orders(tmp_path):
             assert (note, where) == ("|VGB| of XM1 in buf", "centre")
 
 
+def test_stress_device_rows_pass_over_the_power_ups(tmp_path):
+    run = tmp_path / "run"
+    write_top(run / "spec" / "top" / "ff", 1.69, "|VGB| of XM1 in buf")
+    pu = run / "spec" / "top" / "ff_band_0_bdrive_1_sink_1_tramp_1e-08_vc_1"
+    pu.mkdir(parents=True)
+    (pu / "post.log").write_text("tank_ref_mvpp = 2800\nt90_pu_ns = 17.7\npu_end_pct = 98.2\n")
+    assert df.stress_device_rows([run], ["ff"]) == [("ff", 1.69, "|VGB| of XM1 in buf", "centre")]
+    # a plain start whose point names tramp = 0 is read, and its label is the point's
+    write_top(run / "spec" / "top" / "ff_band_0_bdrive_0.0_sink_0.0_tramp_0.0_vc_1.0_vdd_1.32", 1.75,
+              "|VGD| of XS0 in bank")
+    assert df.stress_device_rows([run], ["ff"])[0][1:] == (1.75, "|VGD| of XS0 in bank", "code 0, vc 1")
+    assert df.is_powerup("tt_band_3_bdrive_1_sink_1_tramp_1e-06_vc_0")
+    assert not df.is_powerup("tt_band_3_vc_0")
+
+
 def test_stress_device_rows_missing_corner_or_note_fails(tmp_path):
     run = tmp_path / "run"
     write_top(run / "spec" / "top" / "tt", 1.5, "|VGS| of XM2 in pair")

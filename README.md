@@ -63,9 +63,10 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, 0.0202 mm^2
 
 The same table as the datasheet's ([`docs/datasheet.md`](docs/datasheet.md), which also gives every
 corner's figures at the design centre). Worst over the corners each row names, from the CI run of
-`.ci/run` on a clean clone of commit 84c8c12 (`spec/table.md` of `signoff run
-signoff/resvane.toml`; the core's and the macro's configurations ended SIGNOFF PASS, the divider's
-SIGNOFF OPEN on the one row listed in `signoff/pending`). **Extracted**: the drawn core
+`.ci/run` on a clean clone of commit b88bb43 (`spec/table.md` of `signoff run
+signoff/resvane.toml`; the core's configuration ended SIGNOFF PASS, the macro's SIGNOFF OPEN on one
+planted fault listed in `signoff/pending` with every row met, the divider's SIGNOFF OPEN on the one
+row listed there). **Extracted**: the drawn core
 extracted (capacitance only, parallel fingers merged) with the lumped coil and its leads, and the
 supply leads of the drawn supply network in the macro's top; signoff
 labels these rows "met on the schematic" because the coil, which the specification keeps outside
@@ -77,23 +78,24 @@ of the commit that landed it.
 
 | Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.151 GHz | tt | extracted | top |
-| main: divider input swing while dividing | >= 400 mVpp | 588 mVpp | ss | extracted | top |
-| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 36.5 ns | ss_hot, code 3, 0.2 V | extracted | top |
-| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 25.0 ns | tt, sample 5 | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.4 ns | ss, 1.0 V | extracted | top |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.149 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 594 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 30.6 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_powerup: the same after a 10 ns or 1 us supply ramp, to 90 % of the steady amplitude for good, band bits through sky130_fd_sc_hd__buf_1 (project's row) | <= 50 ns | 30.0 ns | ss_hot, code 3, 0.2 V, 10 ns ramp | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 24.8 ns | tt, sample 7 | extracted | top |
+| startup_1v0 (stretch), at the design centre (code 1, VCTRL = VDD/2) | <= 50 ns at 1.0 V | 25.8 ns | ss, 1.0 V | extracted | top |
 | excess_gain_tt | >= 2 | 3.55 | tt | extracted | gain |
 | excess_gain | >= 1.5 | 1.81 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +21.3 MHz | ss_lowrc | extracted | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1536 mVpp | ss | extracted | tune |
+| cover: margin of the best monotone code over 2.11-2.17 GHz, with the bench's sink (92.4 uA at ss_lowrc; a full 100 uA leaves less, datasheet's tuning section) | >= 0 MHz | +20.0 MHz | ss_lowrc | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 262 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1558 mVpp | ss | extracted | tune |
 | pn: phase-noise **estimate** at 1 MHz, the worst of 2.11, 2.14 and 2.17 GHz | <= -110 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
 | pn_stretch (estimate) | -115 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.04 mW | tt | extracted | top |
-| model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
-| model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.0 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
-| device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.685 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
+| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | extracted | top |
+| model: frequency against the transistors, between fit points | within 1 % | 0.021 % | ss | model | model |
+| model, every corner (stretch row, printed) | within 1 % | 0.098 % | ss_hot | model | model |
+| pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.1 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
+| device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.687 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
 | excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.81 | ss_hot | extracted | gain |
 | supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.00 mV | ss_hot | extracted | top |
 
@@ -111,22 +113,22 @@ same CI run; its section of the datasheet gives every corner):
 | largest device voltage | <= 1.8 V | 1.33 V | ff | extracted | div2 |
 
 Terms of the phase-noise estimate at tt's worst carrier point (2.17 GHz, code 1), extracted
-(dBc/Hz): tank -132.0, pair -122.9, tail (at 2 f0) -132.2, centre-tap FM -120.7, VCTRL FM (with the
-bench's 1 kohm loop-filter resistor) -126.1, the pair's common-mode FM -128.8. The pnoise bench
+(dBc/Hz): tank -132.0, pair -122.9, tail (at 2 f0) -132.2, centre-tap FM -120.6, VCTRL FM (with the
+bench's 1 kohm loop-filter resistor) -126.1, the pair's common-mode FM -129.1. The pnoise bench
 finds each corner's covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz; the datasheet gives
 every corner's three points. startup_mc's samples are drawn over the extracted netlist, so a new
-layout draws a new set: this run's slowest is sample 5 (25.0 ns). The
+layout draws a new set: this run's slowest is sample 7 (24.8 ns). The
 supply network, its current-density table and the leads' shift are in `docs/layout.md`. The design point (2.55 nH, 185 um) and its plane are in
 `design/plane.txt` and `design/plane.png` (made by `make plane`). What moved between the schematic
 and the drawn core, and the re-centring, are in `docs/layout.md`; start-up and enable conditions
-(DR15, DR23) in `docs/enable.md`; the crossings, mismatch, the measured spread and Kvco on nine
+(DR15, DR23) and after a power-up in `docs/enable.md`; the crossings, mismatch, the measured spread and Kvco on nine
 points (DR19) in `docs/corners.md`.
 
 ![Tuning curves at the five corners](docs/tuning.png)
 
 Tuning curves (`docs/tuning.png`, extracted, the tune bench of the same CI run, drawn by
 `make plots`): each code is monotone over VCTRL at every corner, and at every corner one code spans
-2.11-2.17 GHz with at least 20.7 MHz to spare.
+2.11-2.17 GHz with at least 20.0 MHz to spare (with the bench's reference sink).
 
 ## Sign-off
 
@@ -179,7 +181,8 @@ the model's fitted cards (`model/cards/`) from the same run; `make model-loop` r
 example loop and draws `docs/model_loop.png`; `make layout-png` redraws `docs/layout.png`; `make supply-cuts`
 counts the supply network's via cuts in the drawn core. Review runs outside CI, recorded in
 `docs/`: `make review-startup` (DR15), `make review-supply` (DR25, the highest supply current), `make -j5 review-enable`
-(DR23), `make review-crossings`, `make review-mismatch`, `make review-kvco9` (DR19),
+(DR23), `make -j5 review-powerup J=1` (start-up after a supply ramp with the bench's bit drive and
+sink), `make review-startup-1v0` (the stretch start-up at the start-up row's four points), `make review-crossings`, `make review-mismatch`, `make review-kvco9` (DR19),
 `make -j3 review-disable` (DR21), `make -j2 review-iref-sink J=1` (DR24), `make review-pn-vctrl`,
 `make review-pn-corners` and `make review-pn-crossings` (one corner a call with J runs at once,
 for example `make review-pn-crossings-x_ff_1v32_cold J=2`). `benches/dev/buf_div.sp` is the development deck
@@ -190,26 +193,27 @@ of the buffer and the divider (not a sign-off bench; it loads the kit itself).
 CI (`.ci/run`) runs `make check`: the build (the xschem netlists and the Verilog-A model), the
 tests, the core's and the divider's layout and extraction, then `signoff run` on
 `signoff/resvane_core.toml`, `signoff/resvane.toml` and `signoff/resvane_div2.toml`, whole, and
-prints `signoff/pending`. Measured in the run of `.ci/run` on a clean clone of commit 84c8c12, 8
+prints `signoff/pending`. Measured in the run of `.ci/run` on a clean clone of commit b88bb43, 8
 cores, one ngspice thread a run, nothing else running, with an empty HOME and a copy of the shared
 folder beside the clone, in the machine's own environment (pip installed numpy and pytest into its
-`python3`): **1232 s** in all (20 min 32 s). The tests took 189 s (339 passed), the core's
-configuration about 70 s, the macro's spec check 782 s and its two planted faults 118 s, the
-divider's configuration about 110 s (its spec check 51 s, its planted fault 34 s). Seconds per run
+`python3`): **1010 s** in all (16 min 50 s). The tests took 154 s (354 passed), the core's
+configuration about 45 s, the macro's spec check 676 s and its two planted faults 84 s, the
+divider's configuration about 60 s (its spec check 32 s, its planted fault 19 s). Seconds per run
 are from each run folder's file times (for the pnoise and model benches, their command's:
 transistor runs, at most three or two ngspice runs at once).
 
-The benches step at 4 ps since commit 79ed562; at 2 ps a top run alone took 130 s on this machine
-and 62 s at 4 ps, and the CI run of commit 8de0fc5 (2 ps, the pnoise bench at five corners) took
-3086 s. This machine is slower than the one that ran the CI of commit 2949232 (759 s, a top run
-47.9 s at 2 ps with eight at once). Every bench simulates the extracted core with its fingers
-merged (`layout/merge_parallel.py`).
+The benches step at 4 ps since commit 79ed562, but for the power-up runs, which let ngspice choose
+steps of up to 20 ps (t90 within 0.1 ns and the amplitude within 0.2 % of 4 ps steps; they print no
+frequency). The CI run of commit 8de0fc5 (2 ps, the pnoise bench at five corners) took 3086 s, and
+that of commit 84c8c12 (4 ps, a top run's median 56.9 s against 35.2 s here) 1232 s. Every bench simulates
+the extracted core with its fingers merged (`layout/merge_parallel.py`).
 
 | Bench | Runs | Simulated per run | Seconds per run (median / max) | Run-seconds (sum) |
 |---|---|---|---|---|
-| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 4 ps steps | 56.9 / 74.1 | 2011 |
-| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 5.5 / 7.1 | 28 |
-| tune | 5 (one per corner) | 20 points x 20 ns | 194.7 / 198.2 | 959 |
-| pnoise | 5 (one per corner) | a search of about 14 runs x 20 ns, then 3 points of 9 x 20 ns, one `.ac` and three `.noise` each | 302.5 / 313.2 | 1450 |
-| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 307.8 / 317.2 | 1413 |
-| div2, `resvane_div2.toml` | 15 (5 corners, 10 mismatch samples at tt) | 30 ns at 1.5, 3.0 and 2.14 GHz each, at 2 ps steps | 22.2 / 31.6 | 340 |
+| top | 36 (5 corners x 5 points, 10 mismatch samples, 1 at 1.0 V) | 150 ns at 4 ps steps | 35.2 / 41.7 | 1270 |
+| top, power-up (row startup_powerup) | 40 (5 corners x 4 points x 2 ramps) | the steady reference, 150 ns, then the power-up, 455 ns (10 ns ramp) or 1445 ns (1 us ramp), at steps of up to 20 ps | 48.0 / 77.2 | 1762 |
+| gain | 5 (one per corner) | 12 `.ac` sweeps of 801 points | 3.6 / 4.1 | 17 |
+| tune | 5 (one per corner) | 20 points x 20 ns | 104.8 / 106.9 | 511 |
+| pnoise | 5 (one per corner) | a search of about 14 runs x 20 ns, then 3 points of 9 x 20 ns, one `.ac` and three `.noise` each | 168.0 / 169.9 | 770 |
+| model | 5 (one per corner) | 36 transistor points x 20 ns, then 36 model points x 20 ns | 166.5 / 175.0 | 782 |
+| div2, `resvane_div2.toml` | 15 (5 corners, 10 mismatch samples at tt) | 30 ns at 1.5, 3.0 and 2.14 GHz each, at 2 ps steps | 14.5 / 17.7 | 218 |

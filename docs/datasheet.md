@@ -10,13 +10,13 @@ buffer drives the PLL's divide-by-two.
 **Where the figures come from.** Every figure below says whether it comes from the **extracted**
 core (the drawn core, capacitance only, with the lumped coil and its leads, and the supply leads in
 the macro's top), the **schematic**, or
-the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit 84c8c12 (`signoff run` of both configurations, each ending SIGNOFF PASS); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
+the **model** (the Verilog-A model), and names its run. The sign-off figures come from the CI run of `.ci/run` on a clean clone of commit b88bb43 (`signoff run` of the three configurations: the core's ending SIGNOFF PASS, the macro's SIGNOFF OPEN on one planted fault that is no longer caught, every row met, and the divider's SIGNOFF OPEN on its mismatch row); figures from review runs outside CI name their make target and the commit they ran on. The phase noise is an **estimate**
 from `.noise` densities at the operating point and nudged transients (ngspice has no periodic noise
 analysis); it is labelled so wherever it appears. Corners: tt (1.2 V, 27 C), ss (1.08 V, 0 C, R/C
 high), ss_hot (1.08 V, 70 C, high), ss_lowrc (1.08 V, 0 C, low), ff (1.32 V, 70 C, low). All
-transistor figures are taken with the bench's reference sink, a simple NMOS mirror
-(`benches/lib/iref_sink.spice`) that passes 92.4 uA at ss and ss_lowrc, 94.4 uA at ss_hot, 97.2 uA
-at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
+transistor figures but the power-up's are taken with the bench's reference sink, a simple NMOS
+mirror (`benches/lib/iref_sink.spice`) that passes 92.4 uA at ss and ss_lowrc, 94.3 uA at ss_hot,
+97.2 uA at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 
 ## Pins and levels
 
@@ -28,7 +28,7 @@ at tt and 99.4 uA at ff; see the IREF pin below for what 100 uA would change.
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
 | B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band); a minimum standard-cell buffer (sky130_fd_sc_hd__buf_1) on the macro's supply drives them, as the power-up start-up row is signed off; the PLL selects the band at its operating supply and temperature, and selects it again when they move (tuning below) |
-| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 588 (ss) to 824 (ff) mVpp differential at the divider's input at the design centre (extracted; top bench, CI run of commit 84c8c12) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
+| OUTP, OUTN | CML output | common mode VDD - 0.11 V to VDD - 0.18 V; 594 (ss) to 832 (ff) mVpp differential at the divider's input at the design centre (extracted; top bench, CI run of commit b88bb43) | drive an AC-coupled CML input (the benches load it with a transistor CML divide-by-two on its own supply) |
 
 The coil (`circuit/resvane_ind.spice`, 2.55 nH differential, Q = 8 at 2.14 GHz, centre-tapped, with
 the core's tank wiring as its leads) sits outside the drawn core and lands on TP, TN and CT at the
@@ -74,7 +74,7 @@ ss_hot in the lowest band and the tank still covers the carrier (`design/plane.t
 
 ## Results
 
-Worst over the corners each row names, from the CI run of commit 84c8c12 (`spec/table.md` of
+Worst over the corners each row names, from the CI run of commit b88bb43 (`spec/table.md` of
 `signoff run signoff/resvane.toml`). **Extracted**: the drawn core extracted, with the lumped coil
 (signoff's table says "met on the schematic" for these rows because the coil, which the
 specification keeps outside the core, has no layout). **Model**: the Verilog-A model against those
@@ -82,66 +82,67 @@ transistor runs.
 
 | Row | Limit | Figure | Where | From | Bench |
 |---|---|---|---|---|---|
-| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.151 GHz | tt | extracted | top |
-| main: divider input swing while dividing | >= 400 mVpp | 588 mVpp | ss | extracted | top |
-| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 36.5 ns | ss_hot, code 3, 0.2 V | extracted | top |
-| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 25.0 ns | tt, sample 5 | extracted | top |
-| startup_1v0 (stretch) | <= 50 ns at 1.0 V | 27.4 ns | ss, 1.0 V | extracted | top |
+| main_tt: frequency, code 1, VCTRL = VDD/2 | 2.11-2.17 GHz | 2.149 GHz | tt | extracted | top |
+| main: divider input swing while dividing | >= 400 mVpp | 594 mVpp | ss | extracted | top |
+| startup: EN to 90 % amplitude, codes 0 and 3, VCTRL ends | <= 50 ns | 30.6 ns | ss_hot, code 3, 0.2 V | extracted | top |
+| startup_powerup: the same after a 10 ns or 1 us supply ramp, to 90 % of the steady amplitude for good, band bits through sky130_fd_sc_hd__buf_1 (project's row) | <= 50 ns | 30.0 ns | ss_hot, code 3, 0.2 V, 10 ns ramp | extracted | top |
+| startup_mc: 10 fixed-seed mismatch samples | <= 50 ns | 24.8 ns | tt, sample 7 | extracted | top |
+| startup_1v0 (stretch), at the design centre (code 1, VCTRL = VDD/2) | <= 50 ns at 1.0 V | 25.8 ns | ss, 1.0 V | extracted | top |
 | excess_gain_tt | >= 2 | 3.55 | tt | extracted | gain |
 | excess_gain | >= 1.5 | 1.81 | ss_hot | extracted | gain |
-| cover: margin of the best monotone code over 2.11-2.17 GHz | >= 0 MHz | +21.3 MHz | ss_lowrc | extracted | tune |
-| kvco: largest neighbour slope | <= 370 MHz/V | 264 MHz/V | ss_hot | extracted | tune |
-| swing: smallest tank swing | >= 600 mVpp | 1536 mVpp | ss | extracted | tune |
+| cover: margin of the best monotone code over 2.11-2.17 GHz, with the bench's sink (92.4 uA at ss_lowrc; a full 100 uA leaves less, tuning below) | >= 0 MHz | +20.0 MHz | ss_lowrc | extracted | tune |
+| kvco: largest neighbour slope | <= 370 MHz/V | 262 MHz/V | ss_hot | extracted | tune |
+| swing: smallest tank swing | >= 600 mVpp | 1558 mVpp | ss | extracted | tune |
 | pn: phase-noise **estimate** at 1 MHz, the worst of 2.11, 2.14 and 2.17 GHz | <= -110 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
 | pn_stretch (estimate) | -115 dBc/Hz | -117.3 dBc/Hz | tt, 2.17 GHz | extracted | pnoise |
-| power: the macro's own pin | <= 11 mW | 9.04 mW | tt | extracted | top |
-| model: frequency against the transistors, between fit points | within 1 % | 0.020 % | ss | model | model |
-| model, every corner (stretch row, printed) | within 1 % | 0.103 % | ss_hot | model | model |
-| pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.0 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
-| device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.685 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
+| power: the macro's own pin | <= 11 mW | 9.09 mW | tt | extracted | top |
+| model: frequency against the transistors, between fit points | within 1 % | 0.021 % | ss | model | model |
+| model, every corner (stretch row, printed) | within 1 % | 0.098 % | ss_hot | model | model |
+| pn_every_corner: the estimate where the PLL locks, every corner (project's stretch row) | <= -110 dBc/Hz | -116.1 dBc/Hz | ff, 2.17 GHz | extracted | pnoise |
+| device_voltage: largest \|V_GS\|, \|V_GD\|, \|V_GB\|, \|V_DS\| of any MOS device (project's row) | <= 1.8 V | 1.687 V | ff, code 0, VCTRL VDD - 0.2 V | extracted | top |
 | excess gain of the drawn core alone (`resvane_core.toml`) | >= 1.5 | 1.81 | ss_hot | extracted | gain |
 | supply drop, VDD and VSS leads (project's stretch row, budget) | <= 10 mV | 5.00 mV | ss_hot | extracted | top |
 
-At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of
-commit 84c8c12, printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro
-draws 11.2 mW, above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
+At the design centre (code 1, VCTRL = VDD/2), every corner (extracted, top bench of the CI run of commit b88bb43,
+printed by `docs/datasheet_figures.py`). The power row binds at tt; at ff the macro draws 11.4 mW,
+above the 11 mW that binds at tt. The tail current is read in the coil's centre-tap
 lead, the reference's at the IREF pin; the rest of the VDD pin's current is the buffer and its bias
 leg (with the logic's leakage).
 
 | Figure | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
 |---|---|---|---|---|---|
-| f (GHz) | 2.1511 | 2.0818 | 2.0973 | 2.1834 | 2.2050 |
-| tank (mVpp) | 2366 | 1897 | 1577 | 2705 | 2816 |
-| divider input (mVpp) | 752 | 588 | 595 | 613 | 824 |
-| power (mW) | 9.04 | 6.78 | 7.05 | 6.69 | 11.24 |
-| tail (mA) | 6.62 | 5.56 | 5.78 | 5.47 | 7.42 |
-| buffer and bias leg (mA) | 0.82 | 0.62 | 0.66 | 0.63 | 0.99 |
-| supply drop, VDD and VSS leads (mV) | 3.74 | 3.94 | 5.00 | 2.07 | 3.54 |
+| f (GHz) | 2.1494 | 2.0804 | 2.0964 | 2.1833 | 2.2027 |
+| tank (mVpp) | 2375 | 1909 | 1576 | 2702 | 2834 |
+| divider input (mVpp) | 758 | 594 | 595 | 612 | 832 |
+| power (mW) | 9.09 | 6.84 | 7.05 | 6.67 | 11.36 |
+| tail (mA) | 6.66 | 5.62 | 5.78 | 5.46 | 7.50 |
+| buffer and bias leg (mA) | 0.82 | 0.63 | 0.66 | 0.63 | 1.00 |
+| supply drop, VDD and VSS leads (mV) | 3.76 | 3.98 | 5.00 | 2.06 | 3.58 |
 | IREF pin (mA) | 0.097 | 0.092 | 0.094 | 0.092 | 0.099 |
 | IREF enabled (V) | 0.434 | 0.214 | 0.274 | 0.214 | 0.668 |
 | IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
 | VDD disabled (uA) | 118.5 | 109.2 | 111.2 | 114.1 | 155.4 |
-| t90 (ns) | 23.5 | 23.4 | 27.8 | 20.3 | 14.9 |
+| t90 (ns) | 23.3 | 22.7 | 25.5 | 18.7 | 16.3 |
 
 
 ## Curves
 
 ![Tuning curves](tuning.png)
 
-Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit 84c8c12, drawn by
+Tuning per band code at every corner (`docs/tuning.png`, extracted, tune bench of the CI run of commit b88bb43, drawn by
 `make plots`). Each code is monotone in VCTRL at every corner, and at every corner one code spans
 2.11-2.17 GHz.
 
 ![Start-up](startup.png)
 
-Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit 84c8c12): at the design centre at tt,
+Start-up from EN (`docs/startup.png`, extracted, top bench of the CI run of commit b88bb43): at the design centre at tt,
 and at the slowest start-up point (ss_hot, code 3, VCTRL 0.2 V). The lower panels show the tail's
 current (1 ns mean) ramping up through the fast enable path.
 
 ![Budgets](budget.png)
 
 Phase-noise estimate by term and power by part at tt (`docs/budget.png`, extracted, pnoise and top
-benches of the CI run of commit 84c8c12). The phase-noise terms are an estimate.
+benches of the CI run of commit b88bb43). The phase-noise terms are an estimate.
 
 ![Layout](layout.png)
 
@@ -150,7 +151,7 @@ The drawn core (`docs/layout.png`, `make layout-png`): 132 x 153 um, **0.0202 mm
 
 ## Tuning: bands and Kvco per band
 
-Extracted, tune bench of the CI run of commit 84c8c12 (printed by `docs/datasheet_figures.py`): the frequency at both
+Extracted, tune bench of the CI run of commit b88bb43 (printed by `docs/datasheet_figures.py`): the frequency at both
 ends of the control window and the largest slope between neighbouring points of the five, per code.
 The Kvco row of the specification is at most 370 MHz/V.
 
@@ -164,55 +165,55 @@ the IREF table below), which leaves a smaller cover margin at ss_lowrc.
 
 | Corner | Code | f at 0.2 V (GHz) | f at VDD - 0.2 V (GHz) | Kvco max (MHz/V) | covers 2.11-2.17 |
 |---|---|---|---|---|---|
-| tt | 0 | 2.1312 | 2.2715 | 188 | no |
-| tt | 1 | 2.0756 | 2.2091 | 182 | yes |
-| tt | 2 | 2.0245 | 2.1515 | 177 | no |
-| tt | 3 | 1.9759 | 2.0964 | 171 | no |
-| ss | 0 | 2.0769 | 2.2146 | 217 | yes |
-| ss | 1 | 2.0130 | 2.1469 | 215 | no |
-| ss | 2 | 1.9522 | 2.0830 | 214 | no |
-| ss | 3 | 1.8937 | 2.0210 | 215 | no |
-| ss_hot | 0 | 2.0857 | 2.2310 | 257 | yes |
-| ss_hot | 1 | 2.0114 | 2.1543 | 261 | no |
-| ss_hot | 2 | 1.9410 | 2.0810 | 264 | no |
-| ss_hot | 3 | 1.8770 | 2.0107 | 259 | no |
-| ss_lowrc | 0 | 2.1712 | 2.2921 | 185 | no |
-| ss_lowrc | 1 | 2.1220 | 2.2391 | 180 | no |
-| ss_lowrc | 2 | 2.0772 | 2.1913 | 176 | yes |
-| ss_lowrc | 3 | 2.0337 | 2.1439 | 170 | no |
-| ff | 0 | 2.1751 | 2.3248 | 174 | no |
-| ff | 1 | 2.1235 | 2.2651 | 168 | no |
-| ff | 2 | 2.0765 | 2.2107 | 162 | yes |
-| ff | 3 | 2.0317 | 2.1583 | 156 | no |
+| tt | 0 | 2.1305 | 2.2708 | 188 | no |
+| tt | 1 | 2.0748 | 2.2084 | 182 | yes |
+| tt | 2 | 2.0234 | 2.1505 | 177 | no |
+| tt | 3 | 1.9746 | 2.0951 | 171 | no |
+| ss | 0 | 2.0763 | 2.2138 | 217 | yes |
+| ss | 1 | 2.0122 | 2.1458 | 215 | no |
+| ss | 2 | 1.9511 | 2.0813 | 213 | no |
+| ss | 3 | 1.8925 | 2.0188 | 213 | no |
+| ss_hot | 0 | 2.0850 | 2.2302 | 257 | yes |
+| ss_hot | 1 | 2.0107 | 2.1531 | 260 | no |
+| ss_hot | 2 | 1.9405 | 2.0793 | 262 | no |
+| ss_hot | 3 | 1.8766 | 2.0090 | 256 | no |
+| ss_lowrc | 0 | 2.1705 | 2.2914 | 185 | no |
+| ss_lowrc | 1 | 2.1215 | 2.2385 | 179 | no |
+| ss_lowrc | 2 | 2.0764 | 2.1900 | 175 | yes |
+| ss_lowrc | 3 | 2.0330 | 2.1429 | 169 | no |
+| ff | 0 | 2.1745 | 2.3241 | 174 | no |
+| ff | 1 | 2.1233 | 2.2651 | 168 | no |
+| ff | 2 | 2.0763 | 2.2109 | 163 | yes |
+| ff | 3 | 2.0315 | 2.1588 | 157 | no |
 
 ## Pushing
 
-From the pnoise bench at tt (extracted, the CI run of commit 84c8c12), at its worst carrier point (code 1,
-VCTRL = 0.736 V, 2.1705 GHz):
+From the pnoise bench at tt (extracted, the CI run of commit b88bb43), at its worst carrier point (code 1,
+VCTRL = 0.741 V, 2.1705 GHz):
 
 - tail-current pushing -22.4 MHz/mA: the shift for a current injected at the centre tap at
   constant mirror bias (+-0.2 mA);
-- supply pushing -101.3 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
+- supply pushing -101.4 MHz/V: the macro's VDD pin nudged by +-20 mV, every other pin on its own
   source.
 
 ## Phase noise and figure of merit (estimates)
 
-At tt the pnoise bench's worst carrier point is 2.17 GHz (code 1, VCTRL = 0.736 V; extracted, pnoise
-bench of the CI run of commit 84c8c12). There the phase-noise **estimate** at 1 MHz is
--117.29 dBc/Hz (limit -110, stretch -115), with these terms:
+At tt the pnoise bench's worst carrier point is 2.17 GHz (code 1, VCTRL = 0.741 V; extracted, pnoise
+bench of the CI run of commit b88bb43). There the phase-noise **estimate** at 1 MHz is
+-117.27 dBc/Hz (limit -110, stretch -115), with these terms:
 
 | Term | dBc/Hz at 1 MHz (estimate) |
 |---|---|
 | tank loss (4kT/R_p) | -132.0 |
 | pair, white, at f0 | -122.9 |
 | tail at 2 f0 | -132.2 |
-| centre-tap FM (the tail's 1 MHz noise) | -120.7 |
+| centre-tap FM (the tail's 1 MHz noise) | -120.6 |
 | VCTRL-pin FM (with the bench's 1 kohm) | -126.1 |
-| pair common-mode FM (design review DR16) | -128.8 |
-| **sum** | **-117.29** |
+| pair common-mode FM (design review DR16) | -129.1 |
+| **sum** | **-117.27** |
 
-The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 174.5 dB from
-the estimate, f0 of that point (2.1705 GHz) and the top bench's power at tt (9.04 mW): **an
+The figure of merit, FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), is 174.4 dB from
+the estimate, f0 of that point (2.1705 GHz) and the top bench's power at tt (9.09 mW): **an
 estimate**, like the phase noise it rests on.
 
 **Across the control voltage.** The estimate at the five control voltages of code 1, the code that
@@ -231,7 +232,7 @@ The steepest point (VCTRL = 0.6 V, 183 MHz/V) gives -116.7 dBc/Hz and the flatte
 112 MHz/V) -116.9 dBc/Hz; the highest estimate in the code, -116.3 dBc/Hz, is at 0.8 V, where the
 centre-tap term is largest.
 
-**Where a PLL locks, at every corner** (extracted, pnoise bench of the CI run of commit 84c8c12,
+**Where a PLL locks, at every corner** (extracted, pnoise bench of the CI run of commit b88bb43,
 printed by `docs/datasheet_figures.py`). At each corner the covering code is the tune bench's, and
 VCTRL is the control voltage that the search found for the carrier; f is what that point's own run
 gave. The estimates are in dBc/Hz at 1 MHz. The specification's row is judged at tt only, and the
@@ -239,11 +240,11 @@ stretch row `pn_every_corner` prints the worst of the three points at every lock
 
 | Corner | code | 2110 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | 2140 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | 2170 MHz: VCTRL (V), f (GHz), estimate (dBc/Hz) | worst (dBc/Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 0.400, 2.1096, -118.31 | 0.567, 2.1400, -117.67 | 0.736, 2.1705, -117.29 | -117.29 |
-| ss | 0 | 0.370, 2.1094, -119.70 | 0.514, 2.1399, -119.19 | 0.652, 2.1702, -118.76 | -118.76 |
-| ss_hot | 0 | 0.299, 2.1094, -116.96 | 0.419, 2.1401, -116.88 | 0.540, 2.1710, -116.96 | -116.88 |
-| ss_lowrc | 2 | 0.406, 2.1099, -119.36 | 0.581, 2.1400, -118.73 | 0.754, 2.1702, -118.20 | -118.20 |
-| ff | 2 | 0.412, 2.1099, -116.81 | 0.597, 2.1401, -116.24 | 0.793, 2.1707, -116.04 | -116.04 |
+| tt | 1 | 0.407, 2.1100, -118.28 | 0.571, 2.1400, -117.64 | 0.741, 2.1705, -117.27 | -117.27 |
+| ss | 0 | 0.376, 2.1100, -119.67 | 0.517, 2.1399, -119.17 | 0.656, 2.1702, -118.73 | -118.73 |
+| ss_hot | 0 | 0.302, 2.1094, -116.96 | 0.422, 2.1401, -116.88 | 0.540, 2.1703, -116.97 | -116.88 |
+| ss_lowrc | 2 | 0.412, 2.1099, -119.36 | 0.587, 2.1400, -118.68 | 0.761, 2.1703, -118.17 | -118.17 |
+| ff | 2 | 0.413, 2.1099, -116.86 | 0.598, 2.1401, -116.28 | 0.793, 2.1707, -116.07 | -116.07 |
 
 **At the crossings** (`review/crossings.toml`; extracted, `make review-pn-crossings` with J=2 on
 commit db5c69e, whose fixed MIMs were 16.75 um against 16.8 um now and whose benches stepped at
@@ -319,43 +320,71 @@ and C, tank 3433 mVpp at code 0, VCTRL VDD - 0.2 V). These are peaks of each cyc
 oscillation, not DC levels.
 
 Since that run the bank's inverters have 4 um pull-ups (design review DR33), and the benches step
-at 4 ps. The CI run of commit 84c8c12 gives the same worst device at every locked corner, within
-0.001 V (`device_voltage` row, printed by `docs/datasheet_figures.py`):
+at 4 ps. The CI run of commit b88bb43, with the bank's inner-node pull-downs and the tail's slow handover, gives
+the same worst device at every locked corner, within 0.002 V (`device_voltage` row, printed by
+`docs/datasheet_figures.py`):
 
 | Corner | Largest (V) | Device and terminals | Point |
 |---|---|---|---|
-| tt | 1.506 | \|VGB\| of XM1 in buf | code 0, vc 1 |
-| ss | 1.312 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| tt | 1.507 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss | 1.313 | \|VGB\| of XM1 in buf | code 0, vc 1 |
 | ss_hot | 1.268 | \|VGB\| of XM1 in buf | code 0, vc 1 |
-| ss_lowrc | 1.461 | \|VGS\| of XM2 in pair | code 0, vc 1 |
-| ff | 1.685 | \|VGB\| of XM1 in buf | code 0, vc 1 |
+| ss_lowrc | 1.459 | \|VGS\| of XM2 in pair | code 0, vc 1 |
+| ff | 1.687 | \|VGB\| of XM1 in buf | code 0, vc 1 |
 
-At the fast, cold crossing the buffer's gate-bulk stays the largest, 1.750 V, and the off bank
-switch's gate-drain rose from 1.61 to 1.69 V, as its off level now holds; at x_ss_1v32_lowrc the
-largest is 1.717 V (top bench, `signoff sim` on the extracted core of commit 82d01f9, the bank's
-change alone: the fast, cold crossing at codes 0 and 3 and x_ss_1v32_lowrc at code 0, each at both
-VCTRL ends).
+At the fast, cold crossing the largest is now 1.755 V, the drain-source of the bit-0 inner-node
+pull-down (XPD0P) at code 0, VCTRL VDD - 0.2 V, where that bit is off and its inner node swings with
+the tank about the off level; the buffer's gate-bulk reads 1.753 V there and the off switch's
+gate-drain 1.70 V. At x_ss_1v32_lowrc the largest is 1.718 V, the buffer's gate-bulk (extracted,
+`make -j2 review-stress-x_ff_1v32_cold review-stress-x_ss_1v32_lowrc` on commit b88bb43, the start-up
+row's four points and the design centre of each).
 
 ## Enable, disable and the reference
 
 **Start-up.** From EN rising to 90 % of the settled tank amplitude, at the start-up row's four
-points of each corner (extracted, top bench of the CI run of commit 84c8c12; the limit is 50 ns):
+points of each corner (extracted, top bench of the CI run of commit b88bb43; the limit is 50 ns), the macro started
+at its DC operating point with EN low:
 
 | Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V |
 |---|---|---|---|---|
-| tt | 23.6 | 23.3 | 25.0 | 24.8 |
-| ss | 22.7 | 20.9 | 35.6 | 35.4 |
-| ss_hot | 27.3 | 25.0 | 36.5 | 33.2 |
-| ss_lowrc | 20.1 | 19.4 | 22.2 | 21.7 |
-| ff | 15.2 | 15.0 | 15.7 | 15.9 |
+| tt | 23.5 | 23.3 | 24.2 | 24.0 |
+| ss | 22.7 | 20.9 | 25.5 | 23.6 |
+| ss_hot | 26.0 | 23.4 | 30.6 | 27.3 |
+| ss_lowrc | 18.8 | 18.0 | 20.1 | 18.9 |
+| ff | 16.8 | 16.5 | 17.1 | 17.2 |
 
 The tail comes up through a fast enable path (the reference's own current charges the tail gate),
-then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF, 15 pF); under mismatch (10 fixed-seed
-samples at tt, CI run of commit 84c8c12) the slowest start-up was 25.0 ns (sample 5, whose tail comes up
-slowest: i90 32.4 ns; the other nine 22.6 to 24.2 ns), and at 1.0 V, ss, 0 C 27.4 ns (the
-specification's stretch row). The samples are drawn over the extracted netlist, so a new layout
-draws a new set: the first drawn core's run gave 24.2 ns at most, and the CI run of commit 2949232
-30.6 ns (its sample 1).
+then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF,
+15 pF) 30 to 56 ns after EN, through a filter switch whose gate rises slowly, so the tank's envelope
+moves by under 1 % at the handover. Under mismatch (10 fixed-seed samples at tt, CI run of commit
+b88bb43) the slowest start-up was 24.8 ns (sample 7, whose tail comes up slowest: i90 26.7 ns; the
+other nine 22.4 to 24.3 ns). The samples are drawn over the extracted netlist, so a new layout draws
+a new set. The specification's stretch row, at 1.0 V, ss, 0 C, runs the design centre (code 1,
+VCTRL = VDD/2): 25.8 ns (CI run of commit b88bb43). At the start-up row's four points at 1.0 V
+(`make review-startup-1v0`, merge fc59909) it reads 25.3 and 22.8 ns at code 0 and 29.9 and 27.1 ns
+at code 3 (VCTRL 0.2 V and VDD - 0.2 V).
+
+**Start-up after a power-up** (the project's row startup_powerup, `docs/enable.md`). VDD, the
+reference current, the band-bit levels and VCTRL rise from zero over 10 ns or 1 us, and EN rises
+300 ns after the ramp. The band bits come through minimum standard-cell buffers
+(sky130_fd_sc_hd__buf_1) on a supply that follows VDD, and the reference is the cascoded sink
+(97.8 uA at ss). t90 is the time from which the envelope stays at or above 90 % of the steady
+amplitude, that of a run started at the DC operating point with EN high. Extracted, top bench of
+the CI run of commit b88bb43, after the 10 ns / the 1 us ramp, in ns; the last column is the lowest
+end-of-run level over the corner's eight runs:
+
+| Corner | code 0, VCTRL 0.2 V | code 0, VCTRL VDD - 0.2 V | code 3, VCTRL 0.2 V | code 3, VCTRL VDD - 0.2 V | end of run (% of steady) |
+|---|---|---|---|---|---|
+| tt | 23.7 / 23.7 | 23.5 / 23.4 | 24.4 / 24.4 | 24.3 / 24.1 | 98.2 |
+| ss | 21.6 / 21.7 | 20.0 / 20.0 | 24.8 / 24.7 | 22.8 / 22.9 | 97.5 |
+| ss_hot | 25.4 / 25.3 | 22.8 / 22.8 | 30.0 / 29.8 | 26.8 / 26.7 | 96.4 |
+| ss_lowrc | 18.2 / 18.2 | 17.4 / 17.4 | 19.6 / 19.6 | 18.3 / 18.3 | 98.2 |
+| ff | 17.7 / 17.7 | 17.2 / 17.1 | 18.0 / 18.0 | 18.1 / 18.1 | 98.9 |
+
+The last 1 to 4 % of the amplitude comes in over microseconds: the filter switch's gate charge
+leaves the filter node a few mV above the bias, and RF into CF (tau ~10 us) takes it back. With the
+bench's 1 kohm bit drive and simple mirror sink (`make -j5 review-powerup J=1`, merge fc59909) the
+worst is 31.4 ns (ss_hot, code 3, VCTRL 0.2 V).
 
 **Enable conditions** (design review DR23, `docs/enable.md`, band 3, VCTRL 0.2 V). The reference
 must lead EN by **at least 300 ns** (from the start of its 10 ns rise to the enable edge): shown at
@@ -384,17 +413,18 @@ reference's own 100 uA (the bench's sink passes 92-99 uA). At the design centre 
 and its off-level divider draws 17 to 24 uA over the corners, enabled or not (design review DR33);
 the rest is leakage, the largest through the off tail at ff. The tail gate is pulled up by a 2 um
 switch, which sets the turn-off time, and S2's gate is emptied at the same edge. Before the first
-enable edge of every sign-off run the same current (`idd_off_ua`) reads IDDOFF_PLACEHOLDER
+enable edge of every sign-off run the same current (`idd_off_ua`, CI run of commit b88bb43) reads
+118.5 uA at tt, 109.2 at ss, 111.2 at ss_hot, 114.1 at ss_lowrc and 155.4 at ff.
 
 **The IREF pin** (design review DR24). Enabled, the pin sits at VDD less the reference diode's V_SG;
-disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit 84c8c12, `iref_on_v` and
+disabled, within 2 mV of the same level (extracted, top bench of the CI run of commit b88bb43, `iref_on_v` and
 `iref_off_v`):
 
 | | tt (1.2 V) | ss (1.08 V) | ss_hot (1.08 V) | ss_lowrc (1.08 V) | ff (1.32 V) |
 |---|---|---|---|---|---|
 | IREF enabled (V) | 0.434 | 0.214 | 0.274 | 0.214 | 0.668 |
 | IREF disabled (V) | 0.436 | 0.215 | 0.275 | 0.215 | 0.670 |
-| reference current with the bench sink (uA) | 97.2 | 92.4 | 94.4 | 92.4 | 99.4 |
+| reference current with the bench sink (uA) | 97.2 | 92.4 | 94.3 | 92.4 | 99.4 |
 
 The PLL's reference sink must therefore hold 100 uA down to **0.20 V** at the slow, cold corner. The
 bench's simple mirror sink does not (92.4 uA at ss); a wide-swing cascoded NMOS sink
@@ -466,7 +496,7 @@ a model card:
 N1 vdd vss en iref vctrl b0 b1 outp outn resvane_vco_fit
 ```
 
-`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit 84c8c12 (generated by `make
+`model/cards/CORNER.inc` holds the card fitted at each corner in the CI run of commit b88bb43 (generated by `make
 model-cards` from that run's model bench; each file says so). Without a card, `.model NAME
 resvane_vco` gives the defaults, which are tt's fit. The tuning coefficients and the output and
 reference levels come from the fit; the enable times, the supply currents and the supply pushing
@@ -614,9 +644,10 @@ its floorplan and supply network are in `docs/layout.md`.
   gain at ss_hot and tuning at ss_lowrc (10 samples each, `docs/corners.md`); the other figures
   are nominal.
 - **Device voltages** are scanned over the last 30 ns of the steady runs at the top bench's five
-  points of each corner, not over start-up, turn-off or band switching.
-- **The reference sink** in every run is a bench mirror, not the PLL's; its shortfall at the slow
-  corners is quantified above for one design point per corner.
+  points of each corner, not over start-up, a power-up, turn-off or band switching.
+- **The reference sink** in every run but the power-up's is a bench mirror, not the PLL's; its
+  shortfall at the slow corners is quantified above for one design point per corner. The power-up
+  row uses the cascoded sink (97.8 uA at ss), and only the power-up review run the mirror.
 - **Not run:** supply-ripple and substrate coupling beyond the static pushing, ageing, ESD, the
   band bits switched while running, temperatures outside 0-70 C, and the model against the
   transistors in anything but frequency.

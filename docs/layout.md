@@ -120,19 +120,19 @@ From the CI run named in the README, with the supply network drawn and its leads
 
 | Budget | Target | Extracted | |
 |---|---|---|---|
-| power, tt | <= 10 mW | 9.08 mW | met |
+| power, tt | <= 10 mW | 9.09 mW | met |
 | tail current, tt | <= 6.5 mA | 6.66 mA (mean in oscillation, read in the coil's centre-tap lead) | 0.16 mA over its line; the buffer (~0.8 mA) is under its 1.5 mA, and the total is within 10 mW |
-| excess gain, ss_hot, with the supply leads | >= 1.8 | 1.803 (mismatch, first drawn core without the network: 1.770 .. 1.843) | met at nominal |
-| excess gain, tt | >= 2.5 | 3.52 | met |
-| tank swing, ss | >= 800 mVpp | 1539 mVpp | met |
-| phase-noise estimate, tt | <= -116 dBc/Hz | -116.67 dBc/Hz | met |
-| Kvco | <= 330 MHz/V | 264.7 MHz/V (five points, ss_hot; nine points on the first drawn core: 264.8) | met |
-| cover margin, every corner | >= +15 MHz | +20.7 MHz (ss_lowrc) | met; crossings (first drawn core) down to +9.1 MHz |
-| centre code at VDD/2, tt | 2.14 GHz +- 15 MHz | 2.150 GHz (top bench) | met |
-| divider-input swing | >= 500 mVpp | 683 mVpp (ss) | met |
-| start-up | growth <= 30 ns, 10 ns spare | 35.4 ns worst (14.6 ns spare) | met |
+| excess gain, ss_hot, with the supply leads | >= 1.8 | 1.813 (mismatch, first drawn core without the network: 1.770 .. 1.843) | met at nominal |
+| excess gain, tt | >= 2.5 | 3.55 | met |
+| tank swing, ss | >= 800 mVpp | 1558 mVpp | met |
+| phase-noise estimate, tt | <= -116 dBc/Hz | -117.27 dBc/Hz (the worst of 2.11, 2.14 and 2.17 GHz) | met |
+| Kvco | <= 330 MHz/V | 261.7 MHz/V (five points, ss_hot; nine points on the first drawn core: 264.8) | met |
+| cover margin, every corner | >= +15 MHz | +20.0 MHz (ss_lowrc, with the bench's sink) | met; crossings (first drawn core) down to +9.1 MHz |
+| centre code at VDD/2, tt | 2.14 GHz +- 15 MHz | 2.149 GHz (top bench) | met |
+| divider-input swing | >= 500 mVpp | 594 mVpp (ss, design centre) | met |
+| start-up | growth <= 30 ns, 10 ns spare | 30.6 ns worst (19.4 ns spare); 30.0 ns after a power-up | met |
 | supply network, current density | 2x the kit's DC limit at the highest current | every segment at 2.3x or more (table below) | met |
-| supply drop, ss_hot | <= 10 mV | 5.02 mV | met |
+| supply drop, ss_hot | <= 10 mV | 5.00 mV | met |
 | wiring and MIM bottom plates | <= 5 % of the tank | ~8 % (extracted, tank block: 127 fF a node to VSS, 92 fF TP-TN) | over; absorbed by the re-centring (the fixed MIM shrank by 18 %) |
 | core area | <= 0.03 mm^2 | 0.0202 mm^2 | met |
 
@@ -274,8 +274,8 @@ and a third at ss_hot, where the kit's via resistance per cut doubles.
 
 The top bench prints `supply_drop_mv`, the VDD drop plus the VSS rise between the pins and the
 core, averaged over the steady run. Its budget is 10 mV at ss_hot, where a stretch row of
-`signoff/resvane.toml` (`supply_drop`) prints it: 5.02 mV at the design centre, the largest of the
-five corners (3.75 mV at tt, 3.56 mV at ff; the CI run named in the README).
+`signoff/resvane.toml` (`supply_drop`) prints it: 5.00 mV at the design centre, the largest of the
+five corners (3.76 mV at tt, 3.58 mV at ff; the CI run named in the README).
 
 Shift from the leads at the slow, hot corner and at the design centre. The runs are `signoff sim
 signoff/resvane.toml gain --corner ss_hot` and `top` at ss_hot (band 3, VCTRL 0.2 V) and at tt
@@ -295,9 +295,9 @@ commit c2e4846, before the network was drawn.
 
 For comparison, the resistance that the first drawn core's supply wiring had by the design
 review's estimate (about 11 ohm in VDD and 13 ohm in VSS) took the excess gain at ss_hot to 1.52
-and the divider input to 476 mVpp. The budget's 1.8 is met with the leads by 0.003. The carrier did
-not need re-centring: the design centre reads 2.150 GHz at tt, and the worst cover margin over the
-five corners is +20.7 MHz (ss_lowrc; tt +34.6, ss +32.1, ss_hot +23.6, ff +34.6 MHz), from the
+and the divider input to 476 mVpp. The budget's 1.8 is met with the leads by 0.013. The carrier did
+not need re-centring: the design centre reads 2.149 GHz at tt, and the worst cover margin over the
+five corners is +20.0 MHz (ss_lowrc; tt +35.2, ss +33.7, ss_hot +25.0, ff +33.7 MHz), from the
 same CI run.
 
 ## The simulated netlist

@@ -18,7 +18,7 @@
 * Band-bit drive: bdrive = 0 (the default) drives B0 and B1 through 1 kohm; bdrive = 1 through a
 * minimum standard-cell buffer (sky130_fd_sc_hd__buf_1) on a supply that follows the macro's VDD.
 * Power-up (tramp > 0): the deck first runs the steady reference, the macro from its DC operating
-* point with EN already high (the kick seeds it 10 ns in), and writes its tank to topref.dat. It then
+* point with EN already high (the kick seeds it 15 ns in), and writes its tank to topref.dat. It then
 * runs the power-up itself: every supply, the reference current, the band-bit levels and VCTRL rise
 * from zero over tramp, EN rises 300 ns after the ramp's end, and the kick follows 10 ns after that
 * edge. Both runs let ngspice choose steps of up to 20 ps: against 4 ps steps (ss, band 3, VCTRL

@@ -761,7 +761,7 @@ def arg_parser(description):
     return ap
 
 
-def _env_float(name):
+def env_float(name):
     v = os.environ.get(name)
     if v is None or not v.strip():
         raise MeasError(f"${name} is not set and no command-line value was given")
@@ -785,14 +785,14 @@ def run_dir(args):
 
 
 def supply(args):
-    v = args.vdd if args.vdd is not None else _env_float("SIGNOFF_VDD")
+    v = args.vdd if args.vdd is not None else env_float("SIGNOFF_VDD")
     if not (math.isfinite(v) and v > 0):
         raise MeasError(f"supply {v} V is not positive")
     return v
 
 
 def temperature(args):
-    v = args.temp if args.temp is not None else _env_float("SIGNOFF_TEMP")
+    v = args.temp if args.temp is not None else env_float("SIGNOFF_TEMP")
     if not math.isfinite(v):
         raise MeasError(f"temperature {v} is not finite")
     return v

@@ -102,7 +102,7 @@ def main():
         raise rm.MeasError("--window-ns and --floor-mvpp must be positive")
     tramp = args.tramp
     if tramp is None:
-        tramp = rm._env_float("SIGNOFF_TRAMP") if os.environ.get("SIGNOFF_TRAMP") else 0.0
+        tramp = rm.env_float("SIGNOFF_TRAMP") if os.environ.get("SIGNOFF_TRAMP") else 0.0
     if tramp < 0:
         raise rm.MeasError(f"supply ramp {tramp} s is negative")
     if tramp > 0:

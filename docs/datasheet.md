@@ -355,8 +355,9 @@ at its DC operating point with EN low:
 
 The tail comes up through a fast enable path (the reference's own current charges the tail gate),
 then its gate is handed to the noise filter (RF, 646 kohm at tt as drawn and simulated, into CF,
-15 pF) 30 to 56 ns after EN, through a filter switch whose gate rises slowly, so the tank's envelope
-moves by under 1 % at the handover. Under mismatch (10 fixed-seed samples at tt, CI run of commit
+15 pF) 30 to 56 ns after EN (ff to ss; S1's gate A read in a copy of the top bench's deck that
+writes it out, code 3, VCTRL 0.2 V, extracted core of merge fc59909), through a filter switch whose
+gate rises slowly, so the tank's envelope moves by under 1 % at the handover. Under mismatch (10 fixed-seed samples at tt, CI run of commit
 b88bb43) the slowest start-up was 24.8 ns (sample 7, whose tail comes up slowest: i90 26.7 ns; the
 other nine 22.4 to 24.3 ns). The samples are drawn over the extracted netlist, so a new layout draws
 a new set. The specification's stretch row, at 1.0 V, ss, 0 C, runs the design centre (code 1,

@@ -148,7 +148,8 @@ figures are in the datasheet. `make -j5 review-powerup J=1` runs the same points
 Two parts of the circuit keep this start within the limit. At enable the tank's common mode steps up by ~0.7 V, and through the
 bank's MIMs it would lift an on bit's inner nodes ~0.45 V above VSS and starve its switch at the
 slow, cold corners; the pull-downs on the inner nodes (`circuit/resvane_bank.spice`) hold them under
-0.12 V at ss. The tail gate is handed from the fast path S1 to the filter switch S2 30 to 56 ns after EN;
+0.12 V at ss. The tail gate is handed from the fast path S1 to the filter switch S2 30 to 56 ns after EN
+(ff to ss, the datasheet's start-up section);
 S2's gate rises slowly from the fourth node of the delay resistor while S1 still holds the tail
 gate, so the handover moves the envelope by under 1 %. The last 1 to 4 % of the amplitude
 (end of run above) comes in over microseconds: S2's gate charge leaves the filter node a few mV

@@ -330,12 +330,16 @@ def pn_points_table(run, review=()):
     return "\n".join(head + rows)
 
 
+def startup_head(more=""):
+    """The header row of a table over the start-up row's four points, with more columns after."""
+    return ("| Corner | " + " | ".join(f"code {b}, VCTRL {'0.2 V' if v == 0 else 'VDD - 0.2 V'}"
+                                     for b, v in STARTUP_POINTS) + " |" + more)
+
+
 def startup_table(run):
     cs = corners()
     pts = STARTUP_POINTS
-    rows = ["| Corner | " + " | ".join(f"code {b}, VCTRL {'0.2 V' if v == 0 else 'VDD - 0.2 V'}"
-                                     for b, v in pts) + " |",
-            "|---|" + "---|" * len(pts)]
+    rows = [startup_head(), "|---|" + "---|" * len(pts)]
     for n, _ in cs:
         cells = []
         for b, v in pts:
@@ -352,9 +356,7 @@ def powerup_table(run):
     """t90_pu_ns of the startup_powerup row at each corner and start-up point, after the 10 ns
     and the 1 us ramp, and the lowest end level (pu_end_pct) over the corner's runs."""
     pts = STARTUP_POINTS
-    rows = ["| Corner | " + " | ".join(f"code {b}, VCTRL {'0.2 V' if v == 0 else 'VDD - 0.2 V'}"
-                                     for b, v in pts) + " | end of run (% of steady) |",
-            "|---|" + "---|" * (len(pts) + 1)]
+    rows = [startup_head(" end of run (% of steady) |"), "|---|" + "---|" * (len(pts) + 1)]
     for n, _ in corners():
         cells, ends = [], []
         for b, v in pts:

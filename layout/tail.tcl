@@ -11,9 +11,9 @@
 #     flanked by 2 x 4 gate-filter MOS capacitors; VDD bus above it, CT drains on met2/met3;
 #   - two rows of 20 gate-filter MOS capacitors sharing an n-tap VDD bus; the filter node F strapped
 #     above and below; one n-well with an n-tap ring around all PMOS devices of the block;
-#   - bottom band (p-substrate): the 600 kohm filter resistor folded in 51 series segments, the
+#   - bottom band (p-substrate): the 646 kohm filter resistor folded in 51 series segments, the
 #     enable switches, the delay RD/CD/XDD/XDS and the logic (its PMOS in an n-well island), and the
-#     160 kohm delay resistor folded in 14 segments.
+#     173 kohm delay resistor folded in 14 segments.
 # Pins on met3: CT at the top edge on x = 0; VDD at both sides of the top band; VSS at both sides of
 # the bottom edge; IREF, IBUF and EN at the bottom edge.
 

@@ -294,23 +294,31 @@ def half_cycle_envelope(t, x):
 # top: start-up
 # ---------------------------------------------------------------------------------------------
 
-def settled_amplitude(t, tank, window, floor_pp, settle_tol=0.02):
-    """Settled differential amplitude of tank at the end of a run.
-
-    Envelope e(t): per-half-cycle peaks of |tank| (half_cycle_envelope). Settled amplitude
-    A = mean of e over the last `window` seconds. The run counts as settled only if every
-    envelope point of that window lies within A*(1 +- settle_tol) and the differential
-    peak-to-peak 2A is at least floor_pp (V). Returns (A in V, None) or (None, reason).
-    """
-    tp, ep = half_cycle_envelope(t, tank)
-    w = tp >= t[-1] - window
+def end_amplitude(tp, ep, t_end, window):
+    """Mean of the envelope points (tp, ep) over the last `window` seconds before t_end.
+    Returns (mean in V, None) or (None, reason) when fewer than 4 points lie there."""
+    w = tp >= t_end - window
     if np.count_nonzero(w) < 4:
         return None, "fewer than 4 half cycles of tank in the last window"
-    amp = float(np.mean(ep[w]))
+    return float(np.mean(ep[w])), None
+
+
+def settled_amplitude(tp, ep, t_end, window, floor_pp, settle_tol=0.02):
+    """Settled differential amplitude of a tank envelope (half_cycle_envelope: per-half-cycle
+    peaks of |tank| at times tp) at the end t_end of a run.
+
+    A = the envelope's mean over the last `window` seconds (end_amplitude). The run counts as
+    settled only if every envelope point of that window lies within A*(1 +- settle_tol) and the
+    differential peak-to-peak 2A is at least floor_pp (V). Returns (A in V, None) or
+    (None, reason).
+    """
+    amp, why = end_amplitude(tp, ep, t_end, window)
+    if amp is None:
+        return None, why
     if 2 * amp < floor_pp:
         return None, (f"not settled: amplitude {2e3 * amp:.4g} mVpp in the last window is under "
                       f"the {1e3 * floor_pp:.4g} mVpp floor")
-    dev = ep[w] / amp - 1.0
+    dev = ep[tp >= t_end - window] / amp - 1.0
     if np.max(np.abs(dev)) > settle_tol:
         return None, (f"not settled: envelope moves {100 * dev.min():+.2f} % / "
                       f"{100 * dev.max():+.2f} % about its mean in the last window "
@@ -324,12 +332,12 @@ def startup_t90(t, tank, t_en, window, floor_pp, settle_tol=0.02, frac=0.9):
     envelope reaches frac*A (linear between envelope points). Returns (t90 in s, None) or
     (None, reason).
     """
-    amp, why = settled_amplitude(t, tank, window, floor_pp, settle_tol)
+    tp, ep = half_cycle_envelope(t, tank)
+    amp, why = settled_amplitude(tp, ep, t[-1], window, floor_pp, settle_tol)
     if amp is None:
         return None, why
     if t_en >= t[-1] - window:
         return None, "the enable edge lies inside the last window"
-    tp, ep = half_cycle_envelope(t, tank)
     return rise_time(tp, ep, t_en, frac * amp, f"{100 * frac:g} % of the settled amplitude")
 
 

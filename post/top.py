@@ -68,8 +68,6 @@ operating point with EN high):
 import os
 from pathlib import Path
 
-import numpy as np
-
 import resvane_meas as rm
 
 DIV_TOL = 0.01  # divout's frequency within 1 % of fosc/2 counts as dividing by two
@@ -208,17 +206,18 @@ def powerup_figures(folder, vdd_nominal, window, floor_pp):
         if tt[-1] - tt[0] < window:
             raise rm.MeasError(f"{folder / name}: run of {(tt[-1] - tt[0]) * 1e9:.4g} ns is "
                                f"shorter than the {window * 1e9:g} ns window")
-    amp, why = rm.settled_amplitude(t_ref, tank_ref, window, floor_pp)
+    tp_ref, ep_ref = rm.half_cycle_envelope(t_ref, tank_ref)
+    amp, why = rm.settled_amplitude(tp_ref, ep_ref, t_ref[-1], window, floor_pp)
     if amp is None:
         rm.note(f"tank_ref_mvpp, t90_pu_ns, pu_end_pct: the steady reference is {why}")
         return
     rm.emit("tank_ref_mvpp", 2 * amp * 1e3)
     tp, ep = rm.half_cycle_envelope(t, tank)
-    w = tp >= t[-1] - window
-    if np.count_nonzero(w) < 4:
-        rm.note("pu_end_pct: fewer than 4 half cycles of tank in the last window")
+    end, why = rm.end_amplitude(tp, ep, t[-1], window)
+    if end is None:
+        rm.note(f"pu_end_pct: {why}")
     else:
-        rm.emit("pu_end_pct", 100 * float(np.mean(ep[w])) / amp)
+        rm.emit("pu_end_pct", 100 * end / amp)
     en_rise, _ = rm.crossings(t, en, "rise", level=vdd_nominal / 2)
     if en_rise.size == 0:
         rm.note(f"t90_pu_ns: en never rises through VDD/2 = {vdd_nominal / 2:g} V")

@@ -79,14 +79,23 @@ def test_startup_t90_direct(time_scale):
 def test_settled_amplitude(time_scale):
     t = time_scale(120e-9, 4e-12, seed=9)
     x = 0.8 * np.sin(2 * math.pi * 2.1e9 * t)
-    amp, why = rm.settled_amplitude(t, x, 30e-9, 0.2)
+
+    def settled(y, floor=0.2):
+        tp, ep = rm.half_cycle_envelope(t, y)
+        return rm.settled_amplitude(tp, ep, t[-1], 30e-9, floor)
+
+    amp, why = settled(x)
     assert why is None and amp == pytest.approx(0.8, rel=1e-4)
     # a 6 % droop over the window (+-3 % about its mean) is not settled; under the floor neither
     droop = 1 - 0.06 * np.clip((t - 90e-9) / 30e-9, 0, 1)
-    assert rm.settled_amplitude(t, x * droop, 30e-9, 0.2)[0] is None
-    assert rm.settled_amplitude(t, x * (1 - 0.02 * np.clip((t - 90e-9) / 30e-9, 0, 1)), 30e-9,
-                                0.2)[0] == pytest.approx(0.8 * 0.99, rel=2e-3)
-    assert rm.settled_amplitude(t, x, 30e-9, 2.0)[0] is None
+    assert settled(x * droop)[0] is None
+    assert settled(x * (1 - 0.02 * np.clip((t - 90e-9) / 30e-9, 0, 1)))[0] == pytest.approx(
+        0.8 * 0.99, rel=2e-3)
+    assert settled(x, floor=2.0)[0] is None
+    # the end mean alone takes no settling test; a window with too few points gives none
+    tp, ep = rm.half_cycle_envelope(t, x * droop)
+    assert rm.end_amplitude(tp, ep, t[-1], 30e-9)[0] == pytest.approx(0.8 * 0.97, rel=2e-3)
+    assert rm.end_amplitude(tp, ep, t[-1], 0.5e-9)[0] is None
 
 
 def test_hold_time_takes_the_last_crossing(time_scale):

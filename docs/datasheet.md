@@ -24,7 +24,7 @@ mirror (`benches/lib/iref_sink.spice`) that passes 92.4 uA at ss and ss_lowrc, 9
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | the macro's own pin: tail, reference diode, buffer, logic; a metal-4 bus, 108.6 um along the core's bottom edge |
 | VSS | ground | 0 V | one substrate tap; the metal-5 strap on the axis, 15 um wide at the bottom edge |
-| EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner, also after a power-up; turn-off and disabled current below |
+| EN | input, 1.2 V CMOS | high = run | start-up within 50 ns of the rising edge at every corner, also after a power-up, with EN driven as the benches drive it: a 100 ps edge through 200 ohm or less; turn-off and disabled current below. Until EN passes the enable inverter's threshold the pin sinks current into the first four segments of the delay resistor (held at VSS while the inverter's output is high), so a minimum or 4x standard-cell buffer on the macro's supply (sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_4) leaves EN below that threshold at ss and ss_lowrc; the macro then does not start, or with the 4x buffer at ss starts later than 50 ns |
 | IREF | reference input | the PLL sinks 100 uA from the pin | the pin sits at VDD minus the reference diode's V_SG: 0.214 V (ss, 0 C) to 0.668 V (ff) enabled, extracted; the reference may stay on while EN is low (the diode keeps conducting); once it starts, EN must wait at least 300 ns |
 | VCTRL | analog input | 0.2 V to VDD - 0.2 V | the varactors' n-well; no DC current; the benches drive it through 1 kohm with 2 pF to VSS |
 | B0, B1 | input, 1.2 V CMOS | code = B0 + 2 B1 | a higher code adds capacitance (a lower band); a minimum standard-cell buffer (sky130_fd_sc_hd__buf_1) on the macro's supply drives them, as the power-up start-up row is signed off; the PLL selects the band at its operating supply and temperature, and selects it again when they move (tuning below) |

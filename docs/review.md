@@ -45,3 +45,4 @@ those rows now show them extracted.
 | DR35 | The divider's IREF pin as an NMOS diode sits ~0.8 V up at ss, 0 C, leaving a cascoded source too little room at 1.08 V | The pin is a low-density lvt diode (40 um, L 0.5 um) re-mirrored 1:1 through a PMOS pair into the clock bias: V(IREF) 0.545 V (ff) to 0.627 V (ss) on the extracted block, 0.453 V of room at 1.08 V; the bench feeds it from a cascoded PMOS mirror on its own supply (98.0-100.5 uA delivered) | run: `signoff run signoff/resvane_div2.toml` (`iref_v`, every corner), `make review-div2-crossings` (0.544-0.628 V) | handled |
 | DR36 | The phase-noise estimate at the corners was read at code 1 and VCTRL = VDD/2, not where a PLL locks there | The pnoise bench finds the covering code and the VCTRL of 2.11, 2.14 and 2.17 GHz at each corner by transistor runs, takes the estimate at each and prints the worst with its point (`pn1m_est_dbc`, `pn_f2110_dbc` and the rest); a point it cannot measure fails the run. Extracted: worst -116.04 dBc/Hz over the five locked corners (ff, 2.17 GHz; CI run of commit 79ed562), -115.9 over the crossings (x_ff_1v32_cold, 2.17 GHz; review run of commit db5c69e), every one better than -112 (datasheet) | run: `make review-pn-corners`, `make review-pn-crossings`, and pnoise at the five corners in CI (`pn_every_corner` stretch row); tests: `test_pnoise_bench.py` (search, worst point, run measurement, rendering, pair devices) | handled |
 | Power-up | Start-up after a supply ramp took 62.9 ns at ss: on bits' inner nodes rose and starved their switches; the tail's handover dipped the tank | Inner-node pull-downs; S2's gate from rd4 | run: row startup_powerup; `make review-powerup` | handled |
+| EN drive | sky130_fd_sc_hd__buf_1 or buf_4 on EN stalls below the enable threshold at ss and ss_lowrc: the pin sinks into the delay resistor | The datasheet's EN row names the benches' drive and the failing buffers | no project run | documented only |

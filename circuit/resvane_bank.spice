@@ -25,9 +25,10 @@ XC0N TN A0N sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 XS0 A0P B0 A0N VSS sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=13 ad=18.85 as=18.85 pd=80 ps=80
 * Inner-node pull-downs, 1 um each. The tank's common mode rises ~0.7 V at enable and lifts an on
 * bit's inner nodes through the MIMs, which leaves the switch little gate drive and stalls start-up.
-* 1 um holds them under 0.12 V through that step at ss (0.45 V without) and adds no loss beside the
-* switch's ~10 ohm half. Off, its drain swings with the inner node about the off level, 1.755 V
-* across it at most (fast, cold crossing, code 0), and its junction adds a few fF to the node.
+* 1 um holds them to 0.121 V through that step at ss (0.45 V without; docs/enable.md) and adds
+* no loss beside the switch's ~10 ohm half. Off, its drain swings with the inner node about the off
+* level, 1.755 V across it at most (fast, cold crossing, code 0), and its junction adds a few fF to
+* the node.
 XPD0P A0P B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD0N A0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 20 kohm bias resistors: loss across the tank ~25 uS, well under 1 % of it. MID0 is a virtual

@@ -68,7 +68,7 @@ and CF stays at the bias. At enable TG is tied straight to the diode (fast path 
 switch S2 ties it to CF. A delayed enable (RD, 14 segments, 173 kohm, into an nfet gate, ~0.25 pF,
 with a fast discharge when EN falls) sequences the two: S2's gate rises slowly from the fourth node
 of RD while S1 still holds TG, so the diode takes up S2's gate charge, and S1 opens 30 to 56 ns after
-EN (ff to ss, extracted), when D crosses an inverter's threshold. S2 carries no current, but its channel noise sits on the
+EN (ff to ss, extracted; the datasheet's start-up section names the run), when D crosses an inverter's threshold. S2 carries no current, but its channel noise sits on the
 gate unfiltered, so it is 120 um wide and a low-threshold nfet: at ff the filter node sits at 0.67 V,
 where a standard nfet with its body effect is barely on and made most of the tail's 1 MHz noise.
 

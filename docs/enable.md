@@ -147,8 +147,9 @@ figures are in the datasheet. `make -j5 review-powerup J=1` runs the same points
 
 Two parts of the circuit keep this start within the limit. At enable the tank's common mode steps up by ~0.7 V, and through the
 bank's MIMs it would lift an on bit's inner nodes ~0.45 V above VSS and starve its switch at the
-slow, cold corners; the pull-downs on the inner nodes (`circuit/resvane_bank.spice`) hold them under
-0.12 V at ss. The tail gate is handed from the fast path S1 to the filter switch S2 30 to 56 ns after EN
+slow, cold corners; the pull-downs on the inner nodes (`circuit/resvane_bank.spice`) hold them to
+0.121 V at most at ss (code 3, VCTRL 0.2 V, 10 ns ramp; extracted, the inner nodes read in a copy
+of the top bench's deck that writes them out, commit 41c814b). The tail gate is handed from the fast path S1 to the filter switch S2 30 to 56 ns after EN
 (ff to ss, the datasheet's start-up section);
 S2's gate rises slowly from the fourth node of the delay resistor while S1 still holds the tail
 gate, so the handover moves the envelope by under 1 %. The last 1 to 4 % of the amplitude
